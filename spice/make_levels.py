@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# make_levels.py  types out column, array and nunas_macro netlists
+# ==========================================================================
+"""Write spice/column.sp, spice/array.sp and spice/nunas_macro.sp."""
+
+import pathlib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROWS = 16
+COLUMNS = 16
+SELECTS = 4
+BITS = 4
+
+
+def banner(name, text):
+    rule = "* " + "=" * 74
+    return [rule, f"* {name}  {text}", rule, f"* Typed out by spice/make_levels.py.", ""]
+
+
+def column():
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = banner("column.sp", "sixteen cells with header, precharge and mux leg")
+    lines += [
+        f".subckt column {wls} hdr_b sel sel_b pre_b dl dlb vdd vss",
+        "",
+        "xheader vdd vcell hdr_b header",
+        "xpre    bl blb pre_b vcell vdd precharge",
+        "xmux    bl blb dl dlb sel sel_b vdd vss colmux",
+        "",
+        "* cells, row 0 nearest the mux",
+    ]
+    for r in range(ROWS):
+        lines.append(f"xcell{r:<2} bl blb wl{r:<2} vcell vdd vss bitcell")
+    lines += [
+        "",
+        "* wire loads",
+        "* Column about 50 um long (16 cells at 2.5 um plus periphery), metal 1",
+        "* at 0.2 fF/um with its neighbours.",
+        "cbl    bl    vss 10f",
+        "cblb   blb   vss 10f",
+        "cvcell vcell vss 10f",
+        "",
+        ".ends column",
+    ]
+    return lines
+
+
+def array_ports():
+    return (
+        [f"wl{r}" for r in range(ROWS)]
+        + [f"hdr_b{k}" for k in range(SELECTS)]
+        + [f"sel{k}" for k in range(SELECTS)]
+        + [f"sel_b{k}" for k in range(SELECTS)]
+        + ["pre_b"]
+        + [f"dl{b}" for b in range(BITS)]
+        + [f"dlb{b}" for b in range(BITS)]
+        + ["vdd", "vss"]
+    )
+
+
+def array():
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = banner("array.sp", "sixteen columns with row and select wiring")
+    lines += [f".subckt array {' '.join(array_ports())}", ""]
+    lines.append("* column c holds bit c/4 at select c%4")
+    for c in range(COLUMNS):
+        k, b = c % SELECTS, c // SELECTS
+        lines.append(
+            f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b dl{b} dlb{b} vdd vss column"
+        )
+    lines += [
+        "",
+        "* wire loads",
+        "* Wordlines cross 16 columns (45 um of metal 1 strap). Select, header",
+        "* and precharge lines run the array's width plus the decoder's",
+        "* (about 80 um). Data lines pass four columns (40 um).",
+    ]
+    for r in range(ROWS):
+        lines.append(f"cwl{r:<2} wl{r:<2} vss 9f")
+    for k in range(SELECTS):
+        lines.append(f"chdr{k}  hdr_b{k} vss 16f")
+        lines.append(f"csel{k}  sel{k}   vss 16f")
+        lines.append(f"cselb{k} sel_b{k} vss 16f")
+    lines.append("cpre   pre_b   vss 20f")
+    for b in range(BITS):
+        lines.append(f"cdl{b}   dl{b}    vss 8f")
+        lines.append(f"cdlb{b}  dlb{b}   vss 8f")
+    lines += ["", ".ends array"]
+    return lines
+
+
+def macro():
+    addr = " ".join(f"a{i}" for i in range(6))
+    data = " ".join(f"d{b}" for b in range(BITS))
+    outs = " ".join(f"q{b}" for b in range(BITS))
+    lines = banner("nunas_macro.sp", "256-bit always-on SRAM macro")
+    lines += [f".subckt nunas_macro clk ce we {addr} {data} {outs} vdd vss", ""]
+
+    lines += ["* clock and input registers",
+              "xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4"]
+    for i in range(6):
+        lines.append(f"xra{i} clk_i a{i} vss vss vdd vdd ar{i} sky130_fd_sc_hd__dfxtp_1")
+    for b in range(BITS):
+        lines.append(f"xrd{b} clk_i d{b} vss vss vdd vdd dr{b} drb{b} sky130_fd_sc_hd__dfxbp_1")
+    lines.append("")
+
+    lines += ["* control",
+              "xctrl clk_i ce we pre_b wlen csen refill sae wen vdd vss ctrl", ""]
+
+    lines += ["* row decode",
+              "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder",
+              "xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd vss predecoder"]
+    for r in range(ROWS):
+        lines.append(f"xwl{r:<2} pa{r % 4} pb{r // 4} wl{r:<2} vdd vss wl_driver")
+    lines.append("")
+
+    hdr = " ".join(f"hdr_b{k}" for k in range(SELECTS))
+    sel = " ".join(f"sel{k}" for k in range(SELECTS))
+    selb = " ".join(f"sel_b{k}" for k in range(SELECTS))
+    lines += ["* column decode",
+              f"xcd ar0 ar1 csen refill {hdr} {sel} {selb} vdd vss col_decoder", ""]
+
+    lines += ["* array", f"xarr {' '.join(array_ports())} array", ""]
+
+    lines.append("* data path")
+    for b in range(BITS):
+        lines.append(f"xwd{b}  dl{b} dlb{b} dr{b} drb{b} wen vss write_driver")
+        lines.append(f"xsa{b}  dl{b} dlb{b} sae pre_b sq{b} sqb{b} vdd vss sense_amp")
+        lines.append(f"xout{b} sq{b} sqb{b} q{b} vdd vss out_latch")
+    lines += ["", ".ends nunas_macro"]
+    return lines
+
+
+def main():
+    for name, make in (("column", column), ("array", array), ("nunas_macro", macro)):
+        (HERE / f"{name}.sp").write_text("\n".join(make()) + "\n")
+
+
+if __name__ == "__main__":
+    main()
