@@ -11,11 +11,13 @@ xwe   clk we vss vss vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1
 
 * delay chain
 * d1: restore of the selected rails before the wordline (0.75 ns at tt)
-* d2: bitline split before sense enable (+0.4 ns)
+* d2: bitline split before sense enable (+0.75 ns, about 0.45 ns after
+*     the wordline)
 * d3: latch resolution before close (+0.75 ns)
 xd1a  go  vss vss vdd vdd t1  sky130_fd_sc_hd__dlygate4sd3_1
 xd1b  t1  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd3_1
-xd2a  d1  vss vss vdd vdd d2  sky130_fd_sc_hd__dlygate4sd3_1
+xd2a  d1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
+xd2b  t2  vss vss vdd vdd d2  sky130_fd_sc_hd__dlygate4sd3_1
 xd3a  d2  vss vss vdd vdd t3  sky130_fd_sc_hd__dlygate4sd3_1
 xd3b  t3  vss vss vdd vdd d3  sky130_fd_sc_hd__dlygate4sd3_1
 xrst  d3  vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1

@@ -1,0 +1,107 @@
+* ==========================================================================
+* hold.sp  hold margin at the column's retention rail
+* ==========================================================================
+
+.include spice/column.sp
+
+* --------------------------------------------------------------------------
+* Column in retention
+* --------------------------------------------------------------------------
+
+* header switch off, precharge on, mux leg off
+vdd   vdd   0 {vdd}
+vss   vss   0 0
+vhdr  hdr_b 0 {vdd}
+vpre  pre_b 0 0
+vsel  sel   0 0
+vselb sel_b 0 {vdd}
+vwl   wloff 0 0
+
+* data lines as the sense amplifier's precharge holds them
+vdl   dl    0 {vdd}
+vdlb  dlb   0 {vdd}
+
+xcol wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
++ wloff wloff wloff wloff hdr_b sel sel_b pre_b dl dlb vdd vss column
+
+* data pattern and rail guess
+* Cells get a nodeset on their low node only. The rail and bitlines start
+* below the deepest retention rail expected. From zero, gmin stepping can
+* leave cells at their metastable point, and a guess above the true rail
+* can converge to one cell at its metastable point.
+.nodeset v(xcol.xcell0.q)=0  v(xcol.xcell1.qb)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.qb)=0
+.nodeset v(xcol.xcell4.q)=0  v(xcol.xcell5.qb)=0  v(xcol.xcell6.q)=0  v(xcol.xcell7.qb)=0
+.nodeset v(xcol.xcell8.q)=0  v(xcol.xcell9.qb)=0  v(xcol.xcell10.q)=0 v(xcol.xcell11.qb)=0
+.nodeset v(xcol.xcell12.q)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)=0 v(xcol.xcell15.qb)=0
+.nodeset v(xcol.vcell)={vdd-0.8} v(xcol.bl)={vdd-0.8} v(xcol.blb)={vdd-0.8}
+
+* --------------------------------------------------------------------------
+* Cell under test
+* --------------------------------------------------------------------------
+
+* rail and both bitlines on one held node, wordline off
+vrail held 0 0
+vwlc  wlc  0 0
+xcell held held wlc held vdd vss bitcell
+
+* node forcing
+* One resistor at a time is closed to 1 ohm. The open one stays at 1e15
+* ohm, which draws no more than gmin.
+vforce force 0 0
+rforq  force xcell.q  1e15
+rforqb force xcell.qb 1e15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* retention operating point
+* A failed operating point leaves no new plot behind.
+op
+strcmp fresh "$curplot" "op1"
+if $fresh <> 0
+  echo "hold: no retention operating point"
+  quit 1
+end
+let retention = v(xcol.vcell)
+let split = 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let gap = abs(v(xcol.xcell{$k}.q) - v(xcol.xcell{$k}.qb)) / retention
+  if gap < split
+    let split = gap
+  end
+end
+if split < 0.5
+  echo "hold: a column cell is unresolved, split $&split of a $&retention V rail"
+  quit 1
+end
+echo "rail_v = $&retention"
+echo "split_min = $&split"
+
+* sweep limits
+* Vectors of the operating point go out of scope with the next analysis,
+* so the limits are kept in variables. The top sits a quarter step past
+* the rail to include it.
+let step = retention / 100
+let top = retention + step / 4
+set rail = "$&retention"
+set step = "$&step"
+set top = "$&top"
+
+* butterfly curves
+* signoff runs ngspice in HSPICE mode, where every point of a DC sweep is
+* a fresh operating point. The column is restored for the sweeps, so that
+* it solves as easily as logic and plays no part in the curves.
+alter vhdr dc = 0
+alter vrail dc = $rail
+alter rforq = 1
+dc vforce 0 $top $step
+wrdata curve_q.txt v(xcell.q) v(xcell.qb)
+alter rforq = 1e15
+alter rforqb = 1
+dc vforce 0 $top $step
+wrdata curve_qb.txt v(xcell.q) v(xcell.qb)
+.endc
+
+.end

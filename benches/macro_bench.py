@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# macro_bench.py  access schedules and decks for whole-macro benches
+# ==========================================================================
+"""Types out the function, access and energy decks of the whole macro.
+
+A schedule is a list of clock cycles. Each cycle is a read, a write or an
+idle cycle (CE low). A sleep stops the clock with CE low. The memory model
+follows every write, so each read knows the word that it must return and
+the word that Q holds before it.
+"""
+
+import json
+import pathlib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+
+ROWS = 16
+SELECTS = 4
+BITS = 4
+WORDS = ROWS * SELECTS
+MASK = (1 << BITS) - 1
+
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+SAMPLE_NS = 15.0
+LEAD_NS = 5.0
+
+
+def row_of(word):
+    return word // SELECTS
+
+
+def select_of(word):
+    return word % SELECTS
+
+
+def column_of(word, bit):
+    return BITS * bit + select_of(word)
+
+
+def complement(value):
+    return ~value & MASK
+
+
+class Schedule:
+    """Cycles of one transient run, with the memory and Q that they leave."""
+
+    def __init__(self, initial, q_start):
+        self.memory = list(initial)
+        self.initial = list(initial)
+        self.q = q_start
+        self.q_start = q_start
+        self.cycles = []
+        self.time_ns = LEAD_NS
+
+    def _add(self, kind, word=0, data=0, **extra):
+        cycle = dict(kind=kind, word=word, data=data, edge_ns=self.time_ns, **extra)
+        self.cycles.append(cycle)
+        self.time_ns += PERIOD_NS
+        return cycle
+
+    def sleep(self, length_ns):
+        self.cycles.append(dict(kind="sleep", edge_ns=self.time_ns, length_ns=length_ns))
+        self.time_ns += length_ns
+
+    def write(self, word, data):
+        self.memory[word] = data
+        return self._add("write", word, data)
+
+    def read(self, word, spacer_rows=()):
+        """Read a word. A read is checked when Q holds its complement."""
+        expected = self.memory[word]
+        if self.q != complement(expected) and spacer_rows is not None:
+            self._spacer(complement(expected), avoid=row_of(word))
+        checked = self.q == complement(expected)
+        cycle = self._add("read", word, expected, checked=checked, q_before=self.q)
+        self.q = expected
+        return cycle
+
+    def _spacer(self, value, avoid):
+        for word in range(WORDS):
+            if row_of(word) != avoid and self.memory[word] == value:
+                self._add("read", word, value, checked=self.q == complement(value),
+                          q_before=self.q)
+                self.q = value
+                return
+        raise ValueError(f"no word holds {value:#x} outside row {avoid}")
+
+    @property
+    def stop_ns(self):
+        return self.time_ns + 2.0
+
+
+# --------------------------------------------------------------------------
+# Stimulus
+# --------------------------------------------------------------------------
+
+def _pwl(points):
+    text = " ".join(f"{t:.3f}n {v}" for t, v in points)
+    return f"pwl({text})"
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def stimulus(schedule):
+    """PWL sources for clk, ce, we, a0..a5 and d0..d3."""
+    names = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{b}" for b in range(BITS)]
+    values = {name: [(0.0, 0)] for name in names}
+    clock = [(0.0, 0)]
+
+    def set_input(name, bit, at_ns):
+        last = values[name][-1][1]
+        if bit != last:
+            values[name].append((at_ns, last))
+            values[name].append((at_ns + EDGE_NS, bit))
+
+    for cycle in schedule.cycles:
+        edge = cycle["edge_ns"]
+        setup = edge - PERIOD_NS / 2
+        if cycle["kind"] == "sleep":
+            set_input("ce", 0, setup)
+            continue
+        access = cycle["kind"] in ("read", "write")
+        set_input("ce", int(access), setup)
+        set_input("we", int(cycle["kind"] == "write"), setup)
+        for i in range(6):
+            set_input(f"a{i}", (cycle["word"] >> i) & 1, setup)
+        if cycle["kind"] == "write":
+            for b in range(BITS):
+                set_input(f"d{b}", (cycle["data"] >> b) & 1, setup)
+        clock += [(edge, 0), (edge + EDGE_NS, 1),
+                  (edge + PERIOD_NS / 2, 1), (edge + PERIOD_NS / 2 + EDGE_NS, 0)]
+
+    lines = ["* stimulus, each through a kit buffer"]
+    sources = [("clk", clock)] + [(name, values[name]) for name in names]
+    for name, points in sources:
+        shown = [(t, _level(v)) for t, v in points]
+        lines.append(f"v{name} {name}_s 0 {_pwl(shown)}")
+        lines.append(f"xb{name} {name}_s 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+# --------------------------------------------------------------------------
+# Deck
+# --------------------------------------------------------------------------
+
+def cell_node(row, column, side):
+    return f"x1.xarr.xcol{column}.xcell{row}.{side}"
+
+
+def rail_node(column):
+    return f"x1.xarr.xcol{column}.vcell"
+
+
+def initial_conditions(schedule):
+    """Low node of every cell at 0 V, and Q's latch at its starting word."""
+    lines = ["* settled state: each cell's low node only"]
+    for word, value in enumerate(schedule.initial):
+        for b in range(BITS):
+            low = "qb" if (value >> b) & 1 else "q"
+            node = cell_node(row_of(word), column_of(word, b), low)
+            lines.append(f".ic v({node})=0")
+    lines.append("")
+    lines.append("* output latches start at the word before the first read")
+    for b in range(BITS):
+        bit = (schedule.q_start >> b) & 1
+        lines.append(f".ic v(x1.xout{b}.qi)={{{'vdd' if bit else '0'}}} "
+                     f"v(x1.xout{b}.qbi)={{{'0' if bit else 'vdd'}}}")
+    return lines
+
+
+def header(title):
+    return [
+        f"* {title}",
+        ".include spice/column.sp",
+        ".include spice/array.sp",
+        ".include spice/nunas_macro.sp",
+        "",
+        "* supplies",
+        "* The macro has its own source, so its energy excludes the bench's",
+        "* input buffers and output load.",
+        "vdd       vdd       0 {vdd}",
+        "vdd_bench vdd_bench 0 {vdd}",
+        "",
+        "x1 clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 nunas_macro",
+        "",
+        "* output load",
+    ] + [
+        f"cq{b} q{b} 0 10f\nxl{b} q{b} 0 0 vdd_bench vdd_bench ql{b} sky130_fd_sc_hd__inv_4"
+        for b in range(BITS)
+    ] + [""]
+
+
+def saved_waves():
+    """Vectors that the checking script reads, in file order."""
+    return ([f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vdd)"]
+            + [f"v(x1.wl{r})" for r in range(ROWS)]
+            + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)])
+
+
+def control_block(schedule, resolved_ns):
+    """Transient, settled-state checks, cell states and the wave file."""
+    cells = [(row, column) for column in range(SELECTS * BITS) for row in range(ROWS)]
+    saved = saved_waves() + [f"v({cell_node(r, c, s)})" for r, c in cells for s in ("q", "qb")]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved),
+             f"tran 1n {schedule.stop_ns:.1f}n 0 5n", ""]
+
+    lines += ["* operating point: supply and rails",
+              "let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3"]
+    for column in range(SELECTS * BITS):
+        rail = f"v({rail_node(column)})[0]"
+        lines.append(f"let bad = bad + ({rail} lt 0.5) + ({rail} gt v(vdd)[0] + 0.05)")
+    lines += ["if bad gt 0", "  echo \"operating point not settled\"", "  quit 1", "end", ""]
+
+    lines += [f"* cell states just before the first access",
+              f"let before = time lt {resolved_ns}e-9",
+              "let k = mean(before) * length(before)",
+              "let rmin = 1",
+              "let unresolved = 0"]
+    for row, column in cells:
+        q, qb = cell_node(row, column, "q"), cell_node(row, column, "qb")
+        lines += [f"let r = abs(v({q})[k] - v({qb})[k]) / v({rail_node(column)})[k]",
+                  "let unresolved = unresolved + (r lt 0.5)",
+                  "if r lt rmin", "  let rmin = r", "end"]
+    lines += ["print rmin unresolved > cells.txt", "",
+              "* waves for the checking script",
+              "wrdata waves.txt " + " ".join(saved_waves()),
+              ".endc", ".end"]
+    return lines
+
+
+def schedule_record(schedule, **extra):
+    cycles = []
+    for cycle in schedule.cycles:
+        record = dict(cycle)
+        if cycle["kind"] in ("read", "write"):
+            record["row"] = row_of(cycle["word"])
+            record["columns"] = [column_of(cycle["word"], b) for b in range(BITS)]
+        cycles.append(record)
+    return dict(period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
+                columns=SELECTS * BITS, waves=saved_waves(), cycles=cycles, **extra)
+
+
+def function_schedule():
+    """Pattern of the write-then-read bench, starting from the settled state."""
+    select = [(r + r // SELECTS) % SELECTS for r in range(ROWS)]
+    coverage = [r * SELECTS + select[r] for r in range(ROWS)]
+
+    # Initial words alternate X, ~X along each row, with X chosen so that
+    # every coverage word starts at the complement of what is written to it.
+    written = [0x5 if r % 2 == 0 else 0xA for r in range(ROWS)]
+    initial = []
+    for r in range(ROWS):
+        start = complement(written[r])
+        base = start if select[r] % 2 == 0 else complement(start)
+        initial += [base if s % 2 == 0 else complement(base) for s in range(SELECTS)]
+
+    schedule = Schedule(initial, q_start=complement(initial[0]))
+    schedule.sleep(1000.0)
+
+    # retention column first, then its row's half-selected words
+    for word in range(SELECTS):
+        schedule.read(word)
+
+    # every row and select, both values of every bit
+    for r in range(ROWS):
+        schedule.write(coverage[r], written[r])
+    for r in list(range(1, ROWS)) + [0]:
+        schedule.read(coverage[r])
+
+    # 50 back-to-back accesses to word 37, then the rest of its row
+    burst = 37
+    value = complement(schedule.q)
+    for _ in range(25):
+        schedule.write(burst, value)
+        schedule.read(burst)
+        value = complement(value)
+    for word in range(row_of(burst) * SELECTS, (row_of(burst) + 1) * SELECTS):
+        if word != burst:
+            schedule.read(word)
+
+    # written column held 1 us in sleep
+    held = 22
+    schedule.write(held, complement(schedule.memory[held]))
+    schedule.read(held)
+    schedule._spacer(complement(schedule.memory[held]), avoid=row_of(held))
+    schedule.sleep(1000.0)
+    schedule.read(held)
+    return schedule
+
+
+def function_deck():
+    schedule = function_schedule()
+    first = next(c for c in schedule.cycles if c["kind"] == "read")
+    lines = header("function.sp  write-then-read pattern of the whole macro")
+    lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
+    lines += control_block(schedule, first["edge_ns"])
+    record = schedule_record(schedule, retention_columns=[column_of(0, b) for b in range(BITS)])
+    return lines, record
+
+
+def write_deck(name, lines, record):
+    (HERE / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    (HERE / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def main():
+    write_deck("function", *function_deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# macro_check.py  figures of the whole-macro benches from their waves
+# ==========================================================================
+"""Reads a schedule (benches/NAME.json) and the run's waves.txt and cells.txt.
+
+Usage: macro_check.py SCHEDULE [RUN_DIR]
+
+Prints the bench's figures as "name = number". Any missing file, column or
+event is an error: the script exits non-zero and prints no figure.
+"""
+
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class CheckError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Reading
+# --------------------------------------------------------------------------
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file with one time scale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    with path.open() as handle:
+        heading = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise CheckError(f"{path}: {error}") from error
+    if not heading or heading[0] != "time":
+        raise CheckError(f"{path}: no time column")
+    if data.shape[0] < 2 or data.shape[1] != len(heading):
+        raise CheckError(f"{path}: {data.shape} does not match its {len(heading)} names")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise CheckError(f"{path}: values not finite or time not increasing")
+    columns = {name: data[:, i] for i, name in enumerate(heading)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise CheckError(f"{path}: no column {missing[0]}")
+    return columns
+
+
+def read_figures(path):
+    """Lines 'name = number' written by ngspice's print."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError as error:
+            raise CheckError(f"{path}: cannot read '{line}'") from error
+        if not sep:
+            raise CheckError(f"{path}: cannot read '{line}'")
+    return figures
+
+
+# --------------------------------------------------------------------------
+# Waveform measures
+# --------------------------------------------------------------------------
+
+def value_at(time, wave, at):
+    if at < time[0] or at > time[-1]:
+        raise CheckError(f"time {at:.3e} s lies outside the run")
+    return float(np.interp(at, time, wave))
+
+
+def rising_crossing(time, wave, level, start, stop):
+    """First time in [start, stop] at which the wave rises through level."""
+    inside = (time >= start) & (time <= stop)
+    index = np.nonzero(inside)[0]
+    if index.size < 2:
+        return None
+    above = wave[index] >= level
+    if above[0]:
+        return None
+    rise = np.nonzero(above)[0]
+    if rise.size == 0:
+        return None
+    j = index[rise[0]]
+    t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def crossing(time, wave, level, start, stop):
+    """First time in [start, stop] at which the wave passes level, either way."""
+    inside = (time >= start) & (time <= stop)
+    index = np.nonzero(inside)[0]
+    if index.size < 2:
+        return None
+    side = wave[index] >= level
+    change = np.nonzero(side != side[0])[0]
+    if change.size == 0:
+        return None
+    j = index[change[0]]
+    t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def energy(time, voltage, current, start, stop):
+    """Energy drawn from a source between two times (current into its + end)."""
+    inside = (time >= start) & (time <= stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    power = -np.interp(t, time, voltage) * np.interp(t, time, current)
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(t)))
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def access_figures(schedule, waves):
+    """Rails at each wordline rise, restore margin after a sleep."""
+    ns = 1e-9
+    time, vdd = waves["time"], waves["v(vdd)"][0]
+    half, restored = vdd / 2, vdd - 0.05
+    rails = [waves[f"v(x1.xarr.xcol{c}.vcell)"] for c in range(schedule["columns"])]
+    figures = dict(restore_violations=0, halfsel_rail_min_v=vdd,
+                   restore_margin_ns=None, wordline_delay_max_ns=0.0)
+    after_sleep = True
+    for cycle in schedule["cycles"]:
+        if cycle["kind"] == "sleep":
+            after_sleep = True
+            continue
+        edge = cycle["edge_ns"] * ns
+        period = schedule["period_ns"] * ns
+        wordline = waves[f"v(x1.wl{cycle['row']})"]
+        rise = rising_crossing(time, wordline, half, edge, edge + period / 2)
+        if rise is None:
+            raise CheckError(f"wordline {cycle['row']} never rose after {cycle['edge_ns']} ns")
+        figures["wordline_delay_max_ns"] = max(figures["wordline_delay_max_ns"], (rise - edge) / ns)
+        for column, rail in enumerate(rails):
+            level = value_at(time, rail, rise)
+            if column in cycle["columns"]:
+                figures["restore_violations"] += int(level < restored)
+            else:
+                figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], level)
+        if after_sleep:
+            for column in cycle["columns"]:
+                ready = rising_crossing(time, rails[column], restored, edge, edge + period)
+                # a rail that never gets there counts the whole cycle against it
+                margin = (rise - (ready if ready is not None else edge + period)) / ns
+                if figures["restore_margin_ns"] is None or margin < figures["restore_margin_ns"]:
+                    figures["restore_margin_ns"] = margin
+        after_sleep = False
+    return figures
+
+
+def read_errors(schedule, waves):
+    """Bit errors of checked reads: Q must toggle from the complement."""
+    ns = 1e-9
+    time, vdd = waves["time"], waves["v(vdd)"][0]
+    errors = checked = 0
+    for cycle in schedule["cycles"]:
+        if cycle["kind"] != "read" or not cycle["checked"]:
+            continue
+        edge = cycle["edge_ns"] * ns
+        for bit in range(schedule["bits"]):
+            q = waves[f"v(q{bit})"]
+            expected = (cycle["data"] >> bit) & 1
+            before = value_at(time, q, edge - 0.05 * ns) > vdd / 2
+            after = value_at(time, q, edge + schedule["sample_ns"] * ns) > vdd / 2
+            errors += int(after != expected) + int(before != (not expected))
+            checked += 1
+    return errors, checked
+
+
+def retention_figures(schedule, waves):
+    ns = 1e-9
+    time = waves["time"]
+    first = next(c for c in schedule["cycles"] if c["kind"] == "read")
+    end_time = first["edge_ns"] * ns - 0.1 * ns
+    rails = {c: waves[f"v(x1.xarr.xcol{c}.vcell)"] for c in range(schedule["columns"])}
+    starts = {c: float(rails[c][0]) for c in schedule["retention_columns"]}
+    ends = {c: value_at(time, rails[c], end_time) for c in schedule["retention_columns"]}
+    rise_errors = sum(int(ends[c] - starts[c] > 0.020) for c in starts)
+    c0 = schedule["retention_columns"][0]
+    return dict(hold_rail_start_v=starts[c0], hold_rail_end_v=ends[c0],
+                settled_rail_min_v=min(float(r[0]) for r in rails.values())), rise_errors
+
+
+def function_figures(schedule, waves, cells):
+    errors, checked = read_errors(schedule, waves)
+    held, rise_errors = retention_figures(schedule, waves)
+    access = access_figures(schedule, waves)
+    unresolved = int(cells["unresolved"])
+    figures = dict(errors=errors + rise_errors + unresolved, checked_bits=checked,
+                   resolved_min=cells["rmin"], unresolved_cells=unresolved)
+    figures.update(held)
+    figures.update(access)
+    figures["halfsel_sag_mv"] = 1000 * (held["settled_rail_min_v"] - access["halfsel_rail_min_v"])
+    return figures
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise CheckError("usage: macro_check.py SCHEDULE [RUN_DIR]")
+    schedule = json.loads(pathlib.Path(argv[1]).read_text())
+    run = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    names = ["time"] + schedule["waves"]
+    waves = read_waves(run / "waves.txt", names)
+    cells = read_figures(run / "cells.txt")
+    for key in ("rmin", "unresolved"):
+        if key not in cells:
+            raise CheckError(f"cells.txt has no {key}")
+    figures = function_figures(schedule, waves, cells)
+    for name, value in figures.items():
+        if value is None:
+            raise CheckError(f"no value for {name}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (CheckError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"macro_check: {error}", file=sys.stderr)
+        sys.exit(1)
