@@ -197,7 +197,7 @@ def header(title):
 
 def saved_waves():
     """Vectors that the checking script reads, in file order."""
-    return ([f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vdd)"]
+    return ([f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vdd)", "v(clk)"]
             + [f"v(x1.wl{r})" for r in range(ROWS)]
             + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)])
 
@@ -300,8 +300,119 @@ def function_deck():
     lines = header("function.sp  write-then-read pattern of the whole macro")
     lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
     lines += control_block(schedule, first["edge_ns"])
-    record = schedule_record(schedule, retention_columns=[column_of(0, b) for b in range(BITS)])
+    record = schedule_record(schedule, bench="function",
+                             retention_columns=[column_of(0, b) for b in range(BITS)])
     return lines, record
+
+
+def access_deck():
+    """First read after a sleep: bits 0 and 2 read 1, bits 1 and 3 read 0."""
+    initial = [0x5 if (w + row_of(w)) % 2 == 0 else 0xA for w in range(WORDS)]
+    word = 0
+    schedule = Schedule(initial, q_start=complement(initial[word]))
+    schedule.sleep(LEAD_NS)
+    schedule.read(word)
+    lines = header("access.sp  clock to Q of the first read after a sleep")
+    lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
+    lines += control_block(schedule, schedule.cycles[1]["edge_ns"])
+    return lines, schedule_record(schedule, bench="access")
+
+
+ENERGY_CASES = ("w0", "w1", "r0", "r1")
+
+
+def energy_schedules():
+    """Each case is one access from the settled state, then the same in a burst."""
+    initial = [0xF if w % 2 == 0 else 0x0 for w in range(WORDS)]
+    schedules = {}
+    for case in ENERGY_CASES:
+        first, second = (0, 2) if case in ("w0", "r1") else (1, 3)
+        schedule = Schedule(initial, q_start=initial[first])
+        schedule.sleep(LEAD_NS)
+        for word in (first, second):
+            if case[0] == "w":
+                schedule.write(word, 0x0 if case == "w0" else 0xF)
+            else:
+                schedule.read(word, spacer_rows=None)
+        schedules[case] = schedule
+    return schedules
+
+
+def energy_deck():
+    """Four runs from the settled state, chosen by the parameter 'case'."""
+    schedules = energy_schedules()
+    base = schedules[ENERGY_CASES[0]]
+    lines = header("energy.sp  energy of W0, W1, R0 and R1 after a sleep")
+
+    # every case has the same cycle times, so each source only needs its
+    # levels as parameters
+    per_case = {case: stimulus(schedules[case]) for case in ENERGY_CASES}
+    params = {}
+    shared = []
+    for index, line in enumerate(per_case[ENERGY_CASES[0]]):
+        if not line.startswith("v"):
+            shared.append(line)
+            continue
+        name = line.split()[0][1:]
+        points = {case: _points(per_case[case][index]) for case in ENERGY_CASES}
+        times = sorted({t for case in ENERGY_CASES for t, _ in points[case]})
+        shown = []
+        for k, t in enumerate(times):
+            key = f"{name}_{k}"
+            params[key] = {case: _level_at(points[case], t) for case in ENERGY_CASES}
+            shown.append((t, f"{{vdd*{key}}}"))
+        shared.append(f"v{name} {name}_s 0 {_pwl(shown)}")
+    lines += [".param " + " ".join(f"{k}={v[ENERGY_CASES[0]]}" for k, v in params.items())]
+    lines += shared + [""]
+
+    lines.append("* settled state: each cell's low node only")
+    for word, value in enumerate(base.initial):
+        for b in range(BITS):
+            low = "qb" if (value >> b) & 1 else "q"
+            lines.append(f".ic v({cell_node(row_of(word), column_of(word, b), low)})=0")
+    lines.append(".param " + " ".join(
+        f"q{b}_start={(schedules[ENERGY_CASES[0]].q_start >> b) & 1}" for b in range(BITS)))
+    for b in range(BITS):
+        lines.append(f".ic v(x1.xout{b}.qi)={{vdd*q{b}_start}} v(x1.xout{b}.qbi)={{vdd*(1-q{b}_start)}}")
+    lines.append("")
+
+    stop = base.stop_ns
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for case in ENERGY_CASES:
+        schedule = schedules[case]
+        control.append(f"* case {case}")
+        for key, values in params.items():
+            control.append(f"alterparam {key}={values[case]}")
+        for b in range(BITS):
+            control.append(f"alterparam q{b}_start={(schedule.q_start >> b) & 1}")
+        control += ["reset",
+                    "save " + " ".join(saved_waves()),
+                    f"tran 1n {stop:.1f}n 0 5n",
+                    "let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3"]
+        for column in range(SELECTS * BITS):
+            rail = f"v({rail_node(column)})[0]"
+            control.append(f"let bad = bad + ({rail} lt 0.5) + ({rail} gt v(vdd)[0] + 0.05)")
+        control += ["if bad gt 0", "  echo \"operating point not settled\"", "  quit 1", "end",
+                    f"wrdata waves_{case}.txt " + " ".join(saved_waves()),
+                    "destroy all", ""]
+    control += [".endc", ".end"]
+    record = dict(bench="energy", period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
+                  columns=SELECTS * BITS, waves=saved_waves(),
+                  cases={case: schedule_record(schedules[case])["cycles"] for case in ENERGY_CASES})
+    return lines + control, record
+
+
+def _points(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(t[:-1]), 0 if v == "0" else 1) for t, v in zip(body[::2], body[1::2])]
+
+
+def _level_at(points, at):
+    level = points[0][1]
+    for t, v in points:
+        if t <= at + 1e-9:
+            level = v
+    return level
 
 
 def write_deck(name, lines, record):
@@ -311,6 +422,8 @@ def write_deck(name, lines, record):
 
 def main():
     write_deck("function", *function_deck())
+    write_deck("access", *access_deck())
+    write_deck("energy", *energy_deck())
 
 
 if __name__ == "__main__":

@@ -151,7 +151,10 @@ def access_figures(schedule, waves):
                 figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], level)
         if after_sleep:
             for column in cycle["columns"]:
-                ready = rising_crossing(time, rails[column], restored, edge, edge + period)
+                if value_at(time, rails[column], edge) >= restored:
+                    ready = edge
+                else:
+                    ready = rising_crossing(time, rails[column], restored, edge, edge + period)
                 # a rail that never gets there counts the whole cycle against it
                 margin = (rise - (ready if ready is not None else edge + period)) / ns
                 if figures["restore_margin_ns"] is None or margin < figures["restore_margin_ns"]:
@@ -206,18 +209,78 @@ def function_figures(schedule, waves, cells):
     return figures
 
 
+def access_time_figures(schedule, waves, cells):
+    """Clock to Q of one read, from the clock at the macro pin."""
+    ns = 1e-9
+    time, vdd = waves["time"], waves["v(vdd)"][0]
+    read = next(c for c in schedule["cycles"] if c["kind"] == "read")
+    edge = read["edge_ns"] * ns
+    clock = rising_crossing(time, waves["v(clk)"], vdd / 2, edge - ns, edge + ns)
+    if clock is None:
+        raise CheckError("no clock edge at the macro pin")
+    delays = {0: [], 1: []}
+    errors = 0
+    for bit in range(schedule["bits"]):
+        expected = (read["data"] >> bit) & 1
+        q = waves[f"v(q{bit})"]
+        settled = value_at(time, q, edge + schedule["sample_ns"] * ns) > vdd / 2
+        errors += int(settled != expected)
+        passed = crossing(time, q, vdd / 2, clock, edge + schedule["sample_ns"] * ns)
+        if passed is None:
+            raise CheckError(f"Q{bit} never toggled")
+        delays[expected].append((passed - clock) / ns)
+    if not delays[0] or not delays[1]:
+        raise CheckError("the read must hold both values")
+    figures = dict(tacc_ns=max(delays[0] + delays[1]), tacc_read0_ns=max(delays[0]),
+                   tacc_read1_ns=max(delays[1]), errors=errors,
+                   resolved_min=cells["rmin"], unresolved_cells=int(cells["unresolved"]))
+    access = access_figures(schedule, waves)
+    figures.update(restore_margin_ns=access["restore_margin_ns"],
+                   restore_violations=access["restore_violations"],
+                   wordline_delay_ns=access["wordline_delay_max_ns"])
+    return figures
+
+
+def energy_figures(schedule, run):
+    """Energy of each case's first access and of the same access in a burst."""
+    ns = 1e-9
+    period = schedule["period_ns"] * ns
+    figures, first, burst = {}, [], []
+    for case, cycles in schedule["cases"].items():
+        waves = read_waves(run / f"waves_{case}.txt", ["time", "v(vdd)", "i(vdd)"])
+        accesses = [c for c in cycles if c["kind"] in ("read", "write")]
+        if len(accesses) != 2:
+            raise CheckError(f"case {case} needs two accesses")
+        joules = [energy(waves["time"], waves["v(vdd)"], waves["i(vdd)"],
+                         c["edge_ns"] * ns, c["edge_ns"] * ns + period) for c in accesses]
+        if joules[0] <= 0:
+            raise CheckError(f"case {case} draws no energy")
+        figures[f"epa_{case}_pj"] = joules[0] * 1e12
+        first.append(joules[0])
+        burst.append(joules[1])
+    figures["epa_pj"] = 1e12 * sum(first) / len(first)
+    figures["burst_epa_pj"] = 1e12 * sum(burst) / len(burst)
+    return figures
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         raise CheckError("usage: macro_check.py SCHEDULE [RUN_DIR]")
     schedule = json.loads(pathlib.Path(argv[1]).read_text())
     run = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    names = ["time"] + schedule["waves"]
-    waves = read_waves(run / "waves.txt", names)
-    cells = read_figures(run / "cells.txt")
-    for key in ("rmin", "unresolved"):
-        if key not in cells:
-            raise CheckError(f"cells.txt has no {key}")
-    figures = function_figures(schedule, waves, cells)
+    bench = schedule.get("bench")
+    if bench == "energy":
+        figures = energy_figures(schedule, run)
+    elif bench in ("function", "access"):
+        waves = read_waves(run / "waves.txt", ["time"] + schedule["waves"])
+        cells = read_figures(run / "cells.txt")
+        for key in ("rmin", "unresolved"):
+            if key not in cells:
+                raise CheckError(f"cells.txt has no {key}")
+        measure = function_figures if bench == "function" else access_time_figures
+        figures = measure(schedule, waves, cells)
+    else:
+        raise CheckError(f"unknown bench {bench}")
     for name, value in figures.items():
         if value is None:
             raise CheckError(f"no value for {name}")

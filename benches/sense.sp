@@ -1,0 +1,293 @@
+* ==========================================================================
+* sense.sp  reads of one column slice through the control path
+* ==========================================================================
+
+.include spice/column.sp
+
+* --------------------------------------------------------------------------
+* Supply and stimulus
+* --------------------------------------------------------------------------
+
+vdd vdd 0 {vdd}
+
+* clock, rising at 5, 25, 45 and 65 ns
+vclk clk_s 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd}
++ 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
++ 75n {vdd} 75.1n 0)
+xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* access enable
+vce ce_s 0 pwl(0 0 1n 0 1.1n {vdd})
+xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
+
+* column select 1, 2, 1, 2, changed at the falling edges
+va0 a0_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
+va1 a1_s 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd})
+xba0 a0_s 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
+xba1 a1_s 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
+
+* held inputs: row 9 (A[5:2] = 1001), reads only, write data 0
+vhigh high_s 0 {vdd}
+vlow  low_s  0 0
+xbhigh high_s 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xblow  low_s  0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
+
+* --------------------------------------------------------------------------
+* Control and decode
+* --------------------------------------------------------------------------
+
+xclk  clk 0 0 vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
+xctrl clk_i ce low pre_b wlen csen refill sae wen vdd 0 ctrl
+
+* row path
+xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
+xpdb low high wlen pb0 pb1 pb2 pb3 vdd 0 predecoder
+xwl9 pa1 pb2 wl9 vdd 0 wl_driver
+
+* predecoder outputs without their drivers
+cpa0 pa0 0 2f
+cpa2 pa2 0 2f
+cpa3 pa3 0 2f
+cpb0 pb0 0 2f
+cpb1 pb1 0 2f
+cpb3 pb3 0 2f
+
+xcd a0 a1 csen refill hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
++ sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder
+
+* --------------------------------------------------------------------------
+* Bit slice
+* --------------------------------------------------------------------------
+
+xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 sel0 sel_b0 pre_b dl dlb vdd 0 column
+xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b dl dlb vdd 0 column
+xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b dl dlb vdd 0 column
+xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 sel3 sel_b3 pre_b dl dlb vdd 0 column
+
+xwd  dl dlb low high wen 0 write_driver
+xsa  dl dlb sae pre_b sq sqb vdd 0 sense_amp
+xout sq sqb q vdd 0 out_latch
+
+* output load
+cq    q 0 10f
+xload q 0 0 vdd vdd qload sky130_fd_sc_hd__inv_4
+
+* wire loads of the array
+cwl9  wl9    0 9f
+chdr0 hdr_b0 0 16f
+chdr1 hdr_b1 0 16f
+chdr2 hdr_b2 0 16f
+chdr3 hdr_b3 0 16f
+csel0 sel0   0 16f
+csel1 sel1   0 16f
+csel2 sel2   0 16f
+csel3 sel3   0 16f
+cslb0 sel_b0 0 16f
+cslb1 sel_b1 0 16f
+cslb2 sel_b2 0 16f
+cslb3 sel_b3 0 16f
+cpre  pre_b  0 20f
+cdl   dl     0 8f
+cdlb  dlb    0 8f
+
+* --------------------------------------------------------------------------
+* Stored data
+* --------------------------------------------------------------------------
+* Row 9 holds 0 1 0 1 across selects 0 to 3, and every other cell of a
+* column holds the complement of its row 9 cell, so that the unselected
+* cells leak against the split. Each cell is set on its low node only.
+* The output latch starts at 0, the complement of the first read.
+
+.ic v(xcol0.xcell0.qb)=0  v(xcol0.xcell1.qb)=0  v(xcol0.xcell2.qb)=0  v(xcol0.xcell3.qb)=0
++   v(xcol0.xcell4.qb)=0  v(xcol0.xcell5.qb)=0  v(xcol0.xcell6.qb)=0  v(xcol0.xcell7.qb)=0
++   v(xcol0.xcell8.qb)=0  v(xcol0.xcell9.q)=0   v(xcol0.xcell10.qb)=0 v(xcol0.xcell11.qb)=0
++   v(xcol0.xcell12.qb)=0 v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.qb)=0 v(xcol0.xcell15.qb)=0
+.ic v(xcol1.xcell0.q)=0   v(xcol1.xcell1.q)=0   v(xcol1.xcell2.q)=0   v(xcol1.xcell3.q)=0
++   v(xcol1.xcell4.q)=0   v(xcol1.xcell5.q)=0   v(xcol1.xcell6.q)=0   v(xcol1.xcell7.q)=0
++   v(xcol1.xcell8.q)=0   v(xcol1.xcell9.qb)=0  v(xcol1.xcell10.q)=0  v(xcol1.xcell11.q)=0
++   v(xcol1.xcell12.q)=0  v(xcol1.xcell13.q)=0  v(xcol1.xcell14.q)=0  v(xcol1.xcell15.q)=0
+.ic v(xcol2.xcell0.qb)=0  v(xcol2.xcell1.qb)=0  v(xcol2.xcell2.qb)=0  v(xcol2.xcell3.qb)=0
++   v(xcol2.xcell4.qb)=0  v(xcol2.xcell5.qb)=0  v(xcol2.xcell6.qb)=0  v(xcol2.xcell7.qb)=0
++   v(xcol2.xcell8.qb)=0  v(xcol2.xcell9.q)=0   v(xcol2.xcell10.qb)=0 v(xcol2.xcell11.qb)=0
++   v(xcol2.xcell12.qb)=0 v(xcol2.xcell13.qb)=0 v(xcol2.xcell14.qb)=0 v(xcol2.xcell15.qb)=0
+.ic v(xcol3.xcell0.q)=0   v(xcol3.xcell1.q)=0   v(xcol3.xcell2.q)=0   v(xcol3.xcell3.q)=0
++   v(xcol3.xcell4.q)=0   v(xcol3.xcell5.q)=0   v(xcol3.xcell6.q)=0   v(xcol3.xcell7.q)=0
++   v(xcol3.xcell8.q)=0   v(xcol3.xcell9.qb)=0  v(xcol3.xcell10.q)=0  v(xcol3.xcell11.q)=0
++   v(xcol3.xcell12.q)=0  v(xcol3.xcell13.q)=0  v(xcol3.xcell14.q)=0  v(xcol3.xcell15.q)=0
+.ic v(xout.qi)=0 v(xout.qbi)={vdd}
+
+.control
+set num_threads=1
+
+* A failed operating point must stop the run. The fallback to a transient
+* from zero would leave the cells wherever its ramp ended.
+optran 1 1 1 0 10u 0
+
+save v(vdd) v(q) v(sae) v(dl) v(dlb) v(wl9) v(pre_b)
+save v(hdr_b0) v(hdr_b1) v(hdr_b2) v(hdr_b3)
+foreach c 0 1 2 3
+  save v(xcol{$c}.vcell)
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xcol{$c}.xcell{$r}.q) v(xcol{$c}.xcell{$r}.qb)
+  end
+end
+
+tran 50p 81n 0 0.5n
+
+* transient reached its end
+strcmp fresh "$curplot" "tran1"
+if $fresh <> 0
+  echo "sense: the transient did not run"
+  quit 1
+end
+let finish = vecmax(time)
+if finish < 80.9n
+  echo "sense: the transient stopped at $&finish s"
+  quit 1
+end
+
+let supply = v(vdd)
+let supply = supply[0]
+let half   = supply / 2
+set half   = "$&half"
+let first  = time lt 4.9n
+let k      = mean(first) * length(first) - 1
+let last   = length(time) - 1
+
+* --------------------------------------------------------------------------
+* Settled state
+* --------------------------------------------------------------------------
+* Every rail must start below vdd, as the diode holds it, and stay put
+* until the first access. The control path must start at rest.
+
+let unsettled = 0
+let rails     = vector(4)
+let drifts    = vector(4)
+foreach c 0 1 2 3
+  let rail        = v(xcol{$c}.vcell)
+  let rails[$c]   = rail[0]
+  let drifts[$c]  = abs(rail[k] - rail[0])
+  let unsettled   = unsettled + (rail[0] gt supply - 0.1) + (rail[0] lt 0.5)
+  let select      = v(hdr_b{$c})
+  let unsettled   = unsettled + (select[0] lt 0.9 * supply)
+end
+let unsettled = unsettled + (vecmax(drifts) gt 5m)
+let rest      = v(sae)
+let unsettled = unsettled + (rest[0] gt 0.1 * supply)
+let rest      = v(wl9)
+let unsettled = unsettled + (rest[0] gt 0.1 * supply)
+let rest      = v(pre_b)
+let unsettled = unsettled + (rest[0] gt 0.1 * supply)
+if unsettled > 0
+  echo "sense: the first point is not the settled retention state"
+  print rails drifts
+  quit 1
+end
+
+* cells resolved before the first access, and kept to the end
+let resolution = vector(64)
+let flipped    = 0
+foreach c 0 1 2 3
+  let rail = v(xcol{$c}.vcell)
+  let odd  = ($c eq 1) + ($c eq 3)
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let true_node = v(xcol{$c}.xcell{$r}.q)
+    let comp_node = v(xcol{$c}.xcell{$r}.qb)
+    let resolution[16 * $c + $r] = abs(true_node[k] - comp_node[k]) / rail[k]
+    let stored  = ($r eq 9) eq odd
+    let flipped = flipped + ((true_node[last] gt comp_node[last]) ne stored)
+  end
+end
+let resolved_min = vecmin(resolution)
+if resolved_min < 0.5
+  echo "sense: a cell is unresolved at the start, |q - qb| / vcell = $&resolved_min"
+  quit 1
+end
+
+* --------------------------------------------------------------------------
+* Reads
+* --------------------------------------------------------------------------
+* Read n follows the clock edge at 5 + 20 (n - 1) ns and returns 1, 0, 1, 0.
+* Q must hold the complement 50 ps before the edge and the data 15 ns
+* after it. The split is taken towards the data, so a wrong split is
+* negative.
+
+let splits  = vector(4)
+let sensing = vector(4)
+let resolve = vector(4)
+let errors  = 0
+foreach n 1 2 3 4
+  let data  = ($n eq 1) + ($n eq 3)
+  let edge  = 5n + 20n * ($n - 1)
+  let early = edge - 50p
+  let check = edge + 15n
+  set early = "$&early"
+  set check = "$&check"
+
+  let q_before = -1
+  let q_after  = -1
+  let t_sae    = -1
+  let t_wl     = -1
+  let dl_sae   = -1
+  let dlb_sae  = -1
+  meas tran q_before find v(q) at=$early > /dev/null
+  meas tran q_after  find v(q) at=$check > /dev/null
+  meas tran t_sae    when v(sae)=$half rise=$n > /dev/null
+  meas tran t_wl     when v(wl9)=$half rise=$n > /dev/null
+  meas tran dl_sae   find v(dl)  when v(sae)=$half rise=$n > /dev/null
+  meas tran dlb_sae  find v(dlb) when v(sae)=$half rise=$n > /dev/null
+  let missed = (q_before eq -1) + (q_after eq -1) + (dl_sae eq -1) + (dlb_sae eq -1)
+  let missed = missed + (t_sae lt edge) + (t_sae gt check) + (t_wl lt edge) + (t_wl gt t_sae)
+  if missed > 0
+    echo "sense: read $n has no sense enable or wordline in its cycle"
+    quit 1
+  end
+
+  let wrong  = ((q_after gt half) ne data) + ((q_before gt half) eq data)
+  let errors = errors + (wrong gt 0)
+  let splits[$n - 1]  = 1000 * (2 * data - 1) * (dl_sae - dlb_sae)
+  let sensing[$n - 1] = 1e9 * (t_sae - t_wl)
+
+  * A Q that never moves is charged the whole window.
+  set from = "$&t_sae"
+  let t_q = -1
+  meas tran t_q when v(q)=$half cross=1 td=$from > /dev/null
+  if t_q < 0
+    let t_q = check
+  end
+  if t_q > check
+    let t_q = check
+  end
+  let resolve[$n - 1] = 1e9 * (t_q - t_sae)
+end
+
+* --------------------------------------------------------------------------
+* Figures
+* --------------------------------------------------------------------------
+
+let split_mv       = vecmin(splits)
+let split_read1_mv = splits[0]
+if splits[2] < split_read1_mv
+  let split_read1_mv = splits[2]
+end
+let split_read0_mv = splits[1]
+if splits[3] < split_read0_mv
+  let split_read0_mv = splits[3]
+end
+let sense_delay_ns = vecmin(sensing)
+let resolve_ns     = vecmax(resolve)
+let rail_v         = vecmin(rails)
+
+echo "errors = $&errors"
+echo "checked_bits = 4"
+echo "split_mv = $&split_mv"
+echo "split_read1_mv = $&split_read1_mv"
+echo "split_read0_mv = $&split_read0_mv"
+echo "sense_delay_ns = $&sense_delay_ns"
+echo "resolve_ns = $&resolve_ns"
+echo "resolved_min = $&resolved_min"
+echo "rail_v = $&rail_v"
+echo "flipped_cells = $&flipped"
+.endc
+
+.end
