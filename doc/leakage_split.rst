@@ -1,0 +1,85 @@
+=======================================
+NUNAS Leakage Split and Cell Sizing
+=======================================
+
+1. Leakage split of one cell
+============================
+
+The cell's leakage was split by path before the cell and the header were
+sized. The testbench (benches/split.sp) holds one cell storing 1 with its
+bitlines at ``vcell`` and its n-well at 1.8 V, and sweeps ``vcell`` from
+1.8 V down to 1.0 V at tt, 1.8 V and 70 C. The cell for this run had
+pull-ups of pfet_01v8 0.42/0.30 um, pull-downs of nfet_01v8 2.0/0.15 um
+and access devices of nfet_01v8 0.42/0.15 um. The table gives the
+currents in pA and the share of the full-rail total.
+
+Run: ``signoff sim signoff/nunas.toml split --corner tt --at temp=70``,
+first cell.
+
+======  =========  ===========  =========  ===========  ========  =======
+vcell   pull-down  pull-up      access 0   junctions    total     share
+(V)     (pA)       (pA)         (pA)       (pA)         (pA)      (%)
+======  =========  ===========  =========  ===========  ========  =======
+1.8     13.0       0.79         0.61       2.59         17.01     100
+1.6     --         --           --         --           12.96     76
+1.5     --         --           --         --           11.61     68
+1.4     --         --           --         --           10.49     62
+1.3     --         --           --         --            9.53     56
+1.2     --         --           --         --            8.66     51
+1.1     --         --           --         --            7.87     46
+1.0     6.33       0.003        0.28       0.53          7.14     42
+======  =========  ===========  =========  ===========  ========  =======
+
+The off pull-down carries three quarters of the cell's leakage at full
+rail. It keeps zero gate voltage and no body bias in retention, so it falls
+only through drain-induced barrier lowering, by about 2 % per 100 mV of
+drop. The pull-up falls by two decades over the same range but was small
+to begin with. A 40 % share would need ``vcell`` near 0.95 V at tt 70 C, a
+drop of about 0.85 V, which is more than one diode drop and leaves no
+half-selected read margin at 1.62 V. The retention share of the
+specification is therefore out of reach with this architecture and honest
+devices (section 3).
+
+2. Device bins
+==============
+
+The kit's nfet_01v8 is binned in length and width, and its off current does
+not fall monotonically with length. The table gives the off current per um
+of width at tt, 70 C and 1.8 V drain voltage.
+
+=========  =============  =============  =============
+W (um)     L = 0.15 um    L = 0.18 um    L = 0.20 um
+=========  =============  =============  =============
+0.42       1.46 pA/um     0.18 pA/um     0.97 pA/um
+1.0        3.17 pA/um     0.25 pA/um     0.36 pA/um
+2.0        6.51 pA/um     1.09 pA/um     1.32 pA/um
+3.0        8.08 pA/um     1.64 pA/um     1.90 pA/um
+=========  =============  =============  =============
+
+At W = 0.42 um the 0.25 um bin leaks 2.9 pA/um, sixteen times the 0.18 um
+bin. Run: a scratch ngspice deck of single devices at the tt corner,
+generated from the model header of the retention testbench.
+
+3. Chosen cell and drop window
+==============================
+
+The cell takes its pull-downs and access devices from the 0.18 um bin,
+which cuts the absolute retention current by a factor of two against the
+first cut. The half-selected read ratio comes from pull-down width (3.0 um
+against a 0.42 um access device). The header diode was weakened from
+0.84/0.50 um to 0.42/1.00 um, which moves the retention drop to about
+0.55 V at tt 70 C. A weaker diode still would buy less than 2 % of share
+per halving and costs about 10 mV of read margin at sf, 1.62 V, 0 C, the
+corner that sets the read row.
+
+==========================  ===========  ===========  ===========
+Figure                      tt 70 C      sf 1.62 V    ff 1.98 V
+                                         0 C          70 C
+==========================  ===========  ===========  ===========
+retention rail (V)          1.25         0.95         not run
+half-selected read margin   --           93 mV mean,  --
+                                         12 mV sigma
+==========================  ===========  ===========  ===========
+
+The retention attempts and their figures are in the retention record of
+this folder.

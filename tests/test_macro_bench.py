@@ -1,0 +1,87 @@
+# ==========================================================================
+# test_macro_bench.py  the function pattern covers what it must
+# ==========================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import macro_bench as mb  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def schedule():
+    return mb.function_schedule()
+
+
+def accesses(schedule):
+    return [c for c in schedule.cycles if c["kind"] in ("read", "write")]
+
+
+def test_first_access_reads_the_retention_column_after_a_sleep(schedule):
+    assert schedule.cycles[0]["kind"] == "sleep" and schedule.cycles[0]["length_ns"] >= 1000
+    first = accesses(schedule)[0]
+    assert first["kind"] == "read" and first["word"] == 0 and first["checked"]
+    assert schedule.q_start == mb.complement(first["data"])
+
+
+def test_checked_reads_follow_the_complement(schedule):
+    q = schedule.q_start
+    for cycle in accesses(schedule):
+        if cycle["kind"] == "read":
+            if cycle["checked"]:
+                assert q == mb.complement(cycle["data"])
+            q = cycle["data"]
+
+
+def test_every_row_select_and_bit_value_is_written_and_read(schedule):
+    written = {(mb.row_of(c["word"]), mb.select_of(c["word"]), b, (c["data"] >> b) & 1)
+               for c in accesses(schedule) if c["kind"] == "write" for b in range(mb.BITS)}
+    read = [c for c in accesses(schedule) if c["kind"] == "read" and c["checked"]]
+    assert {r for r, *_ in written} == set(range(mb.ROWS))
+    assert {s for _, s, *_ in written} == set(range(mb.SELECTS))
+    assert {(b, v) for *_, b, v in written} == {(b, v) for b in range(mb.BITS) for v in (0, 1)}
+    assert {mb.row_of(c["word"]) for c in read} == set(range(mb.ROWS))
+
+
+def test_fifty_back_to_back_accesses_to_one_row(schedule):
+    rows = [mb.row_of(c["word"]) for c in accesses(schedule)]
+    longest = run = 1
+    for previous, row in zip(rows, rows[1:]):
+        run = run + 1 if row == previous else 1
+        longest = max(longest, run)
+    assert longest >= 50
+
+
+def test_half_selected_words_are_read_before_any_write():
+    """After the first access and after the burst, the row's other words."""
+    schedule = mb.function_schedule()
+    cycles = accesses(schedule)
+    first_row = [c["word"] for c in cycles[:4]]
+    assert first_row == [0, 1, 2, 3]
+    burst_end = max(i for i, c in enumerate(cycles) if c["word"] == 37)
+    after = [c for c in cycles[burst_end + 1:] if c["kind"] == "read" and mb.row_of(c["word"]) == 9]
+    assert {c["word"] for c in after} == {36, 38, 39}
+    assert all(c["checked"] for c in after)
+    writes = [c for c in cycles[burst_end + 1:] if c["kind"] == "write"]
+    assert all(mb.row_of(c["word"]) != 9 for c in writes)
+
+
+def test_written_column_is_read_after_a_sleep(schedule):
+    kinds = [c["kind"] for c in schedule.cycles]
+    last_sleep = len(kinds) - 1 - kinds[::-1].index("sleep")
+    assert schedule.cycles[last_sleep]["length_ns"] >= 1000
+    final = schedule.cycles[last_sleep + 1]
+    assert final["kind"] == "read" and final["checked"]
+    assert any(c["kind"] == "write" and c["word"] == final["word"]
+               for c in schedule.cycles[:last_sleep])
+
+
+def test_spacer_without_a_complement_word_fails():
+    schedule = mb.Schedule([0x5] * mb.WORDS, q_start=0xA)
+    schedule.read(0)
+    with pytest.raises(ValueError):
+        schedule.read(1)

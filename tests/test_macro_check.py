@@ -1,0 +1,212 @@
+# ==========================================================================
+# test_macro_check.py  known answers for the whole-macro figures
+# ==========================================================================
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "macro_check.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import macro_check  # noqa: E402
+from macro_check import CheckError  # noqa: E402
+
+NS = 1e-9
+VDD = 1.8
+
+
+# --------------------------------------------------------------------------
+# Waveform measures
+# --------------------------------------------------------------------------
+
+def ramp(t0, t1, v0, v1):
+    time = np.linspace(0, 10 * NS, 1001)
+    wave = np.interp(time, [t0, t1], [v0, v1])
+    return time, wave
+
+
+def test_rising_crossing_of_a_ramp():
+    time, wave = ramp(2 * NS, 4 * NS, 0.0, VDD)
+    at = macro_check.rising_crossing(time, wave, VDD / 2, 0, 10 * NS)
+    assert at == pytest.approx(3 * NS, abs=1e-12)
+
+
+def test_rising_crossing_ignores_a_falling_edge():
+    time, wave = ramp(2 * NS, 4 * NS, VDD, 0.0)
+    assert macro_check.rising_crossing(time, wave, VDD / 2, 0, 10 * NS) is None
+
+
+def test_crossing_finds_either_direction():
+    time, wave = ramp(2 * NS, 6 * NS, VDD, 0.0)
+    assert macro_check.crossing(time, wave, VDD / 4, 0, 10 * NS) == pytest.approx(5 * NS, abs=1e-12)
+
+
+def test_energy_of_a_constant_current():
+    time = np.linspace(0, 20 * NS, 201)
+    voltage = np.full_like(time, VDD)
+    current = np.full_like(time, -100e-6)      # 100 uA out of the source
+    joules = macro_check.energy(time, voltage, current, 5 * NS, 15 * NS)
+    assert joules == pytest.approx(VDD * 100e-6 * 10 * NS, rel=1e-9)
+
+
+def test_value_outside_the_run_fails():
+    time, wave = ramp(2 * NS, 4 * NS, 0.0, VDD)
+    with pytest.raises(CheckError):
+        macro_check.value_at(time, wave, 11 * NS)
+
+
+# --------------------------------------------------------------------------
+# Reads, rails and clock to Q
+# --------------------------------------------------------------------------
+
+def read_schedule(words):
+    """Checked reads at 20 ns intervals from 10 ns, one bit wide."""
+    cycles = [dict(kind="read", word=0, data=d, edge_ns=10.0 + 20.0 * k, checked=True,
+                   row=0, columns=[0]) for k, d in enumerate(words)]
+    return dict(bench="function", period_ns=20.0, sample_ns=15.0, bits=1, columns=2,
+                cycles=cycles, retention_columns=[0])
+
+
+def q_wave(time, levels, delay_ns):
+    """Q starts at levels[0] and takes levels[k + 1] delay_ns after edge k."""
+    wave = np.full_like(time, VDD * levels[0])
+    for k, level in enumerate(levels[1:]):
+        wave[time >= (10.0 + 20.0 * k + delay_ns) * NS] = VDD * level
+    return wave
+
+
+def waves_for(schedule, q_levels, delay_ns=3.0, rails=(1.25, 1.25)):
+    time = np.linspace(0, (20.0 * len(schedule["cycles"]) + 15) * NS, 20001)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD),
+             "v(q0)": q_wave(time, q_levels, delay_ns), "v(clk)": np.zeros_like(time)}
+    for column, rail in enumerate(rails):
+        waves[f"v(x1.xarr.xcol{column}.vcell)"] = np.full_like(time, rail)
+    return waves
+
+
+def test_reads_that_toggle_have_no_error():
+    schedule = read_schedule([1, 0, 1])
+    errors, checked = macro_check.read_errors(schedule, waves_for(schedule, [0, 1, 0, 1]))
+    assert (errors, checked) == (0, 3)
+
+
+def test_a_read_that_never_happens_is_two_errors():
+    schedule = read_schedule([1, 0])
+    # Q stays at 1 after the second edge: wrong after, and not the complement before the third
+    errors, _ = macro_check.read_errors(schedule, waves_for(schedule, [0, 1, 1]))
+    assert errors == 1
+    schedule = read_schedule([1, 0, 1])
+    errors, _ = macro_check.read_errors(schedule, waves_for(schedule, [0, 1, 1, 1]))
+    assert errors == 2
+
+
+def test_q_already_at_the_word_is_an_error():
+    schedule = read_schedule([1])
+    errors, _ = macro_check.read_errors(schedule, waves_for(schedule, [1, 1]))
+    assert errors == 1
+
+
+@pytest.mark.parametrize("rails", [(1.25, 1.30), (1.30, 1.25)])
+def test_settled_rail_is_the_lower_in_either_order(rails):
+    schedule = read_schedule([1])
+    held, rise_errors = macro_check.retention_figures(schedule, waves_for(schedule, [0, 1], rails=rails))
+    assert held["settled_rail_min_v"] == pytest.approx(1.25)
+    assert rise_errors == 0
+
+
+def test_rail_that_climbs_over_the_hold_is_an_error():
+    schedule = read_schedule([1])
+    waves = waves_for(schedule, [0, 1])
+    time = waves["time"]
+    waves["v(x1.xarr.xcol0.vcell)"] = 1.25 + 0.03 * time / (9.9 * NS)
+    _, rise_errors = macro_check.retention_figures(schedule, waves)
+    assert rise_errors == 1
+
+
+def access_waves(delays_ns):
+    """One read of word 0b10 at 10 ns: bit 0 reads 0, bit 1 reads 1."""
+    time = np.linspace(0, 30 * NS, 30001)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    waves["v(clk)"] = np.interp(time, [10 * NS, 10.1 * NS], [0, VDD])
+    for bit, (start, delay) in enumerate(zip((1, 0), delays_ns)):
+        edge = 10.05 * NS + delay * NS
+        waves[f"v(q{bit})"] = np.where(time < edge, VDD * start, VDD * (1 - start))
+    waves["v(x1.wl0)"] = np.interp(time, [11 * NS, 11.1 * NS], [0, VDD])
+    for column in range(2):
+        waves[f"v(x1.xarr.xcol{column}.vcell)"] = np.interp(time, [10 * NS, 10.5 * NS], [1.25, VDD])
+    schedule = dict(bench="access", period_ns=20.0, sample_ns=15.0, bits=2, columns=2,
+                    cycles=[dict(kind="sleep", edge_ns=5.0),
+                            dict(kind="read", word=0, data=0b10, edge_ns=10.0, checked=True,
+                                 row=0, columns=[0, 1])])
+    return schedule, waves
+
+
+@pytest.mark.parametrize("delays, worst, read0, read1",
+                         [((2.0, 3.0), 3.0, 2.0, 3.0), ((3.0, 2.0), 3.0, 3.0, 2.0)])
+def test_access_time_is_the_worst_bit_in_either_order(delays, worst, read0, read1):
+    schedule, waves = access_waves(delays)
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    assert figures["tacc_ns"] == pytest.approx(worst, abs=0.01)
+    assert figures["tacc_read0_ns"] == pytest.approx(read0, abs=0.01)
+    assert figures["tacc_read1_ns"] == pytest.approx(read1, abs=0.01)
+    assert figures["errors"] == 0
+
+
+def test_restore_margin_is_wordline_minus_rail_ready():
+    schedule, waves = access_waves((2.0, 3.0))
+    figures = macro_check.access_figures(schedule, waves)
+    # the rail reaches 1.75 V at 10.4545 ns, the wordline 0.9 V at 11.05 ns
+    assert figures["restore_margin_ns"] == pytest.approx(11.05 - (10 + 0.5 * 0.5 / 0.55), abs=0.01)
+    assert figures["restore_violations"] == 0
+
+
+def test_access_without_a_toggle_fails():
+    schedule, waves = access_waves((2.0, 3.0))
+    waves["v(q0)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(CheckError):
+        macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+
+
+# --------------------------------------------------------------------------
+# Files
+# --------------------------------------------------------------------------
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(CheckError):
+        macro_check.read_waves(tmp_path / "waves.txt", ["time"])
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(q0)\n 0 1.8\n 1e-9 abc\n")
+    with pytest.raises(CheckError):
+        macro_check.read_waves(path, ["time", "v(q0)"])
+
+
+def test_wave_file_without_a_column_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(q0)\n 0 1.8\n 1e-9 1.8\n")
+    with pytest.raises(CheckError):
+        macro_check.read_waves(path, ["time", "v(q1)"])
+
+
+def test_garbled_cell_figures_fail(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("rmin = 9.9e-01\nunresolved = lots\n")
+    with pytest.raises(CheckError):
+        macro_check.read_figures(path)
+
+
+def test_script_prints_nothing_and_fails_without_waves(tmp_path):
+    schedule = tmp_path / "function.json"
+    schedule.write_text(json.dumps(dict(read_schedule([1]), waves=["v(q0)"])))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(schedule), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
