@@ -90,6 +90,29 @@ cpre  pre_b  0 20f
 cdl   dl     0 8f
 cdlb  dlb    0 8f
 
+* gates of the other three bits
+* The shared lines also drive twelve more columns, three more sense
+* amplifiers and write drivers, and three more wordline drivers on each
+* used predecoder output. They are lumped here by their gate charge at tt.
+cxwl9  wl9    0 12f
+cxpa1  pa1    0 6f
+cxpb2  pb2    0 6f
+cxhdr0 hdr_b0 0 12f
+cxhdr1 hdr_b1 0 12f
+cxhdr2 hdr_b2 0 12f
+cxhdr3 hdr_b3 0 12f
+cxsel0 sel0   0 3f
+cxsel1 sel1   0 3f
+cxsel2 sel2   0 3f
+cxsel3 sel3   0 3f
+cxslb0 sel_b0 0 5f
+cxslb1 sel_b1 0 5f
+cxslb2 sel_b2 0 5f
+cxslb3 sel_b3 0 5f
+cxpre  pre_b  0 27f
+cxsae  sae    0 21f
+cxwen  wen    0 10f
+
 * --------------------------------------------------------------------------
 * Stored data
 * --------------------------------------------------------------------------
@@ -117,12 +140,19 @@ cdlb  dlb    0 8f
 .ic v(xout.qi)=0 v(xout.qbi)={vdd}
 
 * rail guess
-* A guess near the retention rail saves the gmin stepping that the
-* operating point otherwise needs, about a third of the run.
+* A guess near the retention rail spares the operating point its gmin
+* stepping, about 3 s of the run, at every corner but ss.
 .nodeset v(xcol0.vcell)={vdd-0.55} v(xcol0.bl)={vdd-0.55} v(xcol0.blb)={vdd-0.55}
 .nodeset v(xcol1.vcell)={vdd-0.55} v(xcol1.bl)={vdd-0.55} v(xcol1.blb)={vdd-0.55}
 .nodeset v(xcol2.vcell)={vdd-0.55} v(xcol2.bl)={vdd-0.55} v(xcol2.blb)={vdd-0.55}
 .nodeset v(xcol3.vcell)={vdd-0.55} v(xcol3.bl)={vdd-0.55} v(xcol3.blb)={vdd-0.55}
+
+* timestep control
+* At the default truncation tolerance the access ran up to 0.3 ns late at
+* ss, and one sense amplifier resolved the other way than in a run with
+* 10 ps steps. trtol=2 stays within 10 ps of that run at under a quarter
+* of its cost.
+.option trtol=2
 
 .control
 set num_threads=1
@@ -140,7 +170,7 @@ foreach c 0 1 2 3
   end
 end
 
-tran 50p 81n 0 0.5n
+tran 50p 81n 0 2n
 
 * transient reached its end
 strcmp fresh "$curplot" "tran1"
@@ -218,7 +248,8 @@ end
 * Read n follows the clock edge at 5 + 20 (n - 1) ns and returns 1, 0, 1, 0.
 * Q must hold the complement 50 ps before the edge and the data 15 ns
 * after it. The split is taken towards the data, so a wrong split is
-* negative.
+* negative. Vectors made here must not take a saved node's name (q, sae,
+* dl), because v(name) in meas would then read the vector.
 
 let splits  = vector(4)
 let sensing = vector(4)
@@ -257,14 +288,10 @@ foreach n 1 2 3 4
   let sensing[$n - 1] = 1e9 * (t_sae - t_wl)
 
   * A Q that never moves is charged the whole window.
-  set from = "$&t_sae"
-  let t_q = -1
-  meas tran t_q when v(q)=$half cross=1 td=$from > /dev/null
-  if t_q < 0
-    let t_q = check
-  end
-  if t_q > check
-    let t_q = check
+  let t_q = check
+  if wrong eq 0
+    let t_q = -1
+    meas tran t_q when v(q)=$half cross=1 td=$early > /dev/null
   end
   let resolve[$n - 1] = 1e9 * (t_q - t_sae)
 end
@@ -282,7 +309,7 @@ let split_read0_mv = splits[1]
 if splits[3] < split_read0_mv
   let split_read0_mv = splits[3]
 end
-let wl_to_sae_ns  = vecmin(sensing)
+let wl_to_sae_ns   = vecmin(sensing)
 let resolve_ns     = vecmax(resolve)
 let rail_v         = vecmin(rails)
 

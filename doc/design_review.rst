@@ -1,0 +1,115 @@
+=========================
+NUNAS Design Review Table
+=========================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The table below keeps each finding with its
+failing case, its severity, the fix taken in this project and the testbench
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Word 37 read every cycle at ss or fs. Each access empties a bitline
+       of the twelve half-selected columns, the rail repays it and walks
+       down to about 0.7 V, and the half-selected cells flip.
+     - serious
+     - At close, ``refill`` holds every ``hdr_b`` low for the precharge
+       interval, so half-selected bitlines refill from VDD
+       (spice/ctrl.sp, spice/col_decoder.sp).
+     - function bench: 50 back-to-back accesses to word 37, figures
+       ``halfsel_rail_min_v`` and ``halfsel_sag_mv`` at every wordline rise.
+   * - R2
+     - ``.ic`` on both cell nodes back-drives the rails to VDD, or no
+       initial condition leaves cells unresolved and drawing crowbar current.
+     - serious
+     - Initial condition on each cell's low node only. Benches that hold
+       cells print the smallest ``|q - qb| / vcell`` and count unresolved
+       cells as errors.
+     - function and access benches (``resolved_min``, ``unresolved_cells``,
+       ``hold_rail_start_v``, ``hold_rail_end_v``); retention bench
+       (``resolved_min``).
+   * - R3
+     - A write margin taken at the retention rail gets a write assist that
+       real writes never get.
+     - serious
+     - The write testbench holds the cell on a restored column at VDD.
+     - write bench, rows write_mean and write_sigma.
+   * - R4
+     - A sense enable that never fires leaves Q at the last word, and reads
+       that all expect the same word score no errors.
+     - serious
+     - Every checked read follows a read that returns the complement word.
+       Q must hold the complement just before the clock edge and the word
+       15 ns after it. The checked bits are printed.
+     - function bench (``checked_bits``); the planted fault
+       tests/faults/sense_enable_pins.patch, which must fail function_tt.
+   * - R5
+     - A DC sweep with floating bitlines gives the hold margin as the read
+       margin, precharge left on collapses the rail, and a short column
+       sits too shallow.
+     - serious
+     - Each sample solves a full 16-cell column in retention, then holds
+       ``vcell`` and both bitlines at that rail for the butterfly sweep.
+       Margins are signed.
+     - hold and read benches; tests/test_butterfly.py (known butterflies,
+       both lobe orders, monostable cell, missing and garbled curves).
+   * - R6
+     - The pull-down and the 0-side access device fall only through DIBL,
+       so the share may stay far above 40 %. Three paths were missing from
+       the plan's count.
+     - serious
+     - Leakage split first, cell devices from the kit's low-leakage bins,
+       every path from VDD counted (headers, precharge, data-line precharge
+       through off mux legs, n-well junctions), absolute current reported.
+       The share is still above the limit and is listed as pending.
+     - retention bench; the leakage split and retention records of this
+       folder.
+   * - R7
+     - A long access device against a minimum pull-up leaves no write
+       margin.
+     - serious
+     - The read ratio comes from pull-down width (3.0 um against a 0.42 um
+       access device). The pull-up is 0.42/0.30 um.
+     - hold, read and write rows at their corners.
+   * - R8
+     - The plan had no CPU table and the function bench was too long.
+     - serious
+     - CPU table in the plan. The whole-macro benches here cost more than
+       the table (section 3).
+     - wall time printed by .ci/run.
+   * - M1
+     - The restore and the row decode were budgeted in parallel, but the
+       wordline waits for the restore.
+     - minor
+     - The restore margin is measured at each access after a sleep.
+     - access and function benches (``restore_margin_ns``,
+       ``restore_violations``).
+   * - M2
+     - ngspice's default gmin exceeds the real junction leakage at 0 C.
+     - minor
+     - gmin is 1e-15 S in ``[spice]``. The retention bench checks that the
+       rail moves less than 5 mV for a tenfold change.
+     - retention bench (``gmin_shift_mv``), at tt 70 C only (section 3).
+   * - M3
+     - An energy window of four accesses at one address counts one restore
+       in four.
+     - minor
+     - Each of W0, W1, R0 and R1 is the first access after a sleep,
+       integrated over its whole cycle, with a burst figure beside it.
+     - energy bench (``epa_pj``, ``burst_epa_pj``).
+   * - M4
+     - A restore from a sagged rail takes longer than from the settled rail.
+     - minor
+     - The refill of R1 removes the sag.
+     - function bench (``restore_margin_ns`` after each sleep).

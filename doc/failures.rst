@@ -1,0 +1,59 @@
+=====================================
+NUNAS Design Failures and Their Fixes
+=====================================
+
+Each entry gives the failure as it was seen, its cause and the fix.
+
+1. Sense enable before the bitline split
+=========================================
+
+The first cut fired ``sae`` one delay cell (0.37 ns at tt) after the
+wordline enable. The wordline itself rises about 0.3 ns after ``wlen``
+through the predecoder and the wordline driver, so the latch resolved on
+a split of a few millivolts and a write-then-read returned the old word at
+tt. Two delay cells fixed tt, but at ss, 1.62 V, 0 C the kit's
+dlygate4sd3_1 runs faster relative to the decoders (0.3 ns against
+0.37 ns at tt), ``sae`` came 0.2 ns after the wordline and every read
+resolved the wrong way.
+
+Fix: ``sae`` follows a replica of the row path and two replica cells that
+discharge an 18 fF replica bitline. The replica trips when the real data
+lines are split by about 0.2 V, at every corner, because it is built from
+the same devices as the row and the cell. The access bench now reads
+correctly at ss with 3.7 ns clock to Q.
+
+2. Standalone operating point with initial conditions
+=====================================================
+
+``.nodeset`` on the 256 cells' low nodes made each Newton iteration of the
+whole macro take 0.4 s against 12 ms in the transient, and a standalone
+operating point took 86 s. ngspice with SPARSE also spent 147 s on the
+transient's own operating point with ``.ic``.
+
+Fix: the whole-macro benches use ``.ic`` only, with KLU (``klu`` in the
+``[spice]`` options), which brings the operating point to about 35 s. The
+settled state is checked on the transient's first point and the cells'
+states are read just before the first access.
+
+3. ``meas`` output taken as figures
+===================================
+
+Every ``meas`` in a control block prints its result as ``name = value``,
+and the sign-off tool takes each such line as a figure of the bench. The
+first function bench printed over 700 of them.
+
+Fix: the whole-macro decks write their waves with ``wrdata`` and a checking
+script (benches/macro_check.py) measures them. The script has its own
+tests.
+
+4. Half-selected read margin at sf, 1.62 V, 0 C
+===============================================
+
+With pull-downs of 2.0/0.15 um and access devices of 0.42/0.15 um the
+half-selected read margin at sf, 1.62 V, 0 C was 41.5 mV mean and 17.2 mV
+sigma over 30 samples, about -27 mV at four sigma, and one sample was
+already monostable.
+
+Fix: pull-downs of 3.0/0.18 um and access devices of 0.42/0.18 um. The
+0.18 um bin also leaks five to ten times less than the 0.15 um and 0.25 um
+bins of the kit's nfet_01v8. See the leakage split record of this folder.
