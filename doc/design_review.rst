@@ -113,3 +113,52 @@ or run that covers it.
      - minor
      - The refill of R1 removes the sag.
      - function bench (``restore_margin_ns`` after each sleep).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification gave three more cases.
+Each was worked through the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A half-selected cell that flips on the first access after a sleep is
+       never read before a later write overwrites it, so the function
+       pattern misses lost data.
+     - serious
+     - Fixed. The pattern reads words 1 to 3 of row 0 right after the first
+       access, and words 36, 38 and 39 right after the 50-access burst on
+       word 37, before anything writes them, and counts every difference.
+     - function bench; tests/test_macro_bench.py
+       (``test_half_selected_words_are_read_before_any_write``).
+   * - S2
+     - The first read after a sleep starts with Q chosen by the solver, so
+       a read path that does nothing can score no errors, and the access
+       time can come out short.
+     - serious
+     - Fixed. The output latches start by initial condition at the
+       complement of the first word read, Q is checked just before the
+       clock edge, and the first read counts as checked. The access bench
+       starts the same way and fails unless every Q bit toggles.
+     - function and access benches; tests/test_macro_check.py
+       (``test_q_already_at_the_word_is_an_error``,
+       ``test_access_without_a_toggle_fails``).
+   * - S3
+     - The refill load left out the cells' storage nodes, so refilling all
+       sixteen columns can exceed the energy limit.
+     - serious
+     - Still open and listed. The energy bench simulates the storage nodes
+       and measures 7.1 pJ for the first access after a sleep, of which
+       about 2.6 pJ is the refill of the sixteen rails. Energy was taken as
+       a fourth constraint when the cell was sized (see the energy record).
+       A refill that stops short of VDD changes the architecture and is not
+       built yet.
+     - energy bench, row energy_per_access (on the pending list).

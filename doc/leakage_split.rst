@@ -72,14 +72,18 @@ against a 0.42 um access device). The header diode was weakened from
 per halving and costs about 10 mV of read margin at sf, 1.62 V, 0 C, the
 corner that sets the read row.
 
-==========================  ===========  ===========  ===========
-Figure                      tt 70 C      sf 1.62 V    ff 1.98 V
-                                         0 C          70 C
-==========================  ===========  ===========  ===========
-retention rail (V)          1.25         0.95         not run
-half-selected read margin   --           93 mV mean,  --
-                                         12 mV sigma
-==========================  ===========  ===========  ===========
+The figures of the chosen cell and header are below. Runs:
+``signoff sim signoff/nunas.toml retention --corner tt --at temp=70`` and
+``signoff sim signoff/nunas.toml read --corner sf --at vdd=1.62 --at temp=0
+--samples 30``.
+
+=======================================  ==========================
+Figure                                   Value
+=======================================  ==========================
+retention rail, tt 1.8 V 70 C            1.246 V (0.55 V drop)
+retention current, 16 columns            1017 pA (46.7 % of 2176 pA)
+half-selected read margin, sf 1.62 V 0 C 93.1 mV mean, 12.1 mV sigma
+=======================================  ==========================
 
 The retention attempts and their figures are in the retention record of
 this folder.

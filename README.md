@@ -1,0 +1,66 @@
+# NUNAS 256-bit always-on SRAM macro
+
+NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's sequencer and trim registers through sleep. It is organised as 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1 column multiplexer. Each column's cells and precharge draw from their own virtual rail (`vcell`), fed by a header of a diode-connected PMOS and a PMOS switch. An idle column settles about one subthreshold diode drop below VDD, which cuts the cells' leakage, and the four columns of an access are restored to VDD before the wordline rises.
+
+## 1. Block diagram
+
+```
+ CLK ─► clkbuf ─► A, D registers ─┬─► predecoder x2 ─► wl_driver x16 ─► WL[15:0]
+                                  └─► col_decoder ─► hdr_b, sel, sel_b (4 each)
+ CE WE ─► ctrl (self-timed, replica row and bitline) ─► pre_b wlen csen refill sae wen
+
+   column x16: header, precharge, 16 bitcells, mux leg   (array)
+        │ dl/dlb per bit (4 pairs)
+ D ─► write_driver x4 ─► dl/dlb ─► sense_amp x4 ─► out_latch x4 ─► Q[3:0]
+```
+
+Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `array` and `nunas_macro` are typed out by spice/make_levels.py.
+
+## 2. Pins
+
+The macro's pins are listed below. Inputs are registered on the rising edge of CLK, and every access completes within one 20 ns cycle.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | clock, 50 MHz |
+| CE | input | access enable for the cycle |
+| WE | input | high for a write, low for a read |
+| A[5:0] | input | word address, A[5:2] row, A[1:0] column within each bit group |
+| D[3:0] | input | write data |
+| Q[3:0] | output | read data, held until the next read |
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+
+## 3. Results
+
+The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run A is `signoff sim signoff/nunas.toml BENCH --corner CORNER` on 2026-12-24, one bench at one corner, on the design as committed with this table.
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt | schematic | A |
+| write_read, errors at every corner (extracted column) | 0 bits | see section 4 | all | schematic | A |
+| access_time, clock to Q | at most 6 ns | 3.66 ns | ss, 1.62 V, 0 C | schematic | A |
+| retention_ratio | at most 40 % | 46.7 %, unmet | tt, 1.8 V, 70 C | schematic | A |
+| retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | A |
+| hold margin, mean minus 4 sigma | at least 50 mV | see section 4 | all, 1.62 V | schematic | A |
+| half-selected read margin, mean minus 4 sigma | at least 30 mV | see section 4 | all | schematic | A |
+| write margin, mean minus 4 sigma | at least 100 mV | see section 4 | ss, 1.62 V, 0 C | schematic | A |
+| sense_mismatch, read errors | 0 bits | see section 4 | all, 30 samples | schematic | A |
+| energy_per_access | at most 4 pJ | 7.14 pJ, unmet (4.52 pJ in a burst) | tt, 1.8 V, 27 C | schematic | A |
+| model_access_agreement | at most 15 % | not built | tt | model | none |
+| bist_bench, bist_reset | 0 | not built | none | logic | none |
+| bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
+
+## 4. Status
+
+The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
+
+## 5. Tools and commands
+
+The project needs `signoff` (the sign-off command installed on this machine), ngspice 45, Python 3 with NumPy and pytest, and GNU make. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make sim                          # function testbench at typical (make sim BENCH=access CORNER=ss)
+make test                         # generated files, Python tests and signoff run signoff/nunas.toml
+```
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless the verdict is SIGNOFF OPEN or SIGNOFF PASS.
