@@ -20,7 +20,9 @@ xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 vce ce_s 0 pwl(0 0 1n 0 1.1n {vdd})
 xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
 
-* column select 1, 2, 1, 2, changed at the falling edges
+* column select 1, 2, 1, 2
+* The slice has no input registers, so the address changes at the falling
+* edges while the decoders are idle.
 va0 a0_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
 va1 a1_s 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd})
 xba0 a0_s 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
@@ -44,7 +46,7 @@ xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
 xpdb low high wlen pb0 pb1 pb2 pb3 vdd 0 predecoder
 xwl9 pa1 pb2 wl9 vdd 0 wl_driver
 
-* predecoder outputs without their drivers
+* unused predecoder outputs
 cpa0 pa0 0 2f
 cpa2 pa2 0 2f
 cpa3 pa3 0 2f

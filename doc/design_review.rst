@@ -86,7 +86,8 @@ or run that covers it.
      - The plan had no CPU table and the function bench was too long.
      - serious
      - CPU table in the plan. The whole-macro benches here cost more than
-       the table (section 3).
+       the table: the function bench takes 14 CPU-minutes per corner at tt
+       against 8 in the table.
      - wall time printed by .ci/run.
    * - M1
      - The restore and the row decode were budgeted in parallel, but the
@@ -100,7 +101,11 @@ or run that covers it.
      - minor
      - gmin is 1e-15 S in ``[spice]``. The retention bench checks that the
        rail moves less than 5 mV for a tenfold change.
-     - retention bench (``gmin_shift_mv``), at tt 70 C only (section 3).
+     - retention bench (``gmin_shift_mv``, 0.06 mV at tt 70 C). Still
+       open at 0 C: a scratch run of the same bench moved the rail 9 mV at
+       tt and 29 mV at ss for the tenfold change, and 6 mV between 1e-15
+       and 1e-17 at ss. The error deepens the rail, so the hold and read
+       margins at 0 C are pessimistic by a few millivolts.
    * - M3
      - An energy window of four accesses at one address counts one restore
        in four.
