@@ -79,36 +79,28 @@ def value_at(time, wave, at):
     return float(np.interp(at, time, wave))
 
 
-def rising_crossing(time, wave, level, start, stop):
-    """First time in [start, stop] at which the wave rises through level."""
-    inside = (time >= start) & (time <= stop)
-    index = np.nonzero(inside)[0]
-    if index.size < 2:
-        return None
-    above = wave[index] >= level
-    if above[0]:
-        return None
-    rise = np.nonzero(above)[0]
-    if rise.size == 0:
-        return None
-    j = index[rise[0]]
-    t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+def crossing(time, wave, level, start, stop, rising=False):
+    """First time in [start, stop] at which the wave passes level.
 
-
-def crossing(time, wave, level, start, stop):
-    """First time in [start, stop] at which the wave passes level, either way."""
+    With rising, the wave must start below level and cross upwards.
+    """
     inside = (time >= start) & (time <= stop)
     index = np.nonzero(inside)[0]
     if index.size < 2:
         return None
     side = wave[index] >= level
+    if rising and side[0]:
+        return None
     change = np.nonzero(side != side[0])[0]
     if change.size == 0:
         return None
     j = index[change[0]]
     t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def rising_crossing(time, wave, level, start, stop):
+    return crossing(time, wave, level, start, stop, rising=True)
 
 
 def energy(time, voltage, current, start, stop):
