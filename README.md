@@ -37,7 +37,7 @@ The table gives every row of the specification with its limit and the figure mea
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt | schematic | A |
-| write_read, errors at every corner (extracted column) | 0 bits | see section 4 | all | schematic | A |
+| write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | A |
 | access_time, clock to Q | at most 6 ns | 3.66 ns | ss, 1.62 V, 0 C | schematic | A |
 | retention_ratio | at most 40 % | 46.7 %, unmet | tt, 1.8 V, 70 C | schematic | A |
 | retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | A |
@@ -64,3 +64,17 @@ make test                         # generated files, Python tests and signoff ru
 ```
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless the verdict is SIGNOFF OPEN or SIGNOFF PASS.
+
+## 6. Function testbench at each corner
+
+The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run A).
+
+| Corner | Errors | Checked bits | Retention rail (V) | Lowest half-selected rail (V) | Restore margin (ns) | Wordline delay (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0 | 216 | 1.263 | 1.268 | 0.44 | 1.97 |
+| ss, 1.62 V, 0 C | 0 | 216 | 1.087 | 1.092 | 0.31 | 2.53 |
+| ff, 1.98 V, 70 C | 0 | 216 | 1.413 | 1.421 | 0.23 | 1.46 |
+| sf, 1.62 V, 0 C | 0 | 216 | 0.997 | 1.009 | 0.67 | 2.84 |
+| fs, 1.98 V, 0 C | 0 | 216 | 1.538 | 1.545 | 0.33 | 1.56 |
+
+The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The half-selected rails never fell below their settled value at a wordline rise, because the refill at close returns them to VDD.
