@@ -40,6 +40,21 @@ half-selected read margin at 1.62 V. The retention share of the
 specification is therefore out of reach with this architecture and honest
 devices (section 3).
 
+The same testbench was run again on the chosen cell (section 3). The
+remainder column is the total less the four channel currents: the drain
+junctions of the cell and the n-well junctions. Run A:
+``signoff sim signoff/nunas.toml split --corner tt --at temp=70``.
+doc/figures/leakage_split.png draws the whole sweep.
+
+======  =========  ===========  =========  ===========  ========  =======
+vcell   pull-down  pull-up      access 0   remainder    total     share
+(V)     (pA)       (pA)         (pA)       (pA)         (pA)      (%)
+======  =========  ===========  =========  ===========  ========  =======
+1.8     4.91       0.79         0.076      2.69         8.47      100
+1.3     3.35       0.018        0.053      0.70         4.12      48.6
+1.0     2.57       0.003        0.041      0.63         3.25      38.4
+======  =========  ===========  =========  ===========  ========  =======
+
 2. Device bins
 ==============
 

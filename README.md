@@ -50,6 +50,14 @@ The table gives every row of the specification with its limit and the figure mea
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
 
+The first read after a sleep at the slow corner is drawn below (run A). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+
+![First read after a sleep at ss](doc/figures/first_read_ss.png)
+
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run A), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
+
+![Leakage split of one cell](doc/figures/leakage_split.png)
+
 ## 4. Status
 
 The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
