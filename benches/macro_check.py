@@ -135,12 +135,15 @@ def access_figures(schedule, waves):
         if rise is None:
             raise CheckError(f"wordline {cycle['row']} never rose after {cycle['edge_ns']} ns")
         figures["wordline_delay_max_ns"] = max(figures["wordline_delay_max_ns"], (rise - edge) / ns)
+        # half-selected rails over the whole time the wordline is up
+        fall = crossing(time, wordline, half, rise, edge + period)
+        high = (time >= rise) & (time <= (fall if fall is not None else edge + period))
         for column, rail in enumerate(rails):
-            level = value_at(time, rail, rise)
             if column in cycle["columns"]:
-                figures["restore_violations"] += int(level < restored)
+                figures["restore_violations"] += int(value_at(time, rail, rise) < restored)
             else:
-                figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], level)
+                lowest = min(value_at(time, rail, rise), float(np.min(rail[high], initial=vdd)))
+                figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], lowest)
         if after_sleep:
             for column in cycle["columns"]:
                 if value_at(time, rails[column], edge) >= restored:
@@ -198,6 +201,12 @@ def function_figures(schedule, waves, cells):
     figures.update(held)
     figures.update(access)
     figures["halfsel_sag_mv"] = 1000 * (held["settled_rail_min_v"] - access["halfsel_rail_min_v"])
+
+    # the written column read after the last sleep is still near VDD
+    ns = 1e-9
+    last = schedule["cycles"][-1]
+    rail = waves[f"v(x1.xarr.xcol{last['columns'][0]}.vcell)"]
+    figures["last_hold_rail_v"] = value_at(waves["time"], rail, last["edge_ns"] * ns - 0.1 * ns)
     return figures
 
 

@@ -167,3 +167,77 @@ Each was worked through the built design.
        A refill that stops short of VDD changes the architecture and is not
        built yet.
      - energy bench, row energy_per_access (on the pending list).
+
+3. Review of the changed plan
+=============================
+
+The first cut changed the plan in five points: the sense enable is timed
+by a replica row and bitline, the sense amplifier and write driver gained
+ports, input registers sit at the macro top, the cell and header took new
+sizes, and the sleeps of the testbenches stop the clock. A reviewer with
+only the specification, the plan and a list of these changes worked
+failing cases through them with decks of its own. The table keeps its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``pre_b`` came from ``acc`` through one buffer, while the wordline
+       falls two gate stages later. For about 0.2 ns at close the emptied
+       half-selected bitlines were reconnected to their own rails with the
+       wordline still high. The function testbench only looked at the rails
+       at the wordline's rise. Its own waves showed the rails dipping
+       52 mV (tt), 40 mV (ss), 118 mV (ff) and 141 mV (fs) below the
+       settled rail on the first access after a sleep.
+     - serious
+     - ``pre_b`` is now the OR of ``acc`` and the replica wordline, so
+       precharge waits for the wordline to fall. The checking script takes
+       the lowest half-selected rail over the whole time the wordline is
+       up.
+     - function bench, ``halfsel_rail_min_v`` and ``halfsel_sag_mv`` at
+       every corner; tests/test_macro_check.py
+       (``test_half_selected_dip_while_the_wordline_is_up_is_seen``).
+   * - C2
+     - The review's one-column operating point gave a retention share of
+       70.6 %, not 46.7 %, and asked for an audit of the retention
+       testbench.
+     - serious
+     - Audited. A one-cell deck that sums all four supplies gives 8.47 pA
+       at full rail and 3.95 pA at a 1.25 V rail (46.6 %), as the retention
+       and split testbenches do. About 2 pA of the full-rail figure is the
+       off pull-up's gate-induced drain leakage from the n-well, which
+       falls to 0.3 pA in retention. With ngspice's default gmin of
+       1e-12 S every reverse-biased junction carries 1.8 pA and the share
+       rises to about 62 %, which may explain part of the difference. The
+       review's conclusion stands: the row is out of reach with a header
+       drop alone and stays on the pending list.
+     - retention testbench; the retention record of this folder.
+   * - C3
+     - The energy row is missed even without registers and sense
+       amplifiers: 6.3 pJ for the first access after a sleep and 4.1 pJ in
+       a burst.
+     - serious
+     - Still open and listed. C1's fix removes the precharge overlap, which
+       the review put at 0.5 pJ. Closing the read wordline at sense enable
+       and a smaller header switch are the next steps (energy record).
+     - energy testbench, row energy_per_access (on the pending list).
+   * - C4
+     - The written column of step 4 is read with its rail still near VDD,
+       because the refill lifted it and it decays over milliseconds.
+     - minor
+     - Stated in the testbench, which now prints ``last_hold_rail_v``. The
+       first read of the pattern covers a column held at the settled
+       retention rail for 1 us.
+     - function bench (``hold_rail_end_v``, ``last_hold_rail_v``).
+
+The review found no fault in the replica timing itself (the split at
+``sae`` is 0.79 V to 1.47 V at every corner it ran), the restore interval,
+the clearing of ``go``, the write window, the new ports or the changed
+testbench sleeps.

@@ -22,9 +22,13 @@ xcs   go  vss vss vdd vdd csen sky130_fd_sc_hd__buf_2
 * wordline enable and precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
 * 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8.
+* Precharge waits for the replica wordline to fall. Released with acc, it
+* reconnected the emptied half-selected bitlines to their rails while the
+* wordline was still high, and the rails dipped up to 140 mV at fs.
 xac   go d1 vss vss vdd vdd acc sky130_fd_sc_hd__and2_1
 xwl   acc vss vss vdd vdd wlen  sky130_fd_sc_hd__buf_2
-xpr   acc vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
+xpo   acc rwl vss vss vdd vdd pre_i sky130_fd_sc_hd__or2_1
+xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
 
 * --------------------------------------------------------------------------
 * replica row and bitline

@@ -210,3 +210,14 @@ def test_script_prints_nothing_and_fails_without_waves(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_half_selected_dip_while_the_wordline_is_up_is_seen():
+    schedule, waves = access_waves((2.0, 3.0))
+    schedule["columns"] = 3
+    time = waves["time"]
+    waves["v(x1.wl0)"] = np.interp(time, [11 * NS, 11.1 * NS, 13 * NS, 13.1 * NS], [0, VDD, VDD, 0])
+    # the half-selected rail dips by 100 mV after the rise, before the fall
+    waves["v(x1.xarr.xcol2.vcell)"] = np.interp(time, [11.5 * NS, 12 * NS, 12.5 * NS], [1.25, 1.15, 1.25])
+    figures = macro_check.access_figures(schedule, waves)
+    assert figures["halfsel_rail_min_v"] == pytest.approx(1.15, abs=0.002)
