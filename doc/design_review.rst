@@ -161,8 +161,8 @@ Each was worked through the built design.
        sixteen columns can exceed the energy limit.
      - serious
      - Still open and listed. The energy bench simulates the storage nodes
-       and measures 7.1 pJ for the first access after a sleep, of which
-       about 2.6 pJ is the refill of the sixteen rails. Energy was taken as
+       and measures 6.6 pJ for the first access after a sleep, of which
+       about 2.7 pJ is the refill of the sixteen rails. Energy was taken as
        a fourth constraint when the cell was sized (see the energy record).
        A refill that stops short of VDD changes the architecture and is not
        built yet.
@@ -224,8 +224,9 @@ findings.
        amplifiers: 6.3 pJ for the first access after a sleep and 4.1 pJ in
        a burst.
      - serious
-     - Still open and listed. C1's fix removes the precharge overlap, which
-       the review put at 0.5 pJ. Closing the read wordline at sense enable
+     - Still open and listed. C1's fix removed the precharge overlap and
+       took the testbench from 7.14 pJ to 6.63 pJ after a sleep and from
+       4.52 pJ to 3.95 pJ in a burst. Closing the read wordline at sense enable
        and a smaller header switch are the next steps (energy record).
      - energy testbench, row energy_per_access (on the pending list).
    * - C4

@@ -6,8 +6,9 @@ NUNAS Energy per Access
 =========
 
 The average energy of W0, W1, R0 and R1, each the first access after a
-sleep, is 7.1 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ.
-Inside a burst the same accesses take 4.5 pJ. The row is printed as unmet
+sleep, is 6.63 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ.
+Inside a burst the same accesses take 3.95 pJ. Run B: CI on commit
+0dfd108. The row is printed as unmet
 and stays on the pending list.
 
 2. Where the energy goes
@@ -46,10 +47,12 @@ No.    Design                                          First      Burst
 2      delay-chain control, PD 3.0/0.18 cell           6.80       4.26
 3      replica-timed control, PD 3.0/0.18 cell         7.14       4.52
 4      as 3, read wordline closed at sense enable      6.91       4.26
+5      as 3, precharge waits for the replica wordline  6.63       3.95
 =====  ==============================================  =========  ========
 
-Attempt 3 is the design. Attempt 4 was run on a scratch copy and not
-taken, because it changes the read sequence and was not run through the
-function testbench. Meeting 4 pJ needs a refill that replaces only the
+Attempt 5 is the design (run B). It came from the review of the changed
+plan, which found the precharge turning on before the wordline fell.
+Attempt 4 was run on a scratch copy and not taken, because it changes the
+read sequence and was not run through the function testbench. Meeting 4 pJ needs a refill that replaces only the
 charge the half-selected bitlines lost, without lifting the rails to VDD,
 and a lighter periphery. Both change the architecture.

@@ -32,29 +32,29 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run A is `signoff sim signoff/nunas.toml BENCH --corner CORNER` on 2026-12-24, one bench at one corner, on the design as committed with this table.
+The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Mismatch rows use 30 fixed-seed samples at each corner and condition.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt | schematic | A |
-| write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | A |
-| access_time, clock to Q | at most 6 ns | 3.66 ns | ss, 1.62 V, 0 C | schematic | A |
-| retention_ratio | at most 40 % | 46.7 %, unmet | tt, 1.8 V, 70 C | schematic | A |
-| retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | A |
-| hold margin, mean minus 4 sigma | at least 50 mV | see section 4 | all, 1.62 V | schematic | A |
-| half-selected read margin, mean minus 4 sigma | at least 30 mV | see section 4 | all | schematic | A |
-| write margin, mean minus 4 sigma | at least 100 mV | see section 4 | ss, 1.62 V, 0 C | schematic | A |
-| sense_mismatch, read errors | 0 bits | see section 4 | all, 30 samples | schematic | A |
-| energy_per_access | at most 4 pJ | 7.14 pJ, unmet (4.52 pJ in a burst) | tt, 1.8 V, 27 C | schematic | A |
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | schematic | B |
+| write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | B |
+| access_time, clock to Q | at most 6 ns | 3.59 ns | ss, 1.62 V, 0 C | schematic | B |
+| retention_ratio | at most 40 % | 46.7 %, unmet (1017 pA against 2176 pA) | tt, 1.8 V, 70 C | schematic | B |
+| retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | B |
+| hold margin, mean minus 4 sigma | at least 50 mV | 217.6 mV (worst mean 256.1 mV at sf 70 C, largest sigma 9.6 mV) | all, 1.62 V, 0 and 70 C | schematic | B |
+| half-selected read margin, mean minus 4 sigma | at least 30 mV | 41.7 mV (worst mean 93.1 mV at sf 1.62 V 0 C, largest sigma 12.8 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic | B |
+| write margin, mean minus 4 sigma | at least 100 mV | 380.6 mV (mean 499.3 mV, sigma 29.7 mV) | ss, 1.62 V, 0 C | schematic | B |
+| sense_mismatch, read errors | 0 bits | 0 in each of 150 samples, smallest split at sense enable 892 mV | all, 30 samples each | schematic | B |
+| energy_per_access | at most 4 pJ | 6.63 pJ, unmet (3.95 pJ inside a burst) | tt, 1.8 V, 27 C | schematic | B |
 | model_access_agreement | at most 15 % | not built | tt | model | none |
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
 
-The first read after a sleep at the slow corner is drawn below (run A). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+The first read after a sleep at the slow corner is drawn below (run A, `signoff sim signoff/nunas.toml access --corner ss` on commit 5f7aa85, before the precharge change of the review of the changed plan). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run A), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run A, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 5f7aa85), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
@@ -75,14 +75,18 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff
 
 ## 6. Function testbench at each corner
 
-The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run A).
+The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run B).
 
 | Corner | Errors | Checked bits | Retention rail (V) | Lowest half-selected rail (V) | Restore margin (ns) | Wordline delay (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 216 | 1.263 | 1.268 | 0.44 | 1.97 |
-| ss, 1.62 V, 0 C | 0 | 216 | 1.087 | 1.092 | 0.31 | 2.53 |
-| ff, 1.98 V, 70 C | 0 | 216 | 1.413 | 1.421 | 0.23 | 1.46 |
-| sf, 1.62 V, 0 C | 0 | 216 | 0.997 | 1.009 | 0.67 | 2.84 |
-| fs, 1.98 V, 0 C | 0 | 216 | 1.538 | 1.545 | 0.33 | 1.56 |
+| tt, 1.8 V, 27 C | 0 | 216 | 1.263 | 1.268 | 0.40 | 1.91 |
+| ss, 1.62 V, 0 C | 0 | 216 | 1.087 | 1.083 | 0.25 | 2.46 |
+| ff, 1.98 V, 70 C | 0 | 216 | 1.413 | 1.415 | 0.17 | 1.41 |
+| sf, 1.62 V, 0 C | 0 | 216 | 0.997 | 1.004 | 0.47 | 2.71 |
+| fs, 1.98 V, 0 C | 0 | 216 | 1.538 | 1.542 | 0.31 | 1.54 |
 
-The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The half-selected rails never fell below their settled value at a wordline rise, because the refill at close returns them to VDD.
+The lowest half-selected rail is taken over every time a wordline is up, and falls at most 4.3 mV (ss) below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.56 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
+
+## 7. Cost
+
+CI took 2004 s (33 minutes) of wall time on 8 cores in run B. The function testbench takes 14 to 23 CPU-minutes per corner and the sense testbench 18 to 25 s per sample, against 8 minutes and 10 s in the plan's CPU table.
