@@ -174,8 +174,13 @@ def initial_conditions(schedule):
 
 
 def header(title):
+    rule = "* " + "=" * 74
     return [
+        rule,
         f"* {title}",
+        rule,
+        "* Typed out by benches/macro_bench.py.",
+        "",
         ".include spice/column.sp",
         ".include spice/array.sp",
         ".include spice/nunas_macro.sp",
@@ -242,8 +247,9 @@ def schedule_record(schedule, **extra):
             record["row"] = row_of(cycle["word"])
             record["columns"] = [column_of(cycle["word"], b) for b in range(BITS)]
         cycles.append(record)
-    return dict(period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
-                columns=SELECTS * BITS, waves=saved_waves(), cycles=cycles, **extra)
+    return dict(generated_by="benches/macro_bench.py", period_ns=PERIOD_NS,
+                sample_ns=SAMPLE_NS, bits=BITS, columns=SELECTS * BITS,
+                waves=saved_waves(), cycles=cycles, **extra)
 
 
 def function_schedule():
@@ -396,7 +402,7 @@ def energy_deck():
                     f"wrdata waves_{case}.txt " + " ".join(saved_waves()),
                     "destroy all", ""]
     control += [".endc", ".end"]
-    record = dict(bench="energy", period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
+    record = dict(generated_by="benches/macro_bench.py", bench="energy", period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
                   columns=SELECTS * BITS, waves=saved_waves(),
                   cases={case: schedule_record(schedules[case])["cycles"] for case in ENERGY_CASES})
     return lines + control, record

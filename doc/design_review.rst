@@ -174,10 +174,10 @@ Each was worked through the built design.
 The first cut changed the plan in five points: the sense enable is timed
 by a replica row and bitline, the sense amplifier and write driver gained
 ports, input registers sit at the macro top, the cell and header took new
-sizes, and the sleeps of the testbenches stop the clock. A reviewer with
-only the specification, the plan and a list of these changes worked
-failing cases through them with decks of its own. The table keeps its
-findings.
+sizes, and the sleeps of the testbenches stop the clock. The changed plan
+was reviewed from the specification, the plan and a list of these changes
+alone, and the failing cases were worked through with separate decks. The
+table keeps the findings.
 
 .. list-table::
    :header-rows: 1
