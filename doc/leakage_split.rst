@@ -42,8 +42,10 @@ devices (section 3).
 
 The same testbench was run again on the chosen cell (section 3). The
 remainder column is the total less the four channel currents: the drain
-junctions of the cell and the n-well junctions. Run A:
-``signoff sim signoff/nunas.toml split --corner tt --at temp=70``.
+junctions of the cell, the n-well junctions and the off pull-up's
+gate-induced drain leakage into the n-well. Run C:
+``signoff sim signoff/nunas.toml split --corner tt --at temp=70`` on
+commit 62cc063.
 doc/figures/leakage_split.png draws the whole sweep.
 
 ======  =========  ===========  =========  ===========  ========  =======
@@ -87,10 +89,8 @@ against a 0.42 um access device). The header diode was weakened from
 per halving and costs about 10 mV of read margin at sf, 1.62 V, 0 C, the
 corner that sets the read row.
 
-The figures of the chosen cell and header are below. Runs:
-``signoff sim signoff/nunas.toml retention --corner tt --at temp=70`` and
-``signoff sim signoff/nunas.toml read --corner sf --at vdd=1.62 --at temp=0
---samples 30``.
+The figures of the chosen cell and header are below, from run B (CI on
+commit 0dfd108).
 
 =======================================  ==========================
 Figure                                   Value

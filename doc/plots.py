@@ -4,7 +4,7 @@
 # ==========================================================================
 """Draws doc/figures/*.png from the run folders of two testbenches.
 
-Usage: plots.py SPLIT_RUN_DIR ACCESS_RUN_DIR RUN_NAME
+Usage: plots.py SPLIT_RUN_DIR SPLIT_RUN_NAME ACCESS_RUN_DIR ACCESS_RUN_NAME
 """
 
 import pathlib
@@ -73,8 +73,8 @@ def first_read(run_dir, run_name):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
     FIGURES.mkdir(exist_ok=True)
-    leakage_split(sys.argv[1], sys.argv[3])
-    first_read(sys.argv[2], sys.argv[3])
+    leakage_split(sys.argv[1], sys.argv[2])
+    first_read(sys.argv[3], sys.argv[4])

@@ -34,7 +34,8 @@ No.    Cell and header                  Rail     Retention  Share      Read marg
 
 An intermediate cell with PD 3.0/0.15 um and AX 0.42/0.25 um gave 57.7 %
 and 4535 pA, because the 0.25 um bin of nfet_01v8 leaks about ten times
-more than the 0.18 um bin. Attempt 3 is the design. Attempt 4 leaves about
+more than the 0.18 um bin. Attempt 3 is the design, and run B (CI on commit 0dfd108) gave the same
+figures. Attempt 4 leaves about
 36 mV of read margin at four sigma against the 30 mV limit, which is too
 close for a first cut.
 

@@ -50,11 +50,11 @@ The table gives every row of the specification with its limit and the figure mea
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
 
-The first read after a sleep at the slow corner is drawn below (run A, `signoff sim signoff/nunas.toml access --corner ss` on commit 5f7aa85, before the precharge change of the review of the changed plan). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+The first read after a sleep at the slow corner is drawn below (run B). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run A, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 5f7aa85), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 62cc063), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
