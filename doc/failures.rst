@@ -57,3 +57,19 @@ already monostable.
 Fix: pull-downs of 3.0/0.18 um and access devices of 0.42/0.18 um. The
 0.18 um bin also leaks five to ten times less than the 0.15 um and 0.25 um
 bins of the kit's nfet_01v8. See the leakage split record of this folder.
+
+5. Precharge released before the wordline fell
+===============================================
+
+``pre_b`` was released with ``acc`` through one buffer, while the wordline
+falls through the predecoder and the wordline driver about 0.2 ns later.
+For that time the emptied half-selected bitlines were reconnected to their
+own rails with the wordline still high, and the rails dipped 52 mV (tt),
+118 mV (ff) and 141 mV (fs) below the settled retention rail. The function
+testbench did not see it, because it read the rails only at the wordline's
+rise.
+
+Fix: ``pre_b`` is the OR of ``acc`` and the replica wordline, and the
+checking script takes the lowest half-selected rail over the whole time a
+wordline is up. The dip is now at most 4.3 mV (ss), and the energy of the
+first access after a sleep fell from 7.14 pJ to 6.63 pJ.
