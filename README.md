@@ -32,13 +32,14 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Mismatch rows use 30 fixed-seed samples at each corner and condition.
+The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Run C is `signoff sim signoff/nunas.toml BENCH --corner tt` on commit 62cc063. Mismatch rows use 30 fixed-seed samples at each corner and condition.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | schematic | B |
 | write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | B |
 | access_time, clock to Q | at most 6 ns | 3.59 ns | ss, 1.62 V, 0 C | schematic | B |
+| access_time at typical (not a row corner) | none | 2.60 ns | tt, 1.8 V, 27 C | schematic | C |
 | retention_ratio | at most 40 % | 46.7 %, unmet (1017 pA against 2176 pA) | tt, 1.8 V, 70 C | schematic | B |
 | retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | B |
 | hold margin, mean minus 4 sigma | at least 50 mV | 217.6 mV (worst mean 256.1 mV at sf 70 C, largest sigma 9.6 mV) | all, 1.62 V, 0 and 70 C | schematic | B |
@@ -54,7 +55,7 @@ The first read after a sleep at the slow corner is drawn below (run B). The sele
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 62cc063), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, with `--at temp=70`), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
