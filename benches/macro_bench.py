@@ -69,17 +69,18 @@ class Schedule:
         self.memory[word] = data
         return self._add("write", word, data)
 
-    def read(self, word, spacer_rows=()):
-        """Read a word. A read is checked when Q holds its complement."""
+    def read(self, word, spacer=True):
+        """Read a word. A read is checked when Q holds its complement; with
+        spacer, a read of another row's word puts the complement on Q first."""
         expected = self.memory[word]
-        if self.q != complement(expected) and spacer_rows is not None:
-            self._spacer(complement(expected), avoid=row_of(word))
+        if self.q != complement(expected) and spacer:
+            self.spacer(complement(expected), avoid=row_of(word))
         checked = self.q == complement(expected)
         cycle = self._add("read", word, expected, checked=checked, q_before=self.q)
         self.q = expected
         return cycle
 
-    def _spacer(self, value, avoid):
+    def spacer(self, value, avoid):
         for word in range(WORDS):
             if row_of(word) != avoid and self.memory[word] == value:
                 self._add("read", word, value, checked=self.q == complement(value),
@@ -106,8 +107,8 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-def stimulus(schedule):
-    """PWL sources for clk, ce, we, a0..a5 and d0..d3."""
+def stimulus_points(schedule):
+    """(name, [(time_ns, bit), ...]) for clk, ce, we, a0..a5 and d0..d3."""
     names = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{b}" for b in range(BITS)]
     values = {name: [(0.0, 0)] for name in names}
     clock = [(0.0, 0)]
@@ -135,10 +136,15 @@ def stimulus(schedule):
         clock += [(edge, 0), (edge + EDGE_NS, 1),
                   (edge + PERIOD_NS / 2, 1), (edge + PERIOD_NS / 2 + EDGE_NS, 0)]
 
+    return [("clk", clock)] + [(name, values[name]) for name in names]
+
+
+def stimulus(schedule, levels=None):
+    """PWL sources, each through a kit buffer. levels maps a source to its
+    own (time_ns, level text) points in place of the schedule's bits."""
     lines = ["* stimulus, each through a kit buffer"]
-    sources = [("clk", clock)] + [(name, values[name]) for name in names]
-    for name, points in sources:
-        shown = [(t, _level(v)) for t, v in points]
+    for name, points in stimulus_points(schedule):
+        shown = levels[name] if levels else [(t, _level(v)) for t, v in points]
         lines.append(f"v{name} {name}_s 0 {_pwl(shown)}")
         lines.append(f"xb{name} {name}_s 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
     return lines
@@ -156,14 +162,20 @@ def rail_node(column):
     return f"x1.xarr.xcol{column}.vcell"
 
 
-def initial_conditions(schedule):
-    """Low node of every cell at 0 V, and Q's latch at its starting word."""
+def cell_conditions(initial):
+    """Low node of every cell at 0 V."""
     lines = ["* settled state: each cell's low node only"]
-    for word, value in enumerate(schedule.initial):
+    for word, value in enumerate(initial):
         for b in range(BITS):
             low = "qb" if (value >> b) & 1 else "q"
             node = cell_node(row_of(word), column_of(word, b), low)
             lines.append(f".ic v({node})=0")
+    return lines
+
+
+def initial_conditions(schedule):
+    """Cells at their initial words, and Q's latch at its starting word."""
+    lines = cell_conditions(schedule.initial)
     lines.append("")
     lines.append("* output latches start at the word before the first read")
     for b in range(BITS):
@@ -207,6 +219,15 @@ def saved_waves():
             + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)])
 
 
+def settled_check():
+    """Control lines that stop the run unless its first point is settled."""
+    lines = ["let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3"]
+    for column in range(SELECTS * BITS):
+        rail = f"v({rail_node(column)})[0]"
+        lines.append(f"let bad = bad + ({rail} lt 0.5) + ({rail} gt v(vdd)[0] + 0.05)")
+    return lines + ["if bad gt 0", "  echo \"operating point not settled\"", "  quit 1", "end"]
+
+
 def control_block(schedule, resolved_ns):
     """Transient, settled-state checks, cell states and the wave file."""
     cells = [(row, column) for column in range(SELECTS * BITS) for row in range(ROWS)]
@@ -215,12 +236,7 @@ def control_block(schedule, resolved_ns):
              "save " + " ".join(saved),
              f"tran 1n {schedule.stop_ns:.1f}n 0 5n", ""]
 
-    lines += ["* operating point: supply and rails",
-              "let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3"]
-    for column in range(SELECTS * BITS):
-        rail = f"v({rail_node(column)})[0]"
-        lines.append(f"let bad = bad + ({rail} lt 0.5) + ({rail} gt v(vdd)[0] + 0.05)")
-    lines += ["if bad gt 0", "  echo \"operating point not settled\"", "  quit 1", "end", ""]
+    lines += ["* operating point: supply and rails"] + settled_check() + [""]
 
     lines += [f"* cell states just before the first access",
               f"let before = time lt {resolved_ns}e-9",
@@ -239,6 +255,12 @@ def control_block(schedule, resolved_ns):
     return lines
 
 
+def record_fields(**extra):
+    return dict(generated_by="benches/macro_bench.py", period_ns=PERIOD_NS,
+                sample_ns=SAMPLE_NS, bits=BITS, columns=SELECTS * BITS,
+                waves=saved_waves(), **extra)
+
+
 def schedule_record(schedule, **extra):
     cycles = []
     for cycle in schedule.cycles:
@@ -247,9 +269,7 @@ def schedule_record(schedule, **extra):
             record["row"] = row_of(cycle["word"])
             record["columns"] = [column_of(cycle["word"], b) for b in range(BITS)]
         cycles.append(record)
-    return dict(generated_by="benches/macro_bench.py", period_ns=PERIOD_NS,
-                sample_ns=SAMPLE_NS, bits=BITS, columns=SELECTS * BITS,
-                waves=saved_waves(), cycles=cycles, **extra)
+    return record_fields(cycles=cycles, **extra)
 
 
 def function_schedule():
@@ -294,7 +314,7 @@ def function_schedule():
     held = 22
     schedule.write(held, complement(schedule.memory[held]))
     schedule.read(held)
-    schedule._spacer(complement(schedule.memory[held]), avoid=row_of(held))
+    schedule.spacer(complement(schedule.memory[held]), avoid=row_of(held))
     schedule.sleep(1000.0)
     schedule.read(held)
     return schedule
@@ -339,7 +359,7 @@ def energy_schedules():
             if case[0] == "w":
                 schedule.write(word, 0x0 if case == "w0" else 0xF)
             else:
-                schedule.read(word, spacer_rows=None)
+                schedule.read(word, spacer=False)
         schedules[case] = schedule
     return schedules
 
@@ -352,30 +372,21 @@ def energy_deck():
 
     # every case has the same cycle times, so each source only needs its
     # levels as parameters
-    per_case = {case: stimulus(schedules[case]) for case in ENERGY_CASES}
+    per_case = {case: dict(stimulus_points(schedules[case])) for case in ENERGY_CASES}
     params = {}
-    shared = []
-    for index, line in enumerate(per_case[ENERGY_CASES[0]]):
-        if not line.startswith("v"):
-            shared.append(line)
-            continue
-        name = line.split()[0][1:]
-        points = {case: _points(per_case[case][index]) for case in ENERGY_CASES}
+    levels = {}
+    for name, _ in stimulus_points(base):
+        points = {case: per_case[case][name] for case in ENERGY_CASES}
         times = sorted({t for case in ENERGY_CASES for t, _ in points[case]})
-        shown = []
+        levels[name] = []
         for k, t in enumerate(times):
             key = f"{name}_{k}"
             params[key] = {case: _level_at(points[case], t) for case in ENERGY_CASES}
-            shown.append((t, f"{{vdd*{key}}}"))
-        shared.append(f"v{name} {name}_s 0 {_pwl(shown)}")
+            levels[name].append((t, f"{{vdd*{key}}}"))
     lines += [".param " + " ".join(f"{k}={v[ENERGY_CASES[0]]}" for k, v in params.items())]
-    lines += shared + [""]
+    lines += stimulus(base, levels) + [""]
 
-    lines.append("* settled state: each cell's low node only")
-    for word, value in enumerate(base.initial):
-        for b in range(BITS):
-            low = "qb" if (value >> b) & 1 else "q"
-            lines.append(f".ic v({cell_node(row_of(word), column_of(word, b), low)})=0")
+    lines += cell_conditions(base.initial)
     lines.append(".param " + " ".join(
         f"q{b}_start={(schedules[ENERGY_CASES[0]].q_start >> b) & 1}" for b in range(BITS)))
     for b in range(BITS):
@@ -393,24 +404,15 @@ def energy_deck():
             control.append(f"alterparam q{b}_start={(schedule.q_start >> b) & 1}")
         control += ["reset",
                     "save " + " ".join(saved_waves()),
-                    f"tran 1n {stop:.1f}n 0 5n",
-                    "let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3"]
-        for column in range(SELECTS * BITS):
-            rail = f"v({rail_node(column)})[0]"
-            control.append(f"let bad = bad + ({rail} lt 0.5) + ({rail} gt v(vdd)[0] + 0.05)")
-        control += ["if bad gt 0", "  echo \"operating point not settled\"", "  quit 1", "end",
+                    f"tran 1n {stop:.1f}n 0 5n"]
+        control += settled_check() + [
                     f"wrdata waves_{case}.txt " + " ".join(saved_waves()),
                     "destroy all", ""]
     control += [".endc", ".end"]
-    record = dict(generated_by="benches/macro_bench.py", bench="energy", period_ns=PERIOD_NS, sample_ns=SAMPLE_NS, bits=BITS,
-                  columns=SELECTS * BITS, waves=saved_waves(),
-                  cases={case: schedule_record(schedules[case])["cycles"] for case in ENERGY_CASES})
+    record = record_fields(bench="energy",
+                           cases={case: schedule_record(schedules[case])["cycles"]
+                                  for case in ENERGY_CASES})
     return lines + control, record
-
-
-def _points(line):
-    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    return [(float(t[:-1]), 0 if v == "0" else 1) for t, v in zip(body[::2], body[1::2])]
 
 
 def _level_at(points, at):
