@@ -171,6 +171,10 @@ Each was worked through the built design.
 3. Review of the changed plan
 =============================
 
+Every figure in this record comes from the schematic netlists, with
+junction areas and estimated wire loads. None comes from an extracted
+layout or from the model.
+
 The first cut changed the plan in five points: the sense enable is timed
 by a replica row and bitline, the sense amplifier and write driver gained
 ports, input registers sit at the macro top, the cell and header took new

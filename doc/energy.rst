@@ -5,6 +5,10 @@ NUNAS Energy per Access
 1. Result
 =========
 
+Every figure in this record comes from the schematic netlists, with
+junction areas and estimated wire loads. None comes from an extracted
+layout or from the model.
+
 The average energy of W0, W1, R0 and R1, each the first access after a
 sleep, is 6.63 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ.
 Inside a burst the same accesses take 3.95 pJ. Run B: CI on commit

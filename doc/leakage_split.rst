@@ -5,6 +5,10 @@ NUNAS Leakage Split and Cell Sizing
 1. Leakage split of one cell
 ============================
 
+Every figure in this record comes from the schematic netlists, with
+junction areas and estimated wire loads. None comes from an extracted
+layout or from the model.
+
 The cell's leakage was split by path before the cell and the header were
 sized. The testbench (benches/split.sp) holds one cell storing 1 with its
 bitlines at ``vcell`` and its n-well at 1.8 V, and sweeps ``vcell`` from

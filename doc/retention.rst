@@ -5,6 +5,10 @@ NUNAS Retention Share Attempts
 1. Result
 =========
 
+Every figure in this record comes from the schematic netlists, with
+junction areas and estimated wire loads. None comes from an extracted
+layout or from the model.
+
 The retention share of the specification (at most 40 % of the full-rail
 array at tt, 1.8 V and 70 C) is not met. The best figure with an
 acceptable half-selected read margin is 46.7 %, with 1017 pA of retention

@@ -5,6 +5,8 @@
 .subckt out_latch s r q vdd vss
 
 * qi = !(r | qbi)
+* Series PMOS at four times the NMOS width balance the two-high stack;
+* each node drives only the other gate and the output inverter.
 xa1 ta  r   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xa2 qi  qbi ta  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xa3 qi  r   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

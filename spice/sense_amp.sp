@@ -5,6 +5,8 @@
 .subckt sense_amp dl dlb sae pre_b q qb vdd vss
 
 * data-line precharge and equalise
+* 1.0 um returns about 30 fF of data line from a full swing within the
+* close interval.
 xpl  dl  pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr  dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpe  dl  pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,6 +23,7 @@ xnl  sa  sab tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.30 ad=0.435 as=0.435 pd=
 xnr  sab sa  tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.30 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xql  sa  sab vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqr  sab sa  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2.0 um tail resolves the latch in about 0.35 ns at tt.
 xtl  tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output gating
@@ -29,6 +32,7 @@ xsp  saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xsn  saeb sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * q = !(sab | saeb)
+* 1.26 um series PMOS drive the output latch's set input in one stage.
 xq1 tq  sab  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 xq2 q   saeb tq  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 xq3 q   sab  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
