@@ -25,14 +25,19 @@ xcol wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + wloff wloff wloff wloff hdr_b sel sel_b pre_b dl dlb vdd vss column
 
 * data pattern and rail guess
-* Cells get a nodeset on their low node only. The rail and bitlines start
-* below the deepest retention rail expected. From zero, gmin stepping can
-* leave cells at their metastable point, and a guess above the true rail
-* can converge to one cell at its metastable point.
+* Each cell's low node starts at 0, and its high node, the rail and the
+* bitlines start below the deepest retention rail expected. From zero,
+* gmin stepping can leave cells at their metastable point, and so can a
+* guess above the true rail. With the high node left unguessed, one sample
+* in sixty still converged to a cell at its metastable point.
 .nodeset v(xcol.xcell0.q)=0  v(xcol.xcell1.qb)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.qb)=0
+.nodeset v(xcol.xcell0.qb)={vdd-0.8} v(xcol.xcell1.q)={vdd-0.8} v(xcol.xcell2.qb)={vdd-0.8} v(xcol.xcell3.q)={vdd-0.8}
 .nodeset v(xcol.xcell4.q)=0  v(xcol.xcell5.qb)=0  v(xcol.xcell6.q)=0  v(xcol.xcell7.qb)=0
+.nodeset v(xcol.xcell4.qb)={vdd-0.8} v(xcol.xcell5.q)={vdd-0.8} v(xcol.xcell6.qb)={vdd-0.8} v(xcol.xcell7.q)={vdd-0.8}
 .nodeset v(xcol.xcell8.q)=0  v(xcol.xcell9.qb)=0  v(xcol.xcell10.q)=0 v(xcol.xcell11.qb)=0
+.nodeset v(xcol.xcell8.qb)={vdd-0.8} v(xcol.xcell9.q)={vdd-0.8} v(xcol.xcell10.qb)={vdd-0.8} v(xcol.xcell11.q)={vdd-0.8}
 .nodeset v(xcol.xcell12.q)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)=0 v(xcol.xcell15.qb)=0
+.nodeset v(xcol.xcell12.qb)={vdd-0.8} v(xcol.xcell13.q)={vdd-0.8} v(xcol.xcell14.qb)={vdd-0.8} v(xcol.xcell15.q)={vdd-0.8}
 .nodeset v(xcol.vcell)={vdd-0.8} v(xcol.bl)={vdd-0.8} v(xcol.blb)={vdd-0.8}
 
 * --------------------------------------------------------------------------

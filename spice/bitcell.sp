@@ -13,17 +13,12 @@ xpur qb q  vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 p
 
 * pull-downs
 * The pull-downs carry most of the retention current, and nfet_01v8's
-* off current follows its width bin, not its width. Each pull-down is
-* three 1.0/0.18 um fingers (0.39 pA each at tt 70 C) against 4.55 pA
-* for one 3.0 um device. Written as separate instances, because ngspice
-* refuses w=3 nf=3 at 0.18 um. 3.0 um in all keeps the half-selected read
-* ratio near 7.
-xpdl1 q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdl2 q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdl3 q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdr1 qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdr2 qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdr3 qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off current follows the width bin of one finger. Each pull-down is three
+* 1.0/0.18 um fingers (0.39 pA each at tt 70 C) against 4.55 pA for one
+* 3.0 um finger. 3.0 um in all keeps the half-selected read ratio near 7.
+* Diffusion is shared between fingers, two drain and two source strips.
+xpdl q  qb vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpdr qb q  vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * access
 * Same low-leakage length. The 0.25 um bin leaks ten times more.

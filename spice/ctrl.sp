@@ -64,13 +64,9 @@ crwl  rwl vss 22f
 * replica cells, each an access device on an always-on pull-down
 * The pull-downs are fingered as in the cell, so they share its bin.
 xc1a  rbl rwl rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1c  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1d  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1b  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xc2a  rbl rwl rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2c  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2d  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2b  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * replica bitline
 * Two cells on 20 fF fall to the detector's trip in the time one cell
