@@ -226,10 +226,11 @@ def access_time_figures(schedule, waves, cells):
         q = waves[f"v(q{bit})"]
         settled = value_at(time, q, edge + schedule["sample_ns"] * ns) > vdd / 2
         errors += int(settled != expected)
-        passed = crossing(time, q, vdd / 2, clock, edge + schedule["sample_ns"] * ns)
-        if passed is None:
-            raise CheckError(f"Q{bit} never toggled")
-        delays[expected].append((passed - clock) / ns)
+        # A Q that never moves is charged the whole window, and its settled
+        # value already counts as an error.
+        window = edge + schedule["sample_ns"] * ns
+        passed = crossing(time, q, vdd / 2, clock, window)
+        delays[expected].append(((window if passed is None else passed) - clock) / ns)
     if not delays[0] or not delays[1]:
         raise CheckError("the read must hold both values")
     figures = dict(tacc_ns=max(delays[0] + delays[1]), tacc_read0_ns=max(delays[0]),

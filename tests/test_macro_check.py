@@ -166,11 +166,14 @@ def test_restore_margin_is_wordline_minus_rail_ready():
     assert figures["restore_violations"] == 0
 
 
-def test_access_without_a_toggle_fails():
+def test_access_without_a_toggle_is_charged_the_window():
     schedule, waves = access_waves((2.0, 3.0))
     waves["v(q0)"] = np.full_like(waves["time"], VDD)
-    with pytest.raises(CheckError):
-        macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    # from the clock at 10.05 ns to the sample at 25 ns
+    assert figures["tacc_ns"] == pytest.approx(25.0 - 10.05, abs=0.01)
+    assert figures["tacc_read0_ns"] == pytest.approx(25.0 - 10.05, abs=0.01)
+    assert figures["errors"] == 1
 
 
 # --------------------------------------------------------------------------
