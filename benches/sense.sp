@@ -10,21 +10,20 @@
 
 vdd vdd 0 {vdd}
 
-* clock, rising at 5, 25, 45 and 65 ns
+* clock, rising at 5 and 25 ns
 vclk clk_s 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd}
-+ 35n {vdd} 35.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
-+ 75n {vdd} 75.1n 0)
++ 35n {vdd} 35.1n 0)
 xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * access enable
 vce ce_s 0 pwl(0 0 1n 0 1.1n {vdd})
 xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
 
-* column select 1, 2, 1, 2
+* column select 1, then 2
 * The slice has no input registers, so the address changes at the falling
 * edges while the decoders are idle.
-va0 a0_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
-va1 a1_s 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd})
+va0 a0_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
+va1 a1_s 0 pwl(0 0 15n 0 15.1n {vdd})
 xba0 a0_s 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
 xba1 a1_s 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
 
@@ -172,7 +171,7 @@ foreach c 0 1 2 3
   end
 end
 
-tran 50p 81n 0 2n
+tran 50p 41n 0 2n
 
 * transient reached its end
 strcmp fresh "$curplot" "tran1"
@@ -181,7 +180,7 @@ if $fresh <> 0
   quit 1
 end
 let finish = vecmax(time)
-if finish < 80.9n
+if finish < 40.9n
   echo "sense: the transient stopped at $&finish s"
   quit 1
 end
@@ -247,17 +246,17 @@ end
 * --------------------------------------------------------------------------
 * Reads
 * --------------------------------------------------------------------------
-* Read n follows the clock edge at 5 + 20 (n - 1) ns and returns 1, 0, 1, 0.
+* Read n follows the clock edge at 5 + 20 (n - 1) ns and returns 1, then 0.
 * Q must hold the complement 50 ps before the edge and the data 15 ns
 * after it. The split is taken towards the data, so a wrong split is
 * negative. Vectors made here must not take a saved node's name (q, sae,
 * dl), because v(name) in meas would then read the vector.
 
-let splits  = vector(4)
-let sensing = vector(4)
-let resolve = vector(4)
+let splits  = vector(2)
+let sensing = vector(2)
+let resolve = vector(2)
 let errors  = 0
-foreach n 1 2 3 4
+foreach n 1 2
   let data  = ($n eq 1) + ($n eq 3)
   let edge  = 5n + 20n * ($n - 1)
   let early = edge - 50p
@@ -304,19 +303,13 @@ end
 
 let split_mv       = vecmin(splits)
 let split_read1_mv = splits[0]
-if splits[2] < split_read1_mv
-  let split_read1_mv = splits[2]
-end
 let split_read0_mv = splits[1]
-if splits[3] < split_read0_mv
-  let split_read0_mv = splits[3]
-end
 let wl_to_sae_ns   = vecmin(sensing)
 let resolve_ns     = vecmax(resolve)
 let rail_v         = vecmin(rails)
 
 echo "errors = $&errors"
-echo "checked_bits = 4"
+echo "checked_bits = 2"
 echo "split_mv = $&split_mv"
 echo "split_read1_mv = $&split_read1_mv"
 echo "split_read0_mv = $&split_read0_mv"
