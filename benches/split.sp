@@ -29,7 +29,7 @@ foreach v 1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0
     echo "split: cell not held at vcell = $v"
     quit 1
   end
-  let pd  = @m.x1.xpdl1.msky130_fd_pr__nfet_01v8[id] + @m.x1.xpdl2.msky130_fd_pr__nfet_01v8[id] + @m.x1.xpdl3.msky130_fd_pr__nfet_01v8[id]
+  let pd  = @m.x1.xpdl.msky130_fd_pr__nfet_01v8[id]
   let pu  = @m.x1.xpur.msky130_fd_pr__pfet_01v8[id]
   let ax0 = @m.x1.xaxr.msky130_fd_pr__nfet_01v8[id]
   let ax1 = @m.x1.xaxl.msky130_fd_pr__nfet_01v8[id]
