@@ -34,32 +34,35 @@ vcell   pull-down  pull-up      access 0   junctions    total     share
 1.0     6.33       0.003        0.28       0.53          7.14     42
 ======  =========  ===========  =========  ===========  ========  =======
 
-The off pull-down carries three quarters of the cell's leakage at full
-rail. It keeps zero gate voltage and no body bias in retention, so it falls
-only through drain-induced barrier lowering, by about 2 % per 100 mV of
-drop. The pull-up falls by two decades over the same range but was small
-to begin with. A 40 % share would need ``vcell`` near 0.95 V at tt 70 C, a
-drop of about 0.85 V, which is more than one diode drop and leaves no
-half-selected read margin at 1.62 V. The retention share of the
-specification is therefore out of reach with this architecture and honest
-devices (section 3).
+The off pull-down carried three quarters of the first cut's leakage at
+full rail. It keeps zero gate voltage and no body bias in retention, so it
+falls only through drain-induced barrier lowering, by about 2 % per 100 mV
+of drop. The pull-up falls by two decades over the same range but was
+small to begin with. With that cell a 40 % share needed ``vcell`` near
+0.95 V at tt 70 C, more than one diode drop. The way out was the width
+bin of the pull-down, not a deeper rail (section 2).
 
-The same testbench was run again on the chosen cell (section 3). The
-remainder column is the total less the four channel currents: the drain
-junctions of the cell, the n-well junctions and the off pull-up's
-gate-induced drain leakage into the n-well. Run C:
-``signoff sim signoff/nunas.toml split --corner tt --at temp=70`` on
-commit 62cc063.
+The same testbench was run again on the chosen cell (section 3), whose
+pull-downs are 3.0/0.18 um devices of three 1.0 um fingers. The remainder
+column is the total less the four channel currents: the drain junctions of
+the cell, the n-well junctions and the off pull-up's gate-induced drain
+leakage into the n-well. Run E: ``signoff sim signoff/nunas.toml split
+--corner tt --at temp=70`` on commit c34c209.
 doc/figures/leakage_split.png draws the whole sweep.
 
 ======  =========  ===========  =========  ===========  ========  =======
 vcell   pull-down  pull-up      access 0   remainder    total     share
 (V)     (pA)       (pA)         (pA)       (pA)         (pA)      (%)
 ======  =========  ===========  =========  ===========  ========  =======
-1.8     4.91       0.79         0.076      2.69         8.47      100
-1.3     3.35       0.018        0.053      0.70         4.12      48.6
-1.0     2.57       0.003        0.041      0.63         3.25      38.4
+1.8     0.76       0.79         0.076      2.56         4.19      100
+1.3     0.53       0.018        0.053      0.57         1.17      28.0
+1.0     0.42       0.003        0.041      0.51         0.97      23.0
 ======  =========  ===========  =========  ===========  ========  =======
+
+The fingered pull-down leaks a sixth of the single 3.0 um device, and the
+remainder is now the largest path at full rail. It falls by a factor of
+4.5 at a 0.5 V drop, because the off pull-up's drain leakage into the
+n-well goes with the rail.
 
 2. Device bins
 ==============
@@ -84,24 +87,25 @@ generated from the model header of the retention testbench.
 3. Chosen cell and drop window
 ==============================
 
-The cell takes its pull-downs and access devices from the 0.18 um bin,
-which cuts the absolute retention current by a factor of two against the
-first cut. The half-selected read ratio comes from pull-down width (3.0 um
-against a 0.42 um access device). The header diode was weakened from
-0.84/0.50 um to 0.42/1.00 um, which moves the retention drop to about
-0.55 V at tt 70 C. A weaker diode still would buy less than 2 % of share
-per halving and costs about 10 mV of read margin at sf, 1.62 V, 0 C, the
-corner that sets the read row.
+The cell takes its pull-downs and access devices from the 0.18 um bin. The
+half-selected read ratio comes from pull-down width (3.0 um against a
+0.42 um access device), and each pull-down is drawn as three 1.0 um
+fingers, which ngspice bins by the finger. The 1.0 um bin leaks
+0.39 pA per device at tt 70 C against 4.55 pA for one 3.0 um device
+(Notes on signoff, ngspice and the kits, section 5). The header diode is 0.42/1.00 um, which
+sets the retention drop to about 0.49 V at tt 70 C. A weaker diode buys
+under 1 % of share per halving and costs about 9 mV of read margin at sf,
+1.62 V, 0 C, the condition that sets the read row.
 
-The figures of the chosen cell and header are below, from run B (CI on
-commit 0dfd108).
+The figures of the chosen cell and header are below (run D of the
+retention record and the read testbench at sf on commit f84d3b7).
 
 =======================================  ==========================
 Figure                                   Value
 =======================================  ==========================
-retention rail, tt 1.8 V 70 C            1.246 V (0.55 V drop)
-retention current, 16 columns            1017 pA (46.7 % of 2176 pA)
-half-selected read margin, sf 1.62 V 0 C 93.1 mV mean, 12.1 mV sigma
+retention rail, tt 1.8 V 70 C            1.312 V (0.49 V drop)
+retention current, 16 columns            314 pA (29.0 % of 1082 pA)
+half-selected read margin, sf 1.62 V 0 C 100.0 mV mean, 12.9 mV sigma
 =======================================  ==========================
 
 The retention attempts and their figures are in the retention record of

@@ -10,18 +10,22 @@ junction areas and estimated wire loads. None comes from an extracted
 layout or from the model.
 
 The retention share of the specification (at most 40 % of the full-rail
-array at tt, 1.8 V and 70 C) is not met. The best figure with an
-acceptable half-selected read margin is 46.7 %, with 1017 pA of retention
-current for the 16-column array against 2176 pA at full VDD. The row is
-printed as unmet and stays on the pending list.
+array at tt, 1.8 V and 70 C) is met. The 16-column array draws 314 pA in
+retention against 1082 pA at full VDD, a share of 29.0 %, with the idle
+rail at 1.312 V. Run D: ``signoff sim signoff/nunas.toml retention
+--corner tt --at temp=70`` on commit d0a6948.
+
+The stretch row (at most 25 %) is not met. Its best figure with an
+acceptable half-selected read margin is 27.2 % (section 3). The stretch
+row gates nothing.
 
 2. Attempts
 ===========
 
 Each attempt was run with the retention testbench at tt, 1.8 V and 70 C
-(``signoff sim signoff/nunas.toml retention --corner tt --at temp=70``) and
-the half-selected read testbench at sf, 1.62 V and 0 C with 30 mismatch
-samples. The table lists them in order.
+and the half-selected read testbench at sf, 1.62 V and 0 C with 30
+mismatch samples. The table lists them in order. PD and AX are the
+pull-down and access devices (W/L in um).
 
 =====  ===============================  =======  =========  =========  ============
 No.    Cell and header                  Rail     Retention  Share      Read margin
@@ -34,25 +38,62 @@ No.    Cell and header                  Rail     Retention  Share      Read marg
        diode 0.84/0.50
 3      as 2, diode 0.42/1.00            1.246    1017       46.7       93.1 / 12.1
 4      as 2, diode 0.42/2.00            1.212     988       45.4       81.6 / 11.3
+5      as 3, each PD three separate     1.303     358       31.7       102.5 / 10.7
+       1.0/0.18 instances
+6      as 3, each PD one 3.0/0.18       1.312     314       29.0       100.0 / 12.9
+       device of three 1.0 um fingers
 =====  ===============================  =======  =========  =========  ============
 
-An intermediate cell with PD 3.0/0.15 um and AX 0.42/0.25 um gave 57.7 %
-and 4535 pA, because the 0.25 um bin of nfet_01v8 leaks about ten times
-more than the 0.18 um bin. Attempt 3 is the design, and run B (CI on commit 0dfd108) gave the same
-figures. Attempt 4 leaves about
-36 mV of read margin at four sigma against the 30 mV limit, which is too
-close for a first cut.
+Attempts 1 to 4 came from the first macro. The retention figures of
+attempt 5 were run on commit 376dcaf. Its read margin comes from a trial
+on a copy of the first macro with only the pull-downs changed, and was not
+run again here. Attempt 6 is the design (run D, and the read testbench
+``signoff sim signoff/nunas.toml read --corner sf --at vdd=1.62 --at
+temp=0`` on commit f84d3b7).
 
-3. Why the share stays above 40 %
-=================================
+The share follows the kit's width bins, not the width. ngspice picks the
+bin of nfet_01v8 by the width of one finger, so a 3.0 um pull-down drawn
+as three 1.0 um fingers leaks as three 1.0 um devices (0.39 pA each at tt
+70 C and 1.8 V) and not as one 3.0 um device (4.55 pA). The same cell with
+single 3.0 um pull-downs gives 46.7 % (attempt 3), and with fingers
+29.0 % (attempt 6). On a single device, w=3 nf=3 gave exactly three times
+the on and off current of one 1.0 um device at tt. Attempt 6 shares the
+diffusion between fingers, as the drawn cell does, so its junctions are
+smaller than those of attempt 5. The drawn cell must keep 1.0 um fingers,
+and its extracted netlist is checked for them.
 
-The cell's off pull-down carries about three quarters of its leakage at
-full rail and falls only through drain-induced barrier lowering (about
-2 % per 100 mV of drop, see the leakage split record). Every halving of the
-diode deepens the drop by about 30 mV at 70 C and buys 1.3 % of share. The
-share reaches 40 % only near a 0.85 V drop, where the half-selected read
-margin at 1.62 V is negative. The n-well junctions, which stay at VDD,
-add a floor of about 4 % to 9 %.
+3. Stretch attempts
+===================
 
-Other mechanisms (a source bias on the cells' ground, or bitlines parked
-below the rail) change the architecture and were not tried.
+The stretch row was tried by deepening the rail with a weaker header
+diode, keeping the cell of attempt 6. Each attempt changed only the
+length of the diode in spice/header.sp on commit f84d3b7. The hold margin
+is given at sf, 1.62 V and 0 C, the read margin at the same condition,
+which is the worst of the read row's corners for this cell. The last
+column is the read margin's mean less four times its sigma at that
+condition alone.
+
+=====  ===========  =======  =========  =========  =============  ===========
+No.    Diode        Rail     Retention  Share      Read margin    Read margin
+       (um)         (V)      (pA)       (%)        mean / sigma   4 sigma
+                                                   (mV)           (mV)
+=====  ===========  =======  =========  =========  =============  ===========
+6      0.42/1.00    1.312    314        29.0       100.0 / 12.9   48.3
+S1     0.42/2.00    1.280    304        28.0       88.3 / 12.7    37.4
+S2     0.42/4.00    1.240    294        27.2       80.5 / 12.2    31.6
+S3     0.42/8.00    1.220    289        26.7       71.3 / 12.2    22.5
+=====  ===========  =======  =========  =========  =============  ===========
+
+Each halving of the diode buys under 1 % of share and costs about 9 mV of
+read margin. S2 keeps the read row by 1.6 mV at this condition alone,
+which is too close, and S3 misses it. The stretch row would need about
+six more halvings. The header diode stays at 0.42/1.00 um.
+
+4. Where the remaining current goes
+===================================
+
+With the fingered pull-down, the off pull-down is no longer the largest
+path of the cell. At full rail the cell's junctions and the off pull-up's
+gate-induced drain leakage into the n-well take 2.56 pA of 4.19 pA (leakage
+split record). The n-well junctions stay at VDD in retention and set a
+floor that no header drop removes.
