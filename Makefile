@@ -12,7 +12,7 @@ LEVELS  := spice/column.sp spice/array.sp spice/nunas_macro.sp
 DECKS   := benches/function.sp benches/access.sp benches/energy.sp
 SCHEDULES := $(DECKS:.sp=.json)
 
-.PHONY: all sim pytest signoff test generated clean
+.PHONY: all sim pytest signoff test generated crossings clean
 
 all: $(LEVELS) $(DECKS)
 
@@ -38,6 +38,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: generated pytest signoff
+
+# shortest benches at the corner crossings, run by hand and not in CI
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
