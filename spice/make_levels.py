@@ -98,7 +98,9 @@ def macro():
     lines += [f".subckt nunas_macro clk ce we {addr} {data} {outs} vdd vss", ""]
 
     lines += ["* clock and input registers",
-              "xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4"]
+              "* Twelve flop clock pins and their wire are about 25 fF, so a",
+              "* clkbuf_2 drives them with an edge near 0.1 ns.",
+              "xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_2"]
     for i in range(6):
         lines.append(f"xra{i} clk_i a{i} vss vss vdd vdd ar{i} sky130_fd_sc_hd__dfxtp_1")
     for b in range(BITS):
