@@ -90,13 +90,10 @@ xsb   sae_i vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 xwa   go d1 wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and3_1
 xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
-* close
-* A read clears go one delay cell after the replica trips, once the
-* latch has resolved, so the wordline falls soon after sae. A write
-* waits a second cell for the cell to flip.
+* close: the latch resolves and a write settles before go clears
 xd3a  rdet vss vss vdd vdd t3  sky130_fd_sc_hd__dlygate4sd3_1
 xd3b  t3   vss vss vdd vdd d3  sky130_fd_sc_hd__dlygate4sd3_1
-xrst  t3 werb d3 vss vss vdd vdd rst_b sky130_fd_sc_hd__a21oi_1
+xrst  d3   vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
 
 * refill after close, while d2 is still high
 xrf   go d2 vss vss vdd vdd rf_i sky130_fd_sc_hd__and2b_1
