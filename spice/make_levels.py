@@ -121,7 +121,7 @@ def macro():
     sel = " ".join(f"sel{k}" for k in range(SELECTS))
     selb = " ".join(f"sel_b{k}" for k in range(SELECTS))
     lines += ["* column decode",
-              f"xcd ar0 ar1 csen vss {hdr} {sel} {selb} vdd vss col_decoder", ""]
+              f"xcd ar0 ar1 csen refill {hdr} {sel} {selb} vdd vss col_decoder", ""]
 
     lines += ["* array", f"xarr {' '.join(array_ports())} array", ""]
 

@@ -44,7 +44,7 @@ xwl14 pa2 pb3 wl14 vdd vss wl_driver
 xwl15 pa3 pb3 wl15 vdd vss wl_driver
 
 * column decode
-xcd ar0 ar1 csen vss hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss col_decoder
+xcd ar0 ar1 csen refill hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss col_decoder
 
 * array
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 pre_b dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss array
