@@ -98,9 +98,10 @@ def macro():
     lines += [f".subckt nunas_macro clk ce we {addr} {data} {outs} vdd vss", ""]
 
     lines += ["* clock and input registers",
-              "* Twelve flop clock pins and their wire are about 25 fF, so a",
-              "* clkbuf_2 drives them with an edge near 0.1 ns.",
-              "xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_2"]
+              "* A clkbuf_2 here saves 16 fJ per access but its slower edge delays",
+              "* the address registers against go, and cut the restore margin at ss",
+              "* from 0.26 ns to 0.07 ns.",
+              "xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4"]
     for i in range(6):
         lines.append(f"xra{i} clk_i a{i} vss vss vdd vdd ar{i} sky130_fd_sc_hd__dfxtp_1")
     for b in range(BITS):

@@ -6,9 +6,10 @@
 .subckt nunas_macro clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vss
 
 * clock and input registers
-* Twelve flop clock pins and their wire are about 25 fF, so a
-* clkbuf_2 drives them with an edge near 0.1 ns.
-xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_2
+* A clkbuf_2 here saves 16 fJ per access but its slower edge delays
+* the address registers against go, and cut the restore margin at ss
+* from 0.26 ns to 0.07 ns.
+xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
 xra0 clk_i a0 vss vss vdd vdd ar0 sky130_fd_sc_hd__dfxtp_1
 xra1 clk_i a1 vss vss vdd vdd ar1 sky130_fd_sc_hd__dfxtp_1
 xra2 clk_i a2 vss vss vdd vdd ar2 sky130_fd_sc_hd__dfxtp_1
