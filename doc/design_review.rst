@@ -246,3 +246,28 @@ The review found no fault in the replica timing itself (the split at
 ``sae`` is 0.79 V to 1.47 V at every corner it ran), the restore interval,
 the clearing of ``go``, the write window, the new ports or the changed
 testbench sleeps.
+
+4. Energy work
+==============
+
+Every figure in this section comes from the schematic netlists. The
+table keeps the failures found while the energy per access was worked
+on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A clkbuf_2 clock buffer delays the address registers and the
+       restore against the wordline. The restore margin of the first read
+       after a sleep at ss, 1.62 V, 0 C fell from 0.26 ns to 0.07 ns.
+     - serious
+     - The clock buffer stays clkbuf_4 (spice/make_levels.py).
+     - access bench at ss (``restore_margin_ns``); function bench at every
+       corner (``restore_violations``).

@@ -83,3 +83,19 @@ checking script takes the lowest half-selected rail over the whole time a
 wordline is up. The dip is now at most 4.3 mV (ss), and the energy of the
 first access after a sleep fell from 7.14 pJ to 6.63 pJ (run B of the
 README, CI on commit 0dfd108).
+
+6. Restore margin lost to a smaller clock buffer
+================================================
+
+The clock buffer was changed from clkbuf_4 to clkbuf_2 to save energy
+(16 fJ per access). The slower clock edge delays the address registers,
+and with them the column decode and the restore, more than it delays
+``go`` and the wordline. The restore margin of the first read after a
+sleep at ss, 1.62 V, 0 C fell from 0.26 ns to 0.07 ns (``signoff sim
+signoff/nunas.toml access --corner ss``, commit 4026ece against a copy of
+it with clkbuf_4). No restore was violated, but fs, where the margin is
+smallest, was not run with it.
+
+Fix: the clock buffer is clkbuf_4 again (commit e2104ee). The half-size
+replica row and bitline of the same commit stay, since they leave the
+margin at 0.26 ns.
