@@ -10,8 +10,8 @@ junction areas and estimated wire loads. None comes from an extracted
 layout or from the model.
 
 The average energy of W0, W1, R0 and R1, each the first access after a
-sleep, is 6.19 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ
-(run E7). Inside a burst the same accesses take 4.19 pJ. The row is
+sleep, is 6.21 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ
+(run E10). Inside a burst the same accesses take 3.81 pJ. The row is
 printed as unmet and stays on the pending list. The runs are listed
 below.
 
@@ -24,6 +24,7 @@ E6   ``signoff sim signoff/nunas.toml energy --corner tt   376dcaf
 E7   as E6, ``--out build/en7``                            4026ece
 E8   as E6, ``--out build/en8``                            copy of 482f04f
 E9   as E6, ``--out build/en9``                            copy of f241441
+E10  as E6, ``--out build/en10``                           dc4ef38
 ===  ====================================================  =================
 
 The burst window ends at 50 ns, between two time points of the simulator,
@@ -113,11 +114,13 @@ No.    Design                                                   First  Burst  Ru
 8      as 7, a read clears ``go`` one delay cell after the      6.19   4.21   E8
        replica trips
 9      as 7, refill input tied low (a bound, not a design)      3.30   3.57   E9
+10     as 7, clock buffer clkbuf_4                              6.21   3.81   E10
 =====  =======================================================  =====  =====  ===
 
 Attempts 1 to 5 were run on the commits of the first cut and their figures
-come from its records (run B is the latest of them). Attempt 7 is the
-design. Attempt 8 closes the read wordline about 0.5 ns earlier and saves
+come from its records (run B is the latest of them). Attempt 10 is the
+design. Attempt 7's clkbuf_2 cut the restore margin at ss to 0.07 ns (see
+the failure notes), so the clock buffer went back to clkbuf_4 for 0.02 pJ. Attempt 8 closes the read wordline about 0.5 ns earlier and saves
 nothing, because the bitlines and data lines have already swung by sense
 enable. It was not taken. Attempt 9 leaves the half-selected rails with
 the charge their bitlines took, which no design may do. It shows what is

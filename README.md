@@ -46,7 +46,7 @@ The table gives every row of the specification with its limit and the figure mea
 | half-selected read margin, mean minus 4 sigma | at least 30 mV | 41.7 mV (worst mean 93.1 mV at sf 1.62 V 0 C, largest sigma 12.8 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic | B |
 | write margin, mean minus 4 sigma | at least 100 mV | 380.6 mV (mean 499.3 mV, sigma 29.7 mV) | ss, 1.62 V, 0 C | schematic | B |
 | sense_mismatch, read errors | 0 bits | 0 in each of 150 samples, smallest split at sense enable 892 mV | all, 30 samples each | schematic | B |
-| energy_per_access | at most 4 pJ | 6.19 pJ, unmet (4.19 pJ inside a burst) | tt, 1.8 V, 27 C | schematic | E7 of the energy record |
+| energy_per_access | at most 4 pJ | 6.21 pJ, unmet (3.81 pJ inside a burst) | tt, 1.8 V, 27 C | schematic | E10 of the energy record |
 | model_access_agreement | at most 15 % | not built | tt | model | none |
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
