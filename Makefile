@@ -3,7 +3,9 @@
 # ==========================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIG  := signoff/nunas.toml
+CONFIGS := signoff/nunas.toml signoff/column.toml
 BENCH   ?= function
 CORNER  ?= tt
 AT      ?=
@@ -11,10 +13,12 @@ AT      ?=
 LEVELS  := spice/column.sp spice/array.sp spice/nunas_macro.sp
 DECKS   := benches/function.sp benches/access.sp benches/energy.sp
 SCHEDULES := $(DECKS:.sp=.json)
+LAYOUT  := build/layout/column.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim pytest signoff test generated clean
+.PHONY: all layout figure sim pytest signoff test generated clean
 
-all: $(LEVELS) $(DECKS)
+all: $(LEVELS) $(DECKS) $(LAYOUT)
 
 # generated netlists and decks
 $(LEVELS) &: spice/make_levels.py
@@ -22,6 +26,20 @@ $(LEVELS) &: spice/make_levels.py
 
 $(DECKS) $(SCHEDULES) &: benches/macro_bench.py
 	$(PYTHON) benches/macro_bench.py
+
+# drawn column
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/column.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+figure: doc/figures/column_layout.png
+
+doc/figures/column_layout.png: doc/column_figure.py $(LAYOUT)
+	$(PYTHON_EXE) doc/column_figure.py $(LAYOUT) $@
 
 # one bench at one corner, e.g. make sim BENCH=access CORNER=ss
 sim: all
@@ -34,8 +52,9 @@ pytest: all
 generated: all
 	git diff --exit-code -- $(LEVELS) $(DECKS) $(SCHEDULES)
 
+# Every configuration runs, and the target fails if any of them fails.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: generated pytest signoff
 

@@ -65,13 +65,26 @@ if $fresh <> 0
   quit 1
 end
 let retention = v(xcol.vcell)
-let split = 1
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let gap = abs(v(xcol.xcell{$k}.q) - v(xcol.xcell{$k}.qb)) / retention
-  if gap < split
-    let split = gap
-  end
-end
+* cell by cell, since signoff renames xcol.xcellN.q to the extracted
+* column's xcol.xcellN_q only where the name is written out
+let gaps = vector(16)
+let gaps[0] = abs(v(xcol.xcell0.q) - v(xcol.xcell0.qb)) / retention
+let gaps[1] = abs(v(xcol.xcell1.q) - v(xcol.xcell1.qb)) / retention
+let gaps[2] = abs(v(xcol.xcell2.q) - v(xcol.xcell2.qb)) / retention
+let gaps[3] = abs(v(xcol.xcell3.q) - v(xcol.xcell3.qb)) / retention
+let gaps[4] = abs(v(xcol.xcell4.q) - v(xcol.xcell4.qb)) / retention
+let gaps[5] = abs(v(xcol.xcell5.q) - v(xcol.xcell5.qb)) / retention
+let gaps[6] = abs(v(xcol.xcell6.q) - v(xcol.xcell6.qb)) / retention
+let gaps[7] = abs(v(xcol.xcell7.q) - v(xcol.xcell7.qb)) / retention
+let gaps[8] = abs(v(xcol.xcell8.q) - v(xcol.xcell8.qb)) / retention
+let gaps[9] = abs(v(xcol.xcell9.q) - v(xcol.xcell9.qb)) / retention
+let gaps[10] = abs(v(xcol.xcell10.q) - v(xcol.xcell10.qb)) / retention
+let gaps[11] = abs(v(xcol.xcell11.q) - v(xcol.xcell11.qb)) / retention
+let gaps[12] = abs(v(xcol.xcell12.q) - v(xcol.xcell12.qb)) / retention
+let gaps[13] = abs(v(xcol.xcell13.q) - v(xcol.xcell13.qb)) / retention
+let gaps[14] = abs(v(xcol.xcell14.q) - v(xcol.xcell14.qb)) / retention
+let gaps[15] = abs(v(xcol.xcell15.q) - v(xcol.xcell15.qb)) / retention
+let split = vecmin(gaps)
 if split < 0.5
   echo "hold: a column cell is unresolved, split $&split of a $&retention V rail"
   quit 1

@@ -155,7 +155,9 @@ def stimulus(schedule, levels=None):
 # --------------------------------------------------------------------------
 
 def cell_node(row, column, side):
-    return f"x1.xarr.xcol{column}.xcell{row}.{side}"
+    # The column is simulated from its extraction, a flat netlist in which
+    # the schematic's xcell0.q is the net xcell0_q.
+    return f"x1.xarr.xcol{column}.xcell{row}_{side}"
 
 
 def rail_node(column):

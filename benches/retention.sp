@@ -47,70 +47,70 @@ vdlb3  sdlb3  dlb3  0
 * Checkerboard, set on each cell's low node only, so that the pull-ups and
 * headers and not a forced high node set every rail.
 
-.ic v(xarr.xcol0.xcell0.q)=0 v(xarr.xcol0.xcell1.qb)=0 v(xarr.xcol0.xcell2.q)=0 v(xarr.xcol0.xcell3.qb)=0
-+   v(xarr.xcol0.xcell4.q)=0 v(xarr.xcol0.xcell5.qb)=0 v(xarr.xcol0.xcell6.q)=0 v(xarr.xcol0.xcell7.qb)=0
-+   v(xarr.xcol0.xcell8.q)=0 v(xarr.xcol0.xcell9.qb)=0 v(xarr.xcol0.xcell10.q)=0 v(xarr.xcol0.xcell11.qb)=0
-+   v(xarr.xcol0.xcell12.q)=0 v(xarr.xcol0.xcell13.qb)=0 v(xarr.xcol0.xcell14.q)=0 v(xarr.xcol0.xcell15.qb)=0
-.ic v(xarr.xcol1.xcell0.qb)=0 v(xarr.xcol1.xcell1.q)=0 v(xarr.xcol1.xcell2.qb)=0 v(xarr.xcol1.xcell3.q)=0
-+   v(xarr.xcol1.xcell4.qb)=0 v(xarr.xcol1.xcell5.q)=0 v(xarr.xcol1.xcell6.qb)=0 v(xarr.xcol1.xcell7.q)=0
-+   v(xarr.xcol1.xcell8.qb)=0 v(xarr.xcol1.xcell9.q)=0 v(xarr.xcol1.xcell10.qb)=0 v(xarr.xcol1.xcell11.q)=0
-+   v(xarr.xcol1.xcell12.qb)=0 v(xarr.xcol1.xcell13.q)=0 v(xarr.xcol1.xcell14.qb)=0 v(xarr.xcol1.xcell15.q)=0
-.ic v(xarr.xcol2.xcell0.q)=0 v(xarr.xcol2.xcell1.qb)=0 v(xarr.xcol2.xcell2.q)=0 v(xarr.xcol2.xcell3.qb)=0
-+   v(xarr.xcol2.xcell4.q)=0 v(xarr.xcol2.xcell5.qb)=0 v(xarr.xcol2.xcell6.q)=0 v(xarr.xcol2.xcell7.qb)=0
-+   v(xarr.xcol2.xcell8.q)=0 v(xarr.xcol2.xcell9.qb)=0 v(xarr.xcol2.xcell10.q)=0 v(xarr.xcol2.xcell11.qb)=0
-+   v(xarr.xcol2.xcell12.q)=0 v(xarr.xcol2.xcell13.qb)=0 v(xarr.xcol2.xcell14.q)=0 v(xarr.xcol2.xcell15.qb)=0
-.ic v(xarr.xcol3.xcell0.qb)=0 v(xarr.xcol3.xcell1.q)=0 v(xarr.xcol3.xcell2.qb)=0 v(xarr.xcol3.xcell3.q)=0
-+   v(xarr.xcol3.xcell4.qb)=0 v(xarr.xcol3.xcell5.q)=0 v(xarr.xcol3.xcell6.qb)=0 v(xarr.xcol3.xcell7.q)=0
-+   v(xarr.xcol3.xcell8.qb)=0 v(xarr.xcol3.xcell9.q)=0 v(xarr.xcol3.xcell10.qb)=0 v(xarr.xcol3.xcell11.q)=0
-+   v(xarr.xcol3.xcell12.qb)=0 v(xarr.xcol3.xcell13.q)=0 v(xarr.xcol3.xcell14.qb)=0 v(xarr.xcol3.xcell15.q)=0
-.ic v(xarr.xcol4.xcell0.q)=0 v(xarr.xcol4.xcell1.qb)=0 v(xarr.xcol4.xcell2.q)=0 v(xarr.xcol4.xcell3.qb)=0
-+   v(xarr.xcol4.xcell4.q)=0 v(xarr.xcol4.xcell5.qb)=0 v(xarr.xcol4.xcell6.q)=0 v(xarr.xcol4.xcell7.qb)=0
-+   v(xarr.xcol4.xcell8.q)=0 v(xarr.xcol4.xcell9.qb)=0 v(xarr.xcol4.xcell10.q)=0 v(xarr.xcol4.xcell11.qb)=0
-+   v(xarr.xcol4.xcell12.q)=0 v(xarr.xcol4.xcell13.qb)=0 v(xarr.xcol4.xcell14.q)=0 v(xarr.xcol4.xcell15.qb)=0
-.ic v(xarr.xcol5.xcell0.qb)=0 v(xarr.xcol5.xcell1.q)=0 v(xarr.xcol5.xcell2.qb)=0 v(xarr.xcol5.xcell3.q)=0
-+   v(xarr.xcol5.xcell4.qb)=0 v(xarr.xcol5.xcell5.q)=0 v(xarr.xcol5.xcell6.qb)=0 v(xarr.xcol5.xcell7.q)=0
-+   v(xarr.xcol5.xcell8.qb)=0 v(xarr.xcol5.xcell9.q)=0 v(xarr.xcol5.xcell10.qb)=0 v(xarr.xcol5.xcell11.q)=0
-+   v(xarr.xcol5.xcell12.qb)=0 v(xarr.xcol5.xcell13.q)=0 v(xarr.xcol5.xcell14.qb)=0 v(xarr.xcol5.xcell15.q)=0
-.ic v(xarr.xcol6.xcell0.q)=0 v(xarr.xcol6.xcell1.qb)=0 v(xarr.xcol6.xcell2.q)=0 v(xarr.xcol6.xcell3.qb)=0
-+   v(xarr.xcol6.xcell4.q)=0 v(xarr.xcol6.xcell5.qb)=0 v(xarr.xcol6.xcell6.q)=0 v(xarr.xcol6.xcell7.qb)=0
-+   v(xarr.xcol6.xcell8.q)=0 v(xarr.xcol6.xcell9.qb)=0 v(xarr.xcol6.xcell10.q)=0 v(xarr.xcol6.xcell11.qb)=0
-+   v(xarr.xcol6.xcell12.q)=0 v(xarr.xcol6.xcell13.qb)=0 v(xarr.xcol6.xcell14.q)=0 v(xarr.xcol6.xcell15.qb)=0
-.ic v(xarr.xcol7.xcell0.qb)=0 v(xarr.xcol7.xcell1.q)=0 v(xarr.xcol7.xcell2.qb)=0 v(xarr.xcol7.xcell3.q)=0
-+   v(xarr.xcol7.xcell4.qb)=0 v(xarr.xcol7.xcell5.q)=0 v(xarr.xcol7.xcell6.qb)=0 v(xarr.xcol7.xcell7.q)=0
-+   v(xarr.xcol7.xcell8.qb)=0 v(xarr.xcol7.xcell9.q)=0 v(xarr.xcol7.xcell10.qb)=0 v(xarr.xcol7.xcell11.q)=0
-+   v(xarr.xcol7.xcell12.qb)=0 v(xarr.xcol7.xcell13.q)=0 v(xarr.xcol7.xcell14.qb)=0 v(xarr.xcol7.xcell15.q)=0
-.ic v(xarr.xcol8.xcell0.q)=0 v(xarr.xcol8.xcell1.qb)=0 v(xarr.xcol8.xcell2.q)=0 v(xarr.xcol8.xcell3.qb)=0
-+   v(xarr.xcol8.xcell4.q)=0 v(xarr.xcol8.xcell5.qb)=0 v(xarr.xcol8.xcell6.q)=0 v(xarr.xcol8.xcell7.qb)=0
-+   v(xarr.xcol8.xcell8.q)=0 v(xarr.xcol8.xcell9.qb)=0 v(xarr.xcol8.xcell10.q)=0 v(xarr.xcol8.xcell11.qb)=0
-+   v(xarr.xcol8.xcell12.q)=0 v(xarr.xcol8.xcell13.qb)=0 v(xarr.xcol8.xcell14.q)=0 v(xarr.xcol8.xcell15.qb)=0
-.ic v(xarr.xcol9.xcell0.qb)=0 v(xarr.xcol9.xcell1.q)=0 v(xarr.xcol9.xcell2.qb)=0 v(xarr.xcol9.xcell3.q)=0
-+   v(xarr.xcol9.xcell4.qb)=0 v(xarr.xcol9.xcell5.q)=0 v(xarr.xcol9.xcell6.qb)=0 v(xarr.xcol9.xcell7.q)=0
-+   v(xarr.xcol9.xcell8.qb)=0 v(xarr.xcol9.xcell9.q)=0 v(xarr.xcol9.xcell10.qb)=0 v(xarr.xcol9.xcell11.q)=0
-+   v(xarr.xcol9.xcell12.qb)=0 v(xarr.xcol9.xcell13.q)=0 v(xarr.xcol9.xcell14.qb)=0 v(xarr.xcol9.xcell15.q)=0
-.ic v(xarr.xcol10.xcell0.q)=0 v(xarr.xcol10.xcell1.qb)=0 v(xarr.xcol10.xcell2.q)=0 v(xarr.xcol10.xcell3.qb)=0
-+   v(xarr.xcol10.xcell4.q)=0 v(xarr.xcol10.xcell5.qb)=0 v(xarr.xcol10.xcell6.q)=0 v(xarr.xcol10.xcell7.qb)=0
-+   v(xarr.xcol10.xcell8.q)=0 v(xarr.xcol10.xcell9.qb)=0 v(xarr.xcol10.xcell10.q)=0 v(xarr.xcol10.xcell11.qb)=0
-+   v(xarr.xcol10.xcell12.q)=0 v(xarr.xcol10.xcell13.qb)=0 v(xarr.xcol10.xcell14.q)=0 v(xarr.xcol10.xcell15.qb)=0
-.ic v(xarr.xcol11.xcell0.qb)=0 v(xarr.xcol11.xcell1.q)=0 v(xarr.xcol11.xcell2.qb)=0 v(xarr.xcol11.xcell3.q)=0
-+   v(xarr.xcol11.xcell4.qb)=0 v(xarr.xcol11.xcell5.q)=0 v(xarr.xcol11.xcell6.qb)=0 v(xarr.xcol11.xcell7.q)=0
-+   v(xarr.xcol11.xcell8.qb)=0 v(xarr.xcol11.xcell9.q)=0 v(xarr.xcol11.xcell10.qb)=0 v(xarr.xcol11.xcell11.q)=0
-+   v(xarr.xcol11.xcell12.qb)=0 v(xarr.xcol11.xcell13.q)=0 v(xarr.xcol11.xcell14.qb)=0 v(xarr.xcol11.xcell15.q)=0
-.ic v(xarr.xcol12.xcell0.q)=0 v(xarr.xcol12.xcell1.qb)=0 v(xarr.xcol12.xcell2.q)=0 v(xarr.xcol12.xcell3.qb)=0
-+   v(xarr.xcol12.xcell4.q)=0 v(xarr.xcol12.xcell5.qb)=0 v(xarr.xcol12.xcell6.q)=0 v(xarr.xcol12.xcell7.qb)=0
-+   v(xarr.xcol12.xcell8.q)=0 v(xarr.xcol12.xcell9.qb)=0 v(xarr.xcol12.xcell10.q)=0 v(xarr.xcol12.xcell11.qb)=0
-+   v(xarr.xcol12.xcell12.q)=0 v(xarr.xcol12.xcell13.qb)=0 v(xarr.xcol12.xcell14.q)=0 v(xarr.xcol12.xcell15.qb)=0
-.ic v(xarr.xcol13.xcell0.qb)=0 v(xarr.xcol13.xcell1.q)=0 v(xarr.xcol13.xcell2.qb)=0 v(xarr.xcol13.xcell3.q)=0
-+   v(xarr.xcol13.xcell4.qb)=0 v(xarr.xcol13.xcell5.q)=0 v(xarr.xcol13.xcell6.qb)=0 v(xarr.xcol13.xcell7.q)=0
-+   v(xarr.xcol13.xcell8.qb)=0 v(xarr.xcol13.xcell9.q)=0 v(xarr.xcol13.xcell10.qb)=0 v(xarr.xcol13.xcell11.q)=0
-+   v(xarr.xcol13.xcell12.qb)=0 v(xarr.xcol13.xcell13.q)=0 v(xarr.xcol13.xcell14.qb)=0 v(xarr.xcol13.xcell15.q)=0
-.ic v(xarr.xcol14.xcell0.q)=0 v(xarr.xcol14.xcell1.qb)=0 v(xarr.xcol14.xcell2.q)=0 v(xarr.xcol14.xcell3.qb)=0
-+   v(xarr.xcol14.xcell4.q)=0 v(xarr.xcol14.xcell5.qb)=0 v(xarr.xcol14.xcell6.q)=0 v(xarr.xcol14.xcell7.qb)=0
-+   v(xarr.xcol14.xcell8.q)=0 v(xarr.xcol14.xcell9.qb)=0 v(xarr.xcol14.xcell10.q)=0 v(xarr.xcol14.xcell11.qb)=0
-+   v(xarr.xcol14.xcell12.q)=0 v(xarr.xcol14.xcell13.qb)=0 v(xarr.xcol14.xcell14.q)=0 v(xarr.xcol14.xcell15.qb)=0
-.ic v(xarr.xcol15.xcell0.qb)=0 v(xarr.xcol15.xcell1.q)=0 v(xarr.xcol15.xcell2.qb)=0 v(xarr.xcol15.xcell3.q)=0
-+   v(xarr.xcol15.xcell4.qb)=0 v(xarr.xcol15.xcell5.q)=0 v(xarr.xcol15.xcell6.qb)=0 v(xarr.xcol15.xcell7.q)=0
-+   v(xarr.xcol15.xcell8.qb)=0 v(xarr.xcol15.xcell9.q)=0 v(xarr.xcol15.xcell10.qb)=0 v(xarr.xcol15.xcell11.q)=0
-+   v(xarr.xcol15.xcell12.qb)=0 v(xarr.xcol15.xcell13.q)=0 v(xarr.xcol15.xcell14.qb)=0 v(xarr.xcol15.xcell15.q)=0
+.ic v(xarr.xcol0.xcell0_q)=0 v(xarr.xcol0.xcell1_qb)=0 v(xarr.xcol0.xcell2_q)=0 v(xarr.xcol0.xcell3_qb)=0
++   v(xarr.xcol0.xcell4_q)=0 v(xarr.xcol0.xcell5_qb)=0 v(xarr.xcol0.xcell6_q)=0 v(xarr.xcol0.xcell7_qb)=0
++   v(xarr.xcol0.xcell8_q)=0 v(xarr.xcol0.xcell9_qb)=0 v(xarr.xcol0.xcell10_q)=0 v(xarr.xcol0.xcell11_qb)=0
++   v(xarr.xcol0.xcell12_q)=0 v(xarr.xcol0.xcell13_qb)=0 v(xarr.xcol0.xcell14_q)=0 v(xarr.xcol0.xcell15_qb)=0
+.ic v(xarr.xcol1.xcell0_qb)=0 v(xarr.xcol1.xcell1_q)=0 v(xarr.xcol1.xcell2_qb)=0 v(xarr.xcol1.xcell3_q)=0
++   v(xarr.xcol1.xcell4_qb)=0 v(xarr.xcol1.xcell5_q)=0 v(xarr.xcol1.xcell6_qb)=0 v(xarr.xcol1.xcell7_q)=0
++   v(xarr.xcol1.xcell8_qb)=0 v(xarr.xcol1.xcell9_q)=0 v(xarr.xcol1.xcell10_qb)=0 v(xarr.xcol1.xcell11_q)=0
++   v(xarr.xcol1.xcell12_qb)=0 v(xarr.xcol1.xcell13_q)=0 v(xarr.xcol1.xcell14_qb)=0 v(xarr.xcol1.xcell15_q)=0
+.ic v(xarr.xcol2.xcell0_q)=0 v(xarr.xcol2.xcell1_qb)=0 v(xarr.xcol2.xcell2_q)=0 v(xarr.xcol2.xcell3_qb)=0
++   v(xarr.xcol2.xcell4_q)=0 v(xarr.xcol2.xcell5_qb)=0 v(xarr.xcol2.xcell6_q)=0 v(xarr.xcol2.xcell7_qb)=0
++   v(xarr.xcol2.xcell8_q)=0 v(xarr.xcol2.xcell9_qb)=0 v(xarr.xcol2.xcell10_q)=0 v(xarr.xcol2.xcell11_qb)=0
++   v(xarr.xcol2.xcell12_q)=0 v(xarr.xcol2.xcell13_qb)=0 v(xarr.xcol2.xcell14_q)=0 v(xarr.xcol2.xcell15_qb)=0
+.ic v(xarr.xcol3.xcell0_qb)=0 v(xarr.xcol3.xcell1_q)=0 v(xarr.xcol3.xcell2_qb)=0 v(xarr.xcol3.xcell3_q)=0
++   v(xarr.xcol3.xcell4_qb)=0 v(xarr.xcol3.xcell5_q)=0 v(xarr.xcol3.xcell6_qb)=0 v(xarr.xcol3.xcell7_q)=0
++   v(xarr.xcol3.xcell8_qb)=0 v(xarr.xcol3.xcell9_q)=0 v(xarr.xcol3.xcell10_qb)=0 v(xarr.xcol3.xcell11_q)=0
++   v(xarr.xcol3.xcell12_qb)=0 v(xarr.xcol3.xcell13_q)=0 v(xarr.xcol3.xcell14_qb)=0 v(xarr.xcol3.xcell15_q)=0
+.ic v(xarr.xcol4.xcell0_q)=0 v(xarr.xcol4.xcell1_qb)=0 v(xarr.xcol4.xcell2_q)=0 v(xarr.xcol4.xcell3_qb)=0
++   v(xarr.xcol4.xcell4_q)=0 v(xarr.xcol4.xcell5_qb)=0 v(xarr.xcol4.xcell6_q)=0 v(xarr.xcol4.xcell7_qb)=0
++   v(xarr.xcol4.xcell8_q)=0 v(xarr.xcol4.xcell9_qb)=0 v(xarr.xcol4.xcell10_q)=0 v(xarr.xcol4.xcell11_qb)=0
++   v(xarr.xcol4.xcell12_q)=0 v(xarr.xcol4.xcell13_qb)=0 v(xarr.xcol4.xcell14_q)=0 v(xarr.xcol4.xcell15_qb)=0
+.ic v(xarr.xcol5.xcell0_qb)=0 v(xarr.xcol5.xcell1_q)=0 v(xarr.xcol5.xcell2_qb)=0 v(xarr.xcol5.xcell3_q)=0
++   v(xarr.xcol5.xcell4_qb)=0 v(xarr.xcol5.xcell5_q)=0 v(xarr.xcol5.xcell6_qb)=0 v(xarr.xcol5.xcell7_q)=0
++   v(xarr.xcol5.xcell8_qb)=0 v(xarr.xcol5.xcell9_q)=0 v(xarr.xcol5.xcell10_qb)=0 v(xarr.xcol5.xcell11_q)=0
++   v(xarr.xcol5.xcell12_qb)=0 v(xarr.xcol5.xcell13_q)=0 v(xarr.xcol5.xcell14_qb)=0 v(xarr.xcol5.xcell15_q)=0
+.ic v(xarr.xcol6.xcell0_q)=0 v(xarr.xcol6.xcell1_qb)=0 v(xarr.xcol6.xcell2_q)=0 v(xarr.xcol6.xcell3_qb)=0
++   v(xarr.xcol6.xcell4_q)=0 v(xarr.xcol6.xcell5_qb)=0 v(xarr.xcol6.xcell6_q)=0 v(xarr.xcol6.xcell7_qb)=0
++   v(xarr.xcol6.xcell8_q)=0 v(xarr.xcol6.xcell9_qb)=0 v(xarr.xcol6.xcell10_q)=0 v(xarr.xcol6.xcell11_qb)=0
++   v(xarr.xcol6.xcell12_q)=0 v(xarr.xcol6.xcell13_qb)=0 v(xarr.xcol6.xcell14_q)=0 v(xarr.xcol6.xcell15_qb)=0
+.ic v(xarr.xcol7.xcell0_qb)=0 v(xarr.xcol7.xcell1_q)=0 v(xarr.xcol7.xcell2_qb)=0 v(xarr.xcol7.xcell3_q)=0
++   v(xarr.xcol7.xcell4_qb)=0 v(xarr.xcol7.xcell5_q)=0 v(xarr.xcol7.xcell6_qb)=0 v(xarr.xcol7.xcell7_q)=0
++   v(xarr.xcol7.xcell8_qb)=0 v(xarr.xcol7.xcell9_q)=0 v(xarr.xcol7.xcell10_qb)=0 v(xarr.xcol7.xcell11_q)=0
++   v(xarr.xcol7.xcell12_qb)=0 v(xarr.xcol7.xcell13_q)=0 v(xarr.xcol7.xcell14_qb)=0 v(xarr.xcol7.xcell15_q)=0
+.ic v(xarr.xcol8.xcell0_q)=0 v(xarr.xcol8.xcell1_qb)=0 v(xarr.xcol8.xcell2_q)=0 v(xarr.xcol8.xcell3_qb)=0
++   v(xarr.xcol8.xcell4_q)=0 v(xarr.xcol8.xcell5_qb)=0 v(xarr.xcol8.xcell6_q)=0 v(xarr.xcol8.xcell7_qb)=0
++   v(xarr.xcol8.xcell8_q)=0 v(xarr.xcol8.xcell9_qb)=0 v(xarr.xcol8.xcell10_q)=0 v(xarr.xcol8.xcell11_qb)=0
++   v(xarr.xcol8.xcell12_q)=0 v(xarr.xcol8.xcell13_qb)=0 v(xarr.xcol8.xcell14_q)=0 v(xarr.xcol8.xcell15_qb)=0
+.ic v(xarr.xcol9.xcell0_qb)=0 v(xarr.xcol9.xcell1_q)=0 v(xarr.xcol9.xcell2_qb)=0 v(xarr.xcol9.xcell3_q)=0
++   v(xarr.xcol9.xcell4_qb)=0 v(xarr.xcol9.xcell5_q)=0 v(xarr.xcol9.xcell6_qb)=0 v(xarr.xcol9.xcell7_q)=0
++   v(xarr.xcol9.xcell8_qb)=0 v(xarr.xcol9.xcell9_q)=0 v(xarr.xcol9.xcell10_qb)=0 v(xarr.xcol9.xcell11_q)=0
++   v(xarr.xcol9.xcell12_qb)=0 v(xarr.xcol9.xcell13_q)=0 v(xarr.xcol9.xcell14_qb)=0 v(xarr.xcol9.xcell15_q)=0
+.ic v(xarr.xcol10.xcell0_q)=0 v(xarr.xcol10.xcell1_qb)=0 v(xarr.xcol10.xcell2_q)=0 v(xarr.xcol10.xcell3_qb)=0
++   v(xarr.xcol10.xcell4_q)=0 v(xarr.xcol10.xcell5_qb)=0 v(xarr.xcol10.xcell6_q)=0 v(xarr.xcol10.xcell7_qb)=0
++   v(xarr.xcol10.xcell8_q)=0 v(xarr.xcol10.xcell9_qb)=0 v(xarr.xcol10.xcell10_q)=0 v(xarr.xcol10.xcell11_qb)=0
++   v(xarr.xcol10.xcell12_q)=0 v(xarr.xcol10.xcell13_qb)=0 v(xarr.xcol10.xcell14_q)=0 v(xarr.xcol10.xcell15_qb)=0
+.ic v(xarr.xcol11.xcell0_qb)=0 v(xarr.xcol11.xcell1_q)=0 v(xarr.xcol11.xcell2_qb)=0 v(xarr.xcol11.xcell3_q)=0
++   v(xarr.xcol11.xcell4_qb)=0 v(xarr.xcol11.xcell5_q)=0 v(xarr.xcol11.xcell6_qb)=0 v(xarr.xcol11.xcell7_q)=0
++   v(xarr.xcol11.xcell8_qb)=0 v(xarr.xcol11.xcell9_q)=0 v(xarr.xcol11.xcell10_qb)=0 v(xarr.xcol11.xcell11_q)=0
++   v(xarr.xcol11.xcell12_qb)=0 v(xarr.xcol11.xcell13_q)=0 v(xarr.xcol11.xcell14_qb)=0 v(xarr.xcol11.xcell15_q)=0
+.ic v(xarr.xcol12.xcell0_q)=0 v(xarr.xcol12.xcell1_qb)=0 v(xarr.xcol12.xcell2_q)=0 v(xarr.xcol12.xcell3_qb)=0
++   v(xarr.xcol12.xcell4_q)=0 v(xarr.xcol12.xcell5_qb)=0 v(xarr.xcol12.xcell6_q)=0 v(xarr.xcol12.xcell7_qb)=0
++   v(xarr.xcol12.xcell8_q)=0 v(xarr.xcol12.xcell9_qb)=0 v(xarr.xcol12.xcell10_q)=0 v(xarr.xcol12.xcell11_qb)=0
++   v(xarr.xcol12.xcell12_q)=0 v(xarr.xcol12.xcell13_qb)=0 v(xarr.xcol12.xcell14_q)=0 v(xarr.xcol12.xcell15_qb)=0
+.ic v(xarr.xcol13.xcell0_qb)=0 v(xarr.xcol13.xcell1_q)=0 v(xarr.xcol13.xcell2_qb)=0 v(xarr.xcol13.xcell3_q)=0
++   v(xarr.xcol13.xcell4_qb)=0 v(xarr.xcol13.xcell5_q)=0 v(xarr.xcol13.xcell6_qb)=0 v(xarr.xcol13.xcell7_q)=0
++   v(xarr.xcol13.xcell8_qb)=0 v(xarr.xcol13.xcell9_q)=0 v(xarr.xcol13.xcell10_qb)=0 v(xarr.xcol13.xcell11_q)=0
++   v(xarr.xcol13.xcell12_qb)=0 v(xarr.xcol13.xcell13_q)=0 v(xarr.xcol13.xcell14_qb)=0 v(xarr.xcol13.xcell15_q)=0
+.ic v(xarr.xcol14.xcell0_q)=0 v(xarr.xcol14.xcell1_qb)=0 v(xarr.xcol14.xcell2_q)=0 v(xarr.xcol14.xcell3_qb)=0
++   v(xarr.xcol14.xcell4_q)=0 v(xarr.xcol14.xcell5_qb)=0 v(xarr.xcol14.xcell6_q)=0 v(xarr.xcol14.xcell7_qb)=0
++   v(xarr.xcol14.xcell8_q)=0 v(xarr.xcol14.xcell9_qb)=0 v(xarr.xcol14.xcell10_q)=0 v(xarr.xcol14.xcell11_qb)=0
++   v(xarr.xcol14.xcell12_q)=0 v(xarr.xcol14.xcell13_qb)=0 v(xarr.xcol14.xcell14_q)=0 v(xarr.xcol14.xcell15_qb)=0
+.ic v(xarr.xcol15.xcell0_qb)=0 v(xarr.xcol15.xcell1_q)=0 v(xarr.xcol15.xcell2_qb)=0 v(xarr.xcol15.xcell3_q)=0
++   v(xarr.xcol15.xcell4_qb)=0 v(xarr.xcol15.xcell5_q)=0 v(xarr.xcol15.xcell6_qb)=0 v(xarr.xcol15.xcell7_q)=0
++   v(xarr.xcol15.xcell8_qb)=0 v(xarr.xcol15.xcell9_q)=0 v(xarr.xcol15.xcell10_qb)=0 v(xarr.xcol15.xcell11_q)=0
++   v(xarr.xcol15.xcell12_qb)=0 v(xarr.xcol15.xcell13_q)=0 v(xarr.xcol15.xcell14_qb)=0 v(xarr.xcol15.xcell15_q)=0
 
 * --------------------------------------------------------------------------
 * Runs
@@ -131,12 +131,8 @@ save v(vdd) i(varray) i(vselb) i(vheader)
 save i(vdl0) i(vdlb0) i(vdl1) i(vdlb1) i(vdl2) i(vdlb2) i(vdl3) i(vdlb3)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xarr.xcol{$c}.vcell)
-  save @m.xarr.xcol{$c}.xheader.xdiode.msky130_fd_pr__pfet_01v8_hvt[id]
-  save @m.xarr.xcol{$c}.xheader.xswitch.msky130_fd_pr__pfet_01v8_hvt[id]
-  save @m.xarr.xcol{$c}.xpre.xpbl.msky130_fd_pr__pfet_01v8[id]
-  save @m.xarr.xcol{$c}.xpre.xpblb.msky130_fd_pr__pfet_01v8[id]
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xarr.xcol{$c}.xcell{$r}.q) v(xarr.xcol{$c}.xcell{$r}.qb)
+    save v(xarr.xcol{$c}.xcell{$r}_q) v(xarr.xcol{$c}.xcell{$r}_qb)
   end
 end
 
@@ -179,8 +175,8 @@ foreach run retention full shifted
     let rails[$c]  = rail[last]
     let drifts[$c] = vecmax(window * abs(rail - rail[last]))
     foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let q  = v(xarr.xcol{$c}.xcell{$r}.q)
-      let qb = v(xarr.xcol{$c}.xcell{$r}.qb)
+      let q  = v(xarr.xcol{$c}.xcell{$r}_q)
+      let qb = v(xarr.xcol{$c}.xcell{$r}_qb)
       let resolution[16 * $c + $r] = abs(q[last] - qb[last]) / rail[last]
     end
   end
@@ -199,14 +195,9 @@ foreach run retention full shifted
   end
 
   * paths from vdd
-  let header    = 0 * time
-  let precharge = 0 * time
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let header    = header + @m.xarr.xcol{$c}.xheader.xdiode.msky130_fd_pr__pfet_01v8_hvt[id]
-    let header    = header + @m.xarr.xcol{$c}.xheader.xswitch.msky130_fd_pr__pfet_01v8_hvt[id]
-    let precharge = precharge + @m.xarr.xcol{$c}.xpre.xpbl.msky130_fd_pr__pfet_01v8[id]
-    let precharge = precharge + @m.xarr.xcol{$c}.xpre.xpblb.msky130_fd_pr__pfet_01v8[id]
-  end
+  * The extracted columns' devices are renumbered, so the headers and
+  * precharge are not probed one by one. The array supply carries the
+  * headers and the n-well junctions.
   let dataline = i(vdl0) + i(vdlb0) + i(vdl1) + i(vdlb1) + i(vdl2) + i(vdlb2) + i(vdl3) + i(vdlb3)
   let control  = i(vselb)
   if $is_full ne 0
@@ -215,24 +206,19 @@ foreach run retention full shifted
   let array    = i(varray)
   let total    = array + dataline + control
 
-  let header_a    = -1
-  let precharge_a = -1
   let dataline_a  = -1
   let control_a   = -1
   let array_a     = -1
   let total_a     = -1
-  meas tran header_a    avg header    from=50n to=100n > /dev/null
-  meas tran precharge_a avg precharge from=50n to=100n > /dev/null
   meas tran dataline_a  avg dataline  from=50n to=100n > /dev/null
   meas tran control_a   avg control   from=50n to=100n > /dev/null
   meas tran array_a     avg array     from=50n to=100n > /dev/null
   meas tran total_a     avg total     from=50n to=100n > /dev/null
-  let junction_a = array_a - header_a
-  if header_a <= 0 or total_a <= 0 or junction_a < 0
+  if array_a <= 0 or total_a <= 0
     echo "retention: $run currents of the wrong sign"
     quit 1
   end
-  if precharge_a = -1 or dataline_a = -1 or control_a = -1
+  if dataline_a = -1 or control_a = -1
     echo "retention: $run currents not measured"
     quit 1
   end
@@ -280,26 +266,20 @@ end
 let ratio_pct     = 100 * tran1.total_a / tran2.total_a
 let retention_pa  = 1e12 * tran1.total_a
 let full_pa       = 1e12 * tran2.total_a
-let header_pa     = 1e12 * tran1.header_a
-let precharge_pa  = 1e12 * tran1.precharge_a
+let array_pa      = 1e12 * tran1.array_a
 let dataline_pa   = 1e12 * tran1.dataline_a
-let junction_pa   = 1e12 * tran1.junction_a
-let header_pct    = 100 * header_pa / retention_pa
-let precharge_pct = 100 * precharge_pa / retention_pa
+let control_pa    = 1e12 * tran1.control_a
+let array_pct     = 100 * array_pa / retention_pa
 let dataline_pct  = 100 * dataline_pa / retention_pa
-let junction_pct  = 100 * junction_pa / retention_pa
 
 echo "ratio_pct = $&ratio_pct"
 echo "retention_pa = $&retention_pa"
 echo "full_pa = $&full_pa"
-echo "header_pa = $&header_pa"
-echo "precharge_pa = $&precharge_pa"
+echo "array_pa = $&array_pa"
 echo "dataline_pa = $&dataline_pa"
-echo "junction_pa = $&junction_pa"
-echo "header_pct = $&header_pct"
-echo "precharge_pct = $&precharge_pct"
+echo "control_pa = $&control_pa"
+echo "array_pct = $&array_pct"
 echo "dataline_pct = $&dataline_pct"
-echo "junction_pct = $&junction_pct"
 .endc
 
 .end

@@ -165,10 +165,12 @@ optran 1 1 1 0 10u 0
 
 save v(vdd) v(q) v(sae) v(dl) v(dlb) v(wl9) v(pre_b)
 save v(hdr_b0) v(hdr_b1) v(hdr_b2) v(hdr_b3)
+* Loops name the extracted column's flat nets (xcell0_q). signoff renames
+* xcol0.xcell0.q to them only where the name is written out.
 foreach c 0 1 2 3
   save v(xcol{$c}.vcell)
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xcol{$c}.xcell{$r}.q) v(xcol{$c}.xcell{$r}.qb)
+    save v(xcol{$c}.xcell{$r}_q) v(xcol{$c}.xcell{$r}_qb)
   end
 end
 
@@ -231,8 +233,8 @@ foreach c 0 1 2 3
   let rail = v(xcol{$c}.vcell)
   let odd  = ($c eq 1) + ($c eq 3)
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let true_node = v(xcol{$c}.xcell{$r}.q)
-    let comp_node = v(xcol{$c}.xcell{$r}.qb)
+    let true_node = v(xcol{$c}.xcell{$r}_q)
+    let comp_node = v(xcol{$c}.xcell{$r}_qb)
     let resolution[16 * $c + $r] = abs(true_node[k] - comp_node[k]) / rail[k]
     let stored  = ($r eq 9) eq odd
     let flipped = flipped + ((true_node[last] gt comp_node[last]) ne stored)

@@ -27,11 +27,7 @@ xcell13 bl blb wl13 vcell vdd vss bitcell
 xcell14 bl blb wl14 vcell vdd vss bitcell
 xcell15 bl blb wl15 vcell vdd vss bitcell
 
-* wire loads
-* Column about 50 um long (16 cells at 2.5 um plus periphery), metal 1
-* at 0.2 fF/um with its neighbours.
-cbl    bl    vss 10f
-cblb   blb   vss 10f
-cvcell vcell vss 10f
+* No wire loads: the drawn column (layout/column.tcl) is extracted,
+* and its extraction carries the bitline and rail capacitance.
 
 .ends column

@@ -34,12 +34,8 @@ def column():
         lines.append(f"xcell{r:<2} bl blb wl{r:<2} vcell vdd vss bitcell")
     lines += [
         "",
-        "* wire loads",
-        "* Column about 50 um long (16 cells at 2.5 um plus periphery), metal 1",
-        "* at 0.2 fF/um with its neighbours.",
-        "cbl    bl    vss 10f",
-        "cblb   blb   vss 10f",
-        "cvcell vcell vss 10f",
+        "* No wire loads: the drawn column (layout/column.tcl) is extracted,",
+        "* and its extraction carries the bitline and rail capacitance.",
         "",
         ".ends column",
     ]
