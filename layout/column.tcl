@@ -329,14 +329,17 @@ foreach sign {-1 1} {
     square via1   [expr {$sign * $x_vdd}] $y_switch 0.13 $reach
     square metal2 [expr {$sign * $x_vdd}] $y_switch 0.13 [expr {$reach + 0.03}]
 }
-set x_diode [grid [expr {-[cx $diode end]}]]
+# The diode's source sits under the vdd rail and its drain is wired back
+# to the vcell rail, so its length can change without moving either rail.
+set x_diode [grid [expr {-$x_vdd - [cx $diode 0]}]]
 place nunas_diode $x_diode $y_diode
-via1 0 $y_diode
-set x_source [expr {$x_diode + [cx $diode 0]}]
-rect metal1 [expr {$x_source - 0.115}] [expr {$y_diode - 0.115}] [expr {-$x_vdd}] [expr {$y_diode + 0.115}]
 via1 [expr {-$x_vdd}] $y_diode
-rect metal1 [expr {$x_diode + [lindex [pad $diode] 0]}] [expr {$y_diode_gate - 0.115}] 0.13 [expr {$y_diode_gate + 0.115}]
-rect metal1 -0.13 $y_diode_gate 0.13 $y_diode
+set x_drain [expr {$x_diode + [cx $diode end]}]
+rect metal1 [expr {min(0, $x_drain - 0.115)}] [expr {$y_diode - 0.16}] [expr {max(0, $x_drain + 0.115)}] [expr {$y_diode + 0.16}]
+via1 0 $y_diode
+set x_gate [expr {$x_diode + [lindex [pad $diode] 0]}]
+rect metal1 $x_gate [expr {$y_diode_gate - 0.115}] [expr {$x_drain + 0.115}] [expr {$y_diode_gate + 0.115}]
+rect metal1 [expr {$x_drain - 0.115}] $y_diode_gate [expr {$x_drain + 0.115}] $y_diode
 
 # mux legs
 set x_mux [grid [expr {$x_bl - [cx $muxp 0]}]]
