@@ -4,9 +4,10 @@ NUNAS Design Failures and Their Fixes
 
 Each entry gives the failure as it was seen, its cause and the fix.
 
-Every figure in this record comes from the schematic netlists, with
-junction areas and estimated wire loads. None comes from an extracted
-layout or from the model.
+The figures of entries 1 to 5 come from the schematic netlists, with
+junction areas and estimated wire loads. Entries 6 to 9 were met while the
+column was drawn, and their figures come from Magic, the sign-off checks
+and the extracted column. None comes from the model.
 
 1. Sense enable before the bitline split
 =========================================
@@ -83,3 +84,61 @@ checking script takes the lowest half-selected rail over the whole time a
 wordline is up. The dip is now at most 4.3 mV (ss), and the energy of the
 first access after a sleep fell from 7.14 pJ to 6.63 pJ (run B of the
 README, CI on commit 0dfd108).
+
+6. Device drawn off its origin
+==============================
+
+The kit's MOS generator centres a device only when it draws gate contacts
+on both sides. With contacts on one side only, the diffusion lies off the
+cell's origin (0.21 um for the pull-up). The first cut placed
+every device by its origin, the two pull-ups of each cell landed 0.42 um
+apart in y and no longer shared their vcell contact, and Magic's DRC of the
+cell found poly and contact spacing errors.
+
+Fix: layout/column.tcl reads each device's contacts, gate contacts and
+diffusion back from its .mag file and places the device by the middle of
+its diffusion.
+
+7. Bitlines shorted through the equaliser's wiring
+==================================================
+
+The wires from the equaliser and the precharge devices to the bitline
+rails took the sign of the rail's position twice, so each side's wire was
+drawn to the other side's rail, across the whole column. The first
+``signoff extract signoff/column.toml column`` found bl, blb and vcell as
+one net, with the two precharge devices shorted out.
+
+Fix: each side's wire ends on its own rail (bl on the left, blb on the
+right). The extraction then matched the schematic.
+
+8. Diode source via at short lengths
+====================================
+
+The header diode's source was first wired to the vdd rail by a metal 1
+jog. At 0.50 um of length the jog's via landed 0.105 um from the source's
+own contact, a metal 1 spacing error (found in a scratch copy while
+checking that the diode's size is one edit).
+
+Fix: the diode is placed with its source contact under the vdd rail and
+its drain wired back to the vcell rail. Diodes from 0.15 to 3.0 um long
+and 0.42 to 0.84 um wide then passed DRC and LVS.
+
+9. Cell nodes lost in the extracted column
+==========================================
+
+The extracted column is flat, and its nets are named xcell0_q where the
+schematic has xcell0.q. signoff renames a node only where it is written
+out under an instance of the deck's own top level. The hold bench, which
+names the cells in a loop (``xcol.xcell{$k}.q``), failed on the extracted
+column with ``RHS ... invalid``, and the whole-macro decks reach the cells
+through the array, where no renaming applies. The retention bench also
+probed the header and precharge devices by name, which the extraction
+renumbers.
+
+Fix: the hold and read benches write each cell's node out, so they run on
+both netlists. The whole-macro decks (benches/macro_bench.py), the
+retention bench and the sense bench's loops name the extracted nets
+directly. The retention bench now prints the array supply's current
+(headers and n-wells) and the data-line current in place of the
+device-by-device split.
+

@@ -175,6 +175,10 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set hvt  sky130_fd_pr__pfet_01v8_hvt
 
+# The generator alternates the gate contacts of fingers shorter than
+# 0.26 um between top and bottom. min_allc 0 keeps them on one side, where
+# device joins them, so that a single wire reaches every finger.
+
 set access   [device nunas_access   $nfet [list w $access_w l $access_l topc 0 botc 1]]
 set pulldown [device nunas_pulldown $nfet [list w $pulldown_w l $pulldown_l nf $pulldown_nf topc 0 botc 1 min_allc 0]]
 set pullup   [device nunas_pullup   $pfet [list w $pullup_w l $pullup_l topc 0 botc 1]]

@@ -16,6 +16,10 @@ NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's seq
 
 Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `array` and `nunas_macro` are typed out by spice/make_levels.py.
 
+One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 51.14 um; doc/column_layout.rst gives the details.
+
+![Drawn column, row 0 and the periphery on the right](doc/figures/column_layout.png)
+
 ## 2. Pins
 
 The macro's pins are listed below. Inputs are registered on the rising edge of CLK, and every access completes within one 20 ns cycle.
@@ -32,16 +36,16 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; no figure comes from an extracted layout or from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Run C is `signoff sim signoff/nunas.toml BENCH --corner tt` on commit 62cc063. Mismatch rows use 30 fixed-seed samples at each corner and condition.
+The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads, and "extracted column" the same netlists with the drawn column's extraction in place of spice/column.sp. No figure comes from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Run C is `signoff sim signoff/nunas.toml BENCH --corner tt` on commit 62cc063. Mismatch rows use 30 fixed-seed samples at each corner and condition.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | schematic | B |
 | write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | B |
-| access_time, clock to Q | at most 6 ns | 3.59 ns | ss, 1.62 V, 0 C | schematic | B |
+| access_time, clock to Q | at most 6 ns | 3.59 ns (3.589 ns) | ss, 1.62 V, 0 C | schematic (extracted column) | B (D) |
 | access_time at typical (not a row corner) | none | 2.60 ns | tt, 1.8 V, 27 C | schematic | C |
-| retention_ratio | at most 40 % | 46.7 %, unmet (1017 pA against 2176 pA) | tt, 1.8 V, 70 C | schematic | B |
-| retention_ratio_stretch | at most 25 % | 46.7 %, unmet, gates nothing | tt, 1.8 V, 70 C | schematic | B |
+| retention_ratio | at most 40 % | 29.08 % (316.4 pA against 1088 pA) | tt, 1.8 V, 70 C | extracted column | D |
+| retention_ratio_stretch | at most 25 % | 29.08 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | D |
 | hold margin, mean minus 4 sigma | at least 50 mV | 217.6 mV (worst mean 256.1 mV at sf 70 C, largest sigma 9.6 mV) | all, 1.62 V, 0 and 70 C | schematic | B |
 | half-selected read margin, mean minus 4 sigma | at least 30 mV | 41.7 mV (worst mean 93.1 mV at sf 1.62 V 0 C, largest sigma 12.8 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic | B |
 | write margin, mean minus 4 sigma | at least 100 mV | 380.6 mV (mean 499.3 mV, sigma 29.7 mV) | ss, 1.62 V, 0 C | schematic | B |
@@ -63,16 +67,20 @@ The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, with 
 
 The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
 
+Run D is `signoff sim signoff/nunas.toml BENCH --corner CORNER -j 1` on commit e02d723, with the extracted column and every other block from its schematic. The retention figures of run B came from the first cell (3.0/0.18 um pull-downs, before they became three 1.0 um fingers). The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin.
+
 ## 5. Tools and commands
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45, Python 3 with NumPy and pytest, and GNU make. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make sim                          # function testbench at typical (make sim BENCH=access CORNER=ss)
-make test                         # generated files, Python tests and signoff run signoff/nunas.toml
+make layout                       # the drawn column, build/layout/column.gds
+make figure                       # doc/figures/column_layout.png from the layout
+make test                         # generated files, Python tests and signoff run on each configuration
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless the verdict is SIGNOFF OPEN or SIGNOFF PASS.
+`make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
 
 ## 6. Function testbench at each corner
 
