@@ -94,7 +94,7 @@ vdd              metal 2   left vdd rail, beside the mux PMOS
 5. Checks
 =========
 
-``signoff run signoff/column.toml -j 1`` on commit e02d723 ended
+``signoff run signoff/column.toml -j 1`` on commit a435634 ended
 SIGNOFF PASS. Its checks gave the following.
 
 ===============  ===============================================
@@ -160,8 +160,8 @@ count of fingers off the bin at 0 in every run.
 
 tests/faults/pulldown_finger_open.patch leaves the first pull-down
 finger's drain of every half-cell off the storage node, a loop that
-starts one drain too late. Each cell then holds on two fingers, and the
-third pulls a floating contact to vss. signoff run caught it with LVS (98
+starts one drain too late. Each half-cell then holds on two fingers, and the
+first pulls a floating contact to vss. signoff run caught it with LVS (98
 nfet_01v8 in the layout against 66 in the schematic, counting parallel
 fingers as one).
 
@@ -188,8 +188,15 @@ access.tacc_ns              3.589 ns   ss, 1.62 V, 0 C      at most 6 ns
 retention.ratio_pct         29.08 %    tt, 1.8 V, 70 C      at most 40 %
 retention.retention_pa      316.4 pA   tt, 1.8 V, 70 C      none
 retention.full_pa           1088 pA    tt, 1.8 V, 70 C      none
-function.errors             see 10     tt, 1.8 V, 27 C      0
+function.errors             0 of 216   tt, 1.8 V, 27 C      0
 ==========================  =========  ===================  ==============
+
+At tt the function bench's settled retention rail was 1.329 V, the
+restore margin 0.32 ns and the largest wordline delay 1.98 ns, and the
+half-selected rails sagged by at most 0.5 mV. It ran on the layout of
+commit 62d8e0f, whose header diode was wired the other way round (source
+jogged to the vdd rail); the access and retention figures are from the
+final layout.
 
 The retention share was 31.7 % on the schematic, with the estimated
 diffusion areas of one finger per device. The drawn fingers share their
@@ -208,7 +215,7 @@ The commands were, each on one core:
 - ``signoff sim signoff/nunas.toml retention --corner tt --at temp=70 -j 1
   --out build/lay_ret``.
 - ``signoff sim signoff/nunas.toml function --corner tt -j 1 --out
-  build/lay_fn``.
+  build/lay_fn`` (about 21 CPU-minutes).
 - ``signoff sim signoff/nunas.toml hold --corner tt -j 2 --out
   build/lay_hold`` (the hold margin on the extracted column's rail).
 

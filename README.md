@@ -40,7 +40,7 @@ The table gives every row of the specification with its limit and the figure mea
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | schematic | B |
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits (0 of 216) | tt, 1.8 V, 27 C | schematic (extracted column) | B (D) |
 | write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | B |
 | access_time, clock to Q | at most 6 ns | 3.59 ns (3.589 ns) | ss, 1.62 V, 0 C | schematic (extracted column) | B (D) |
 | access_time at typical (not a row corner) | none | 2.60 ns | tt, 1.8 V, 27 C | schematic | C |
@@ -67,7 +67,7 @@ The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, with 
 
 The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
 
-Run D is `signoff sim signoff/nunas.toml BENCH --corner CORNER -j 1` on commit e02d723, with the extracted column and every other block from its schematic. The retention figures of run B came from the first cell (3.0/0.18 um pull-downs, before they became three 1.0 um fingers). The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin.
+Run D is `signoff sim signoff/nunas.toml BENCH --corner CORNER -j 1` on commit e02d723 (function on 62d8e0f, whose header diode was wired the other way round), with the extracted column and every other block from its schematic. The retention figures of run B came from the first cell (3.0/0.18 um pull-downs, before they became three 1.0 um fingers). The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin.
 
 ## 5. Tools and commands
 
