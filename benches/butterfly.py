@@ -45,11 +45,12 @@ def read_table(path):
     return columns
 
 
-def column(table, suffix):
-    """The one column whose vector name ends with suffix, such as '.q)'."""
-    found = [name for name in table if name.endswith(suffix)]
+def column(table, node):
+    """The one column of a cell node such as 'q': v(xcol.xcell0.q) on the
+    schematic, v(xcol.xcell0_q) on the flat extracted column."""
+    found = [name for name in table if name.endswith((f".{node})", f"_{node})"))]
     if len(found) != 1:
-        raise CurveError(f"expected one column ending in {suffix}, found {found}")
+        raise CurveError(f"expected one column of node {node}, found {found}")
     return table[found[0]]
 
 
@@ -159,15 +160,15 @@ def figures(arguments):
         curves = []
         for path in arguments[1:]:
             table = read_table(path)
-            curves.append((column(table, ".q)"), column(table, ".qb)")))
+            curves.append((column(table, "q"), column(table, "qb")))
         margin, lobe_zero, lobe_one = static_noise_margin(*curves)
         return [("margin_mv", margin), ("lobe_q0_mv", lobe_zero), ("lobe_q1_mv", lobe_one)]
 
     if arguments[:1] == ["write"] and len(arguments) == 2:
         table = read_table(arguments[1])
         margin, trip_bl, trip_blb = write_trips(
-            column(table, ".bl)"), column(table, ".blb)"),
-            column(table, ".q)"), column(table, ".qb)"))
+            column(table, "bl"), column(table, "blb"),
+            column(table, "q"), column(table, "qb"))
         return [("margin_mv", margin), ("trip_bl_mv", trip_bl), ("trip_blb_mv", trip_blb)]
 
     raise CurveError(USAGE)

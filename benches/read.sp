@@ -28,8 +28,7 @@ xcol wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 * Each cell's low node starts at 0, and its high node, the rail and the
 * bitlines start below the deepest retention rail expected. From zero,
 * gmin stepping can leave cells at their metastable point, and so can a
-* guess above the true rail. With the high node left unguessed, one sample
-* in sixty still converged to a cell at its metastable point.
+* guess above the true rail.
 .nodeset v(xcol.xcell0.q)=0  v(xcol.xcell1.qb)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.qb)=0
 .nodeset v(xcol.xcell0.qb)={vdd-0.8} v(xcol.xcell1.q)={vdd-0.8} v(xcol.xcell2.qb)={vdd-0.8} v(xcol.xcell3.q)={vdd-0.8}
 .nodeset v(xcol.xcell4.q)=0  v(xcol.xcell5.qb)=0  v(xcol.xcell6.q)=0  v(xcol.xcell7.qb)=0
@@ -39,6 +38,30 @@ xcol wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 .nodeset v(xcol.xcell12.q)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)=0 v(xcol.xcell15.qb)=0
 .nodeset v(xcol.xcell12.qb)={vdd-0.8} v(xcol.xcell13.q)={vdd-0.8} v(xcol.xcell14.qb)={vdd-0.8} v(xcol.xcell15.q)={vdd-0.8}
 .nodeset v(xcol.vcell)={vdd-0.8} v(xcol.bl)={vdd-0.8} v(xcol.blb)={vdd-0.8}
+
+* low-node ties
+* Even so, about one sample in three hundred converged to a cell at its
+* metastable point, whose crowbar current drags the rail down. Each low node
+* is therefore tied to ground by 1 kohm. In the retention state a low node
+* sits some ten nanovolts above ground on its pull-down, so the tie moves it
+* by less than that and changes no leakage. The bench stops if the ties
+* hold more than 1 uV in all.
+rlow0  xcol.xcell0.q     0     1k
+rlow1  xcol.xcell1.qb    0     1k
+rlow2  xcol.xcell2.q     0     1k
+rlow3  xcol.xcell3.qb    0     1k
+rlow4  xcol.xcell4.q     0     1k
+rlow5  xcol.xcell5.qb    0     1k
+rlow6  xcol.xcell6.q     0     1k
+rlow7  xcol.xcell7.qb    0     1k
+rlow8  xcol.xcell8.q     0     1k
+rlow9  xcol.xcell9.qb    0     1k
+rlow10 xcol.xcell10.q    0     1k
+rlow11 xcol.xcell11.qb   0     1k
+rlow12 xcol.xcell12.q    0     1k
+rlow13 xcol.xcell13.qb   0     1k
+rlow14 xcol.xcell14.q    0     1k
+rlow15 xcol.xcell15.qb   0     1k
 
 * --------------------------------------------------------------------------
 * Cell under test
@@ -95,6 +118,26 @@ let gaps[15] = abs(v(xcol.xcell15.q) - v(xcol.xcell15.qb)) / retention
 let split = vecmin(gaps)
 if split < 0.5
   echo "read: a column cell is unresolved, split $&split of a $&retention V rail"
+  quit 1
+end
+let tie = abs(v(xcol.xcell0.q))
+let tie = tie + abs(v(xcol.xcell1.qb))
+let tie = tie + abs(v(xcol.xcell2.q))
+let tie = tie + abs(v(xcol.xcell3.qb))
+let tie = tie + abs(v(xcol.xcell4.q))
+let tie = tie + abs(v(xcol.xcell5.qb))
+let tie = tie + abs(v(xcol.xcell6.q))
+let tie = tie + abs(v(xcol.xcell7.qb))
+let tie = tie + abs(v(xcol.xcell8.q))
+let tie = tie + abs(v(xcol.xcell9.qb))
+let tie = tie + abs(v(xcol.xcell10.q))
+let tie = tie + abs(v(xcol.xcell11.qb))
+let tie = tie + abs(v(xcol.xcell12.q))
+let tie = tie + abs(v(xcol.xcell13.qb))
+let tie = tie + abs(v(xcol.xcell14.q))
+let tie = tie + abs(v(xcol.xcell15.qb))
+if tie gt 1u
+  echo "read: the low-node ties hold $&tie V in all"
   quit 1
 end
 echo "rail_v = $&retention"

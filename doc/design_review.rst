@@ -271,3 +271,57 @@ on.
      - The clock buffer stays clkbuf_4 (spice/make_levels.py).
      - access bench at ss (``restore_margin_ns``); function bench at every
        corner (``restore_violations``).
+
+5. Review of the first whole macro
+==================================
+
+The netlists, testbenches and waves of the first whole macro (commit
+36f5ffd) were read at a design review, and the failing cases were run on
+copies of it. The table keeps the findings, and the runs that cover them
+are named in the last column. Every figure comes from the schematic
+unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The retention share was held at 46.7 % by the width bin of the
+       3.0/0.18 um pull-down, which leaks 4.55 pA at tt 70 C against
+       0.39 pA for a 1.0/0.18 um device.
+     - serious
+     - Each pull-down is one 3.0/0.18 um device of three 1.0 um fingers,
+       which ngspice bins by the finger. The share is 29.0 % on the
+       schematic (retention record, run D) and the drawn cell keeps
+       1.0 um fingers.
+     - retention bench, row retention_ratio; the column configuration's
+       row pulldown_bin on the extracted column; the hold and read rows
+       at every corner.
+   * - L2
+     - Sense enable comes when the data lines are already split by more
+       than 1 V, and the wordline stays up until close, so every bitline
+       of the row swings almost fully.
+     - serious
+     - Still open and listed. The energy budget by supply shows that the
+       half-selected bitlines empty within about 0.3 ns, before sense
+       enable, so closing the wordline earlier saves nothing (attempt 8
+       of the energy record). The refill that lifts every rail takes the
+       rest. A refill through the multiplexer legs is proposed in the
+       energy record and is not built.
+     - energy bench, row energy_per_access (on the pending list); sense
+       bench (``split_mv``, ``wl_to_sae_ns``).
+   * - L3
+     - CI took 178 CPU-minutes on 8 cores, and would take about 100
+       minutes on 2 cores before the drawn column, the model and the flow.
+     - serious
+     - The planted circuit fault now fails the access row at ss, one
+       run, in place of the function bench at tt. The sense bench reads
+       twice from the settled retention state in place of four times.
+       The cell's pull-downs are one instance each, not three. The rest
+       is listed with the figures of the CI run (section 6 of the README).
+     - the wall and CPU time that .ci/run prints.

@@ -165,11 +165,20 @@ def test_snm_from_files():
     assert "margin_mv = 333.33" in done.stdout.splitlines()
 
 
-def test_write_from_file():
-    done = run("write", "write_curve.txt")
+@pytest.mark.parametrize("curve", ["write_curve.txt", "write_curve_extracted.txt"])
+def test_write_from_file(curve):
+    done = run("write", curve)
     assert done.returncode == 0, done.stderr
     assert "margin_mv = 550.00" in done.stdout.splitlines()
     assert "trip_blb_mv = 650.00" in done.stdout.splitlines()
+
+
+def test_node_names_do_not_run_together():
+    table = {"v(xcol.xcell0_qb)": [1.0], "v(xcol.xcell0_q)": [0.0], "v(xcol.blb)": [2.0]}
+    assert butterfly.column(table, "q") == [0.0]
+    assert butterfly.column(table, "qb") == [1.0]
+    with pytest.raises(butterfly.CurveError):
+        butterfly.column(table, "bl")
 
 
 @pytest.mark.parametrize("arguments", [
