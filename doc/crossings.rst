@@ -182,6 +182,18 @@ wordline rises 1.48 ns after the clock, against 2.41 ns at ss, 1.62 V and
 specification has no row on the restore margin. The starting rail is the
 0 C rail of section 4.1, so this margin carries the same uncertainty.
 
+The same access testbench was run again at this crossing once the drawn
+column's extraction and the half-size replica path were in the macro
+(``signoff sim signoff/nunas.toml access --corner ss --at vdd=1.98 --at
+temp=0`` on commit 959259e). The extracted rail carries 17 fF of wiring
+against the 10 fF estimate, and the margin became -78 ps, with four
+restore violations. The read was still correct (2.21 ns). The restore
+delay of the control block was mended with a third, short delay cell,
+which gave +136 ps at this crossing and +154 ps at ss, 1.62 V and 0 C
+(3.66 ns access time). The case is kept as the row restore_crossing of
+signoff/nunas.toml, which holds the restore violations of the access
+testbench at zero at this crossing.
+
 5. Not run
 ==========
 

@@ -159,3 +159,18 @@ directly. The retention bench now prints the array supply's current
 (headers and n-wells) and the data-line current in place of the
 device-by-device split.
 
+11. Restore violated at the slow, high-supply crossing
+======================================================
+
+With the extracted column in place, the access testbench at ss, 1.98 V and
+0 C (a crossing, not a corner) raised the wordline 78 ps before the
+selected rail was within 50 mV of VDD, on each of the four selected
+columns. At the high supply the kit's delay cells run fast, while the slow
+header still lifts the rail by 0.5 V into 17 fF more wiring than the
+schematic's estimate. The read itself was correct.
+
+Fix: a third, short delay cell (dlygate4sd1_1) in the restore delay of
+spice/ctrl.sp. The margin is +136 ps at the crossing and +154 ps at ss,
+1.62 V and 0 C, for 20 ps more access time there. The row restore_crossing
+of signoff/nunas.toml keeps the case.
+
