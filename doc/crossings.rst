@@ -187,12 +187,10 @@ column's extraction and the half-size replica path were in the macro
 (``signoff sim signoff/nunas.toml access --corner ss --at vdd=1.98 --at
 temp=0`` on commit 959259e). The extracted rail carries 17 fF of wiring
 against the 10 fF estimate, and the margin became -78 ps, with four
-restore violations. The read was still correct (2.21 ns). The restore
-delay of the control block was mended with a third, short delay cell,
-which gave +136 ps at this crossing and +154 ps at ss, 1.62 V and 0 C
-(3.66 ns access time). The case is kept as the row restore_crossing of
-signoff/nunas.toml, which holds the restore violations of the access
-testbench at zero at this crossing.
+restore violations. The read was still correct (2.21 ns). A third, short
+delay cell in the restore delay gave +136 ps at this crossing, but made the
+function testbench fail at tt and sf (the failure notes of this folder,
+entry 11), and was taken out again. The case stays on the pending list.
 
 5. Not run
 ==========

@@ -169,8 +169,14 @@ columns. At the high supply the kit's delay cells run fast, while the slow
 header still lifts the rail by 0.5 V into 17 fF more wiring than the
 schematic's estimate. The read itself was correct.
 
-Fix: a third, short delay cell (dlygate4sd1_1) in the restore delay of
-spice/ctrl.sp. The margin is +136 ps at the crossing and +154 ps at ss,
-1.62 V and 0 C, for 20 ps more access time there. The row restore_crossing
-of signoff/nunas.toml keeps the case.
+A third, short delay cell (dlygate4sd1_1) in the restore delay of
+spice/ctrl.sp gave +136 ps at the crossing and +154 ps at ss, 1.62 V and
+0 C. The function testbench then failed at tt and sf in CI (commit
+524d319): one read at tt (word 2, the last read before the second sleep)
+and one at sf (word 5, the first read after the writes) left Q unchanged
+in all four bits. The same testbench at tt with the two-cell delay, on a
+copy of the same commit, read every word correctly. The cause was not
+found before the end of this work, and its waves hold no control signal.
 
+The third cell was taken out again, so the crossing still misses the
+restore rule, and the case stays on the pending list.
