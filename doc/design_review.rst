@@ -323,5 +323,5 @@ unless the row says extracted.
        run, in place of the function bench at tt. The sense bench reads
        twice from the settled retention state in place of four times.
        The cell's pull-downs are one instance each, not three. The rest
-       is listed with the figures of the CI run (section 6 of the README).
+       is listed with the figures of the CI run (section 7 of the README).
      - the wall and CPU time that .ci/run prints.

@@ -39,42 +39,40 @@ xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
 * replica of the row path and two replica cells discharging a short
 * bitline, which tracks the real bitline split at every corner.
 
-* The replica row and bitline are drawn at half the width and half the
-* load of the real path, so they keep its delay for half its energy.
-
 * predecoder stage: NAND3 and inverter as in the predecoder
-xr1a  rn1 wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr1b  rn1 vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr1c  rn1 vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr1d  rn1 wlen rs1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xr1e  rs1 vdd  rs2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xr1f  rs2 vdd  vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xr1p  rpa rn1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xr1n  rpa rn1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half of four wordline-driver inputs and 40 um of metal
-crpa  rpa vss 4f
+xr1a  rn1 wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr1b  rn1 vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr1c  rn1 vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr1d  rn1 wlen rs1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+xr1e  rs1 vdd  rs2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+xr1f  rs2 vdd  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+xr1p  rpa rn1  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xr1n  rpa rn1  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four wordline-driver inputs and 40 um of metal
+crpa  rpa vss 8f
 
 * wordline driver stage: NAND2 and inverter as in wl_driver
-xr2a  rn2 rpa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2b  rn2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2c  rn2 rpa rs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2d  rs3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2p  rwl rn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-xr2n  rwl rn2 vss vss sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* half of the wordline metal (9 fF) and of 30 access gates (13 fF)
-crwl  rwl vss 11f
+xr2a  rn2 rpa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2b  rn2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2c  rn2 rpa rs3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2d  rs3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2p  rwl rn2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xr2n  rwl rn2 vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wordline metal (9 fF) and the gates of 30 access devices (13 fF)
+crwl  rwl vss 22f
 
-* replica cell, an access device on an always-on pull-down
-* The pull-down is fingered as in the cell, so it shares its bin.
+* replica cells, each an access device on an always-on pull-down
+* The pull-downs are fingered as in the cell, so they share its bin.
 xc1a  rbl rwl rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1b  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc2a  rbl rwl rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * replica bitline
-* One cell on 8 fF and the detector's input falls to its trip about 0.1 ns
-* after the wordline. With the two gates to sae the data lines are split by
-* 1.07 to 1.54 V at sense enable (sense bench, 30 samples at tt and ss).
-xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-crbl  rbl vss 8f
+* Two cells on 20 fF fall to the detector's trip in the time one cell
+* splits the 40 fF of bitline and data line by about 0.2 V.
+xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+crbl  rbl vss 18f
 xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
 
 * --------------------------------------------------------------------------
