@@ -180,3 +180,23 @@ found before the end of this work, and its waves hold no control signal.
 
 The third cell was taken out again, so the crossing still misses the
 restore rule, and the case stays on the pending list.
+
+12. Reads lost at sf on the extracted column
+============================================
+
+The replica row and bitline were halved to save energy (attempt 7 of the
+energy record) and checked by the function testbench at tt on the
+schematic column only. With the extracted column in place, CI on commit
+574bc27 found six reads at sf, 1.62 V and 0 C that left Q unchanged in all
+four bits (24 errors), in bursts after writes and reads. The sense
+testbench, which reads twice from the settled retention state, passed at
+sf, and the function testbench passed at tt, ss, ff and fs.
+
+The replica row and bitline went back to their full size and two cells,
+as in the first macro, which passed the function testbench at every
+corner on the schematic column. CI on commit 6704e71 then found one such
+read at sf (word 0 after word 62), which the next checked read counts
+again (8 errors). The failure therefore comes with the extracted column
+at sf, and the half-size replica made it worse. The cause was not
+isolated, because the saved waves hold no control signal. The row
+write_read is listed as unmet at sf.
