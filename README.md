@@ -36,30 +36,29 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Schematic" means the hand-written netlists with junction areas and estimated wire loads, and "extracted column" the same netlists with the drawn column's extraction in place of spice/column.sp. No figure comes from the model yet. Run B is CI (`.ci/run`, which runs `signoff run signoff/nunas.toml`) on commit 0dfd108, 2026-12-24. Run C is `signoff sim signoff/nunas.toml BENCH --corner tt` on commit 62cc063. Mismatch rows use 30 fixed-seed samples at each corner and condition.
+The table gives every row of the specification with its limit and the figure measured so far. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, and "schematic" the netlists alone. No figure comes from the model yet. Run F is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit 6704e71, 2026-12-24, on a clean clone with an empty HOME. Its verdict was SIGNOFF FAIL, because write_read missed at sf. That row is now on the pending list. Mismatch rows use 30 fixed-seed samples at each corner and condition.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits (0 of 216) | tt, 1.8 V, 27 C | schematic (extracted column) | B (D) |
-| write_read, errors at every corner (extracted column) | 0 bits | 0 of 216 checked bits at each corner | tt, ss, ff, sf, fs | schematic | B |
-| access_time, clock to Q | at most 6 ns | 3.59 ns (3.589 ns) | ss, 1.62 V, 0 C | schematic (extracted column) | B (D) |
-| access_time at typical (not a row corner) | none | 2.60 ns | tt, 1.8 V, 27 C | schematic | C |
-| retention_ratio | at most 40 % | 29.08 % (316.4 pA against 1088 pA) | tt, 1.8 V, 70 C | extracted column | D |
-| retention_ratio_stretch | at most 25 % | 29.08 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | D |
-| hold margin, mean minus 4 sigma | at least 50 mV | 217.6 mV (worst mean 256.1 mV at sf 70 C, largest sigma 9.6 mV) | all, 1.62 V, 0 and 70 C | schematic | B |
-| half-selected read margin, mean minus 4 sigma | at least 30 mV | 41.7 mV (worst mean 93.1 mV at sf 1.62 V 0 C, largest sigma 12.8 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic | B |
-| write margin, mean minus 4 sigma | at least 100 mV | 380.6 mV (mean 499.3 mV, sigma 29.7 mV) | ss, 1.62 V, 0 C | schematic | B |
-| sense_mismatch, read errors | 0 bits | 0 in each of 150 samples, smallest split at sense enable 892 mV | all, 30 samples each | schematic | B |
-| energy_per_access | at most 4 pJ | 6.21 pJ, unmet (3.81 pJ inside a burst) | tt, 1.8 V, 27 C | schematic | E10 of the energy record |
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | extracted column | F |
+| write_read, errors at every corner | 0 bits | tt 0, ss 0, ff 0, sf 8, fs 0 (of 216 checked bits each) | tt, ss, ff, sf, fs | extracted column | F |
+| access_time, clock to Q | at most 6 ns | 3.59 ns (restore margin 0.13 ns) | ss, 1.62 V, 0 C | extracted column | F |
+| retention_ratio | at most 40 % | 29.1 % (316 pA against 1088 pA, rail 1.306 V) | tt, 1.8 V, 70 C | extracted column | F |
+| retention_ratio_stretch | at most 25 % | 29.1 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | F |
+| hold margin, mean minus 4 sigma | at least 50 mV | 251.2 mV (worst mean 288.7 mV at sf 70 1.62, largest sigma 9.4 mV) | all, 1.62 V, 0 and 70 C | schematic cell, extracted column for the rail | F |
+| half-selected read margin, mean minus 4 sigma | at least 30 mV | 49.4 mV (worst mean 100.3 mV at sf 0 1.62, largest sigma 12.7 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | F |
+| write margin, mean minus 4 sigma | at least 100 mV | 337.9 mV (mean 498.6 mV, sigma 40.2 mV) | ss, 1.62 V, 0 C | extracted column | F |
+| sense_mismatch, read errors | 0 bits | 0 in 150 samples, smallest split at sense enable 604 mV | all, 30 samples each | extracted columns | F |
+| energy_per_access | at most 4 pJ | 7.23 pJ, unmet (4.66 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | F |
 | model_access_agreement | at most 15 % | not built | tt | model | none |
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
 
-The first read after a sleep at the slow corner is drawn below (run B). The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+The first read after a sleep at the slow corner is drawn below. It comes from run B of the first macro and was not drawn again. The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, with `--at temp=70`), shows why the retention share stays above 40 %: the off pull-down falls only slowly with the rail.
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn below for the first cell (run C). The fingered pull-down of the present cell leaks a sixth as much, and the leakage split record gives its figures.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
@@ -67,7 +66,7 @@ The cell's leakage by path against its rail, at tt, 1.8 V and 70 C (run C, with 
 
 The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
 
-Run D is `signoff sim signoff/nunas.toml BENCH --corner CORNER -j 1` on commit e02d723 (function on 62d8e0f, whose header diode was wired the other way round), with the extracted column and every other block from its schematic. The retention figures of run B came from the first cell (3.0/0.18 um pull-downs, before they became three 1.0 um fingers). The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin.
+The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run F with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
 
 ## 5. Tools and commands
 
@@ -84,18 +83,18 @@ make test                         # generated files, Python tests and signoff ru
 
 ## 6. Function testbench at each corner
 
-The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run B).
+The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run F, extracted column).
 
 | Corner | Errors | Checked bits | Retention rail (V) | Lowest half-selected rail (V) | Restore margin (ns) | Wordline delay (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 216 | 1.263 | 1.268 | 0.40 | 1.91 |
-| ss, 1.62 V, 0 C | 0 | 216 | 1.087 | 1.083 | 0.25 | 2.46 |
-| ff, 1.98 V, 70 C | 0 | 216 | 1.413 | 1.415 | 0.17 | 1.41 |
-| sf, 1.62 V, 0 C | 0 | 216 | 0.997 | 1.004 | 0.47 | 2.71 |
-| fs, 1.98 V, 0 C | 0 | 216 | 1.538 | 1.542 | 0.31 | 1.54 |
+| tt, 1.8 V, 27 C | 0 | 216 | 1.329 | 1.328 | 0.32 | 1.98 |
+| ss, 1.62 V, 0 C | 0 | 216 | 1.116 | 1.110 | 0.21 | 2.59 |
+| ff, 1.98 V, 70 C | 0 | 216 | 1.483 | 1.476 | 0.23 | 1.51 |
+| sf, 1.62 V, 0 C | 8 | 216 | 1.036 | 1.039 | 0.48 | 2.84 |
+| fs, 1.98 V, 0 C | 0 | 216 | 1.551 | 1.550 | 0.27 | 1.59 |
 
-The lowest half-selected rail is taken over every time a wordline is up, and falls at most 4.3 mV (ss) below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.56 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
+The lowest half-selected rail is taken over every time a wordline is up, and falls at most 11 mV below the settled rail.3 mV (ss) below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.55 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
 
 ## 7. Cost
 
-CI took 2004 s (33 minutes) of wall time on 8 cores in run B. The function testbench takes 14 to 23 CPU-minutes per corner and the sense testbench 18 to 25 s per sample, against 8 minutes and 10 s in the plan's CPU table.
+CI took 1792 s of wall time and 204 CPU-minutes on 8 cores in run F, against 30 minutes and 75 CPU-minutes. The function testbench takes about 21 CPU-minutes at each of its five corners on the extracted column, the sense testbench about 17 s for each of its 150 samples, and the hold and read testbenches about 2 s for each of their 900 runs. The planted circuit fault now reruns only the access row (72 s). The CPU time is listed as unmet in signoff/pending.
