@@ -12,8 +12,10 @@ layout or from the model.
 The average energy of W0, W1, R0 and R1, each the first access after a
 sleep, is 6.21 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ
 (run E10). Inside a burst the same accesses take 3.81 pJ. The row is
-printed as unmet and stays on the pending list. The runs are listed
-below.
+printed as unmet and stays on the pending list. The half-size replica
+of attempt 7 was later taken out again (failure note 12), and CI on
+commit 6704e71, with the full replica and the extracted column, gave
+7.23 pJ. The runs are listed below.
 
 ===  ====================================================  =================
 Run  Command                                               Commit

@@ -54,11 +54,11 @@ The table gives every row of the specification with its limit and the figure mea
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
 
-The first read after a sleep at the slow corner is drawn below. It comes from run B of the first macro and was not drawn again. The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+The first read after a sleep at the slow corner is drawn below. It comes from run B of the first macro (CI on commit 0dfd108) and was not drawn again. The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn below for the first cell (run C). The fingered pull-down of the present cell leaks a sixth as much, and the leakage split record gives its figures.
+The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn below for the first cell (run C, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 62cc063). The fingered pull-down of the present cell leaks a sixth as much, and the leakage split record gives its figures.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
