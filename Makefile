@@ -14,11 +14,12 @@ LEVELS  := spice/column.sp spice/array.sp spice/nunas_macro.sp
 DECKS   := benches/function.sp benches/access.sp benches/energy.sp
 SCHEDULES := $(DECKS:.sp=.json)
 LAYOUT  := build/layout/column.gds
+MERGED  := build/layout/column_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout figure sim pytest signoff test generated crossings clean
 
-all: $(LEVELS) $(DECKS) $(LAYOUT)
+all: $(LEVELS) $(DECKS) $(LAYOUT) $(MERGED)
 
 # generated netlists and decks
 $(LEVELS) &: spice/make_levels.py
@@ -35,6 +36,12 @@ $(LAYOUT): layout/column.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl < /dev/null > magic.log 2>&1
 	test -s $@
+
+# The macro's benches simulate the extraction with each pull-down's three
+# fingers as one nf=3 device, which a third fewer devices make cheaper.
+$(MERGED): $(LAYOUT) layout/merge_fingers.py signoff/column.toml
+	signoff extract signoff/column.toml column
+	$(PYTHON) layout/merge_fingers.py build/extracted/column.spice $@
 
 figure: doc/figures/column_layout.png
 

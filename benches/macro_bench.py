@@ -207,6 +207,15 @@ def header(title):
         "",
         "x1 clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 nunas_macro",
         "",
+        "* timestep control",
+        "* At the default truncation tolerance a read in the function bench at sf",
+        "* resolved the wrong way, and the wordline timing was 0.25 ns off. The",
+        "* sense latch's nodes hold less charge than chgtol, so only trtol keeps",
+        "* their steps short. In the sense testbench at tt, ss and sf, trtol=3 put",
+        "* sense enable within 13 ps of a run with 5 ps steps. The default was",
+        "* 47 ps off at sf.",
+        ".option trtol=3",
+        "",
         "* output load",
     ] + [
         f"cq{b} q{b} 0 10f\nxl{b} q{b} 0 0 vdd_bench vdd_bench ql{b} sky130_fd_sc_hd__inv_4"

@@ -178,6 +178,19 @@ bench no longer splits header and precharge current device by device,
 because the extracted devices are renumbered. It prints the array supply's
 current (headers and n-wells) and the data-line current.
 
+The macro's configuration simulates the extraction with each pull-down's
+three fingers merged into one device of nf=3 (build/layout/column_merged.spice).
+``make`` writes it with layout/merge_fingers.py from the netlist of
+``signoff extract signoff/column.toml column``, and the cell's ``extracted``
+key in signoff/nunas.toml names it. The kit's models bin such a device by
+its 1.0 um finger, as they bin the schematic's cell. The merged column has
+105 devices instead of 170 and the whole macro 2658 MOSFETs instead of
+3682, so each Newton iteration of a whole-macro bench takes about a third
+less time. The column's own configuration keeps Magic's netlist, so
+pulldown_bin still counts the separate fingers. On the merged column the
+access bench gave 3.5888 ns at ss (3.5891 ns on separate fingers, run F)
+and the retention bench 29.14 % at tt and 70 C (29.08 %).
+
 The figures below come from the extracted column with every other block
 as its schematic.
 

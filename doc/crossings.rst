@@ -190,7 +190,15 @@ against the 10 fF estimate, and the margin became -78 ps, with four
 restore violations. The read was still correct (2.21 ns). A third, short
 delay cell in the restore delay gave +136 ps at this crossing, but made the
 function testbench fail at tt and sf (the failure notes of this folder,
-entry 11), and was taken out again. The case stays on the pending list.
+entry 11), and was taken out again.
+
+Those reads were lost to the simulator's default truncation tolerance
+(failure note 12). With ``trtol=3`` in the whole-macro decks the two-cell
+delay gave -81 ps at this crossing, and the third cell +60 ps with a
+correct read in 2.20 ns (``signoff sim signoff/nunas.toml access --corner
+ss --at vdd=1.98 --at temp=0`` on copies of the working tree after commit
+49b6c78). The third cell is back in the restore delay, and the crossing
+is the row restore_crossing of signoff/nunas.toml.
 
 5. Not run
 ==========

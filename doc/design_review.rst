@@ -322,6 +322,9 @@ unless the row says extracted.
      - The planted circuit fault now fails the access row at ss, one
        run, in place of the function bench at tt. The sense bench reads
        twice from the settled retention state in place of four times.
-       The cell's pull-downs are one instance each, not three. The rest
-       is listed with the figures of the CI run (section 7 of the README).
+       The cell's pull-downs are one instance each, not three, and the
+       simulated extraction merges each pull-down's fingers into one
+       nf=3 device. The whole-macro decks need ``trtol=3`` for correct
+       reads, which costs about a third more. The rest is listed with the
+       figures of the CI run (the simulation cost record).
      - the wall and CPU time that .ci/run prints.

@@ -178,8 +178,15 @@ in all four bits. The same testbench at tt with the two-cell delay, on a
 copy of the same commit, read every word correctly. The cause was not
 found before the end of this work, and its waves hold no control signal.
 
-The third cell was taken out again, so the crossing still misses the
-restore rule, and the case stays on the pending list.
+The third cell was taken out again. Both failures later proved to come
+from the simulator's truncation tolerance (entry 12). With ``trtol=3`` in
+the whole-macro decks and the two-cell delay, the crossing's margin was
+-81 ps, and the function testbench at ss, 1.62 V and 0 C also counted four
+restore violations (-57 ps), which the default tolerance had hidden behind
+0.25 ns of delay error. The third cell went back in. On a copy of the
+working tree after commit 49b6c78 it gave +60 ps at the crossing, +133 ps
+in the access testbench at ss, and 0 errors in the function testbench at
+tt and sf (restore margins 0.46 and 0.54 ns). RESULT11
 
 12. Reads lost at sf on the extracted column
 ============================================
@@ -196,7 +203,28 @@ The replica row and bitline went back to their full size and two cells,
 as in the first macro, which passed the function testbench at every
 corner on the schematic column. CI on commit 6704e71 then found one such
 read at sf (word 0 after word 62), which the next checked read counts
-again (8 errors). The failure therefore comes with the extracted column
-at sf, and the half-size replica made it worse. The cause was not
-isolated, because the saved waves hold no control signal. The row
-write_read is listed as unmet at sf.
+again (8 errors). The cause was not isolated in that run, because its
+saved waves held no control signal.
+
+A rerun at sf on a copy of commit 49b6c78 saved the control path (sae, go,
+d1, the replica bitline, pre_b, the data lines and the sense outputs). It
+gave the same 8 errors. In the failing read dlb fell and dl stayed at VDD,
+as they should, but every sense amplifier latched the previous read's value.
+ngspice took steps of 0.12 to 0.2 ns around sense enable, as long as the
+whole rise of sae. The sense latch's nodes hold less charge than the
+simulator's chgtol, so the truncation error check did not shorten the steps
+there. The restore delay's output d1 also came 0.25 ns later than in the
+cycle before, with the same input, so the wordline rose late and the split
+at sense enable was only about 0.35 V.
+
+The same deck with ``trtol=2`` read every word correctly (0 of 216 bits).
+Its wordline rose 0.25 ns earlier in the failing cycle, the split at sense
+enable was 0.43 V, and the largest wordline delay of the pattern was
+2.58 ns against 2.84 ns. The failure was therefore the simulator's
+integration at the default truncation tolerance, not the circuit. The
+sense testbench had been set to ``trtol=2`` for the same reason before the
+macro existed.
+
+The whole-macro decks (function, access and energy) now set ``trtol=3``.
+In the sense testbench at tt, ss and sf it put sense enable within 13 ps
+of a run with 5 ps steps, against 47 ps at the default (sf). RESULT12

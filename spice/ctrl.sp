@@ -10,10 +10,14 @@ xgo   clk ce rst_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
 xwe   clk we vss vss vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1
 
 * restore delay
-* The wordline waits about 0.75 ns at tt for the selected rails to reach
-* vdd. d2 only times the refill after close.
+* The wordline waits for the selected rails to reach vdd. d2 only times
+* the refill after close. The short third cell is for ss at 1.98 V and
+* 0 C, where the delay cells run fast while the slow header lifts the rail
+* by 0.5 V. With two cells the wordline rose there 78 ps before the rail
+* was within 50 mV of vdd.
 xd1a  go  vss vss vdd vdd t1  sky130_fd_sc_hd__dlygate4sd3_1
-xd1b  t1  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd3_1
+xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
+xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 xd2a  d1  vss vss vdd vdd d2  sky130_fd_sc_hd__dlygate4sd3_1
 
 * column select, from the clock edge

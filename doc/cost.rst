@@ -1,0 +1,74 @@
+=====================
+NUNAS Simulation Cost
+=====================
+
+1. Where the time goes
+======================
+
+CI runs every bench of signoff/nunas.toml at its corners and samples, and
+the column's own configuration. The whole-macro benches dominate, because
+every ngspice run evaluates all of the macro's MOSFETs at each Newton
+iteration, active or idle. The kit's models give each instance its own
+model card, so parsing and expansion also grow with the device count. The
+table gives the cost of each bench in run F (commit 6704e71), estimated
+from its run folders' times on 8 busy cores.
+
+=========  ========================  =====  =============  ==============
+Bench      Netlist                   Runs   Each           Total (CPU-min)
+=========  ========================  =====  =============  ==============
+function   whole macro               5      21 to 25 min   about 115
+sense      four-column slice         150    17 s           44
+read       one column and one cell   600    2.2 s          22
+hold       one column and one cell   300    2.5 s          13
+write      one cell                  30     3.4 s          2
+others     access, energy, split,    about  2 to 5 min     about 8
+           retention, fault, column  10
+=========  ========================  =====  =============  ==============
+
+A whole-macro run spends about 40 s on its operating point, which ngspice
+reaches only by gmin stepping, and then about 86 accepted time points per
+20 ns cycle at about 5.6 Newton iterations each. The pattern has 96 access
+cycles.
+
+2. Attempts
+===========
+
+Each attempt was measured on a short window of the function deck at sf:
+the settled state, the 1 us sleep and eight accesses (1165 ns), run alone
+by ``ngspice -b`` with ``rusage all``, several variants at once on the
+8 cores. Only variants of one group are compared, because they shared the
+machine alike.
+
+===  ===============================  ==================================  ========
+No.  Change                           Effect                              Kept
+===  ===============================  ==================================  ========
+1    planted circuit fault aimed at   the fault costs one access run       yes
+     the access row                   (72 s), not a function rerun
+2    sense bench reads twice          41 ns per sample                     yes
+3    ngspice ``bypass=1``             load time -35 %, but the retention   no
+                                      share fell to 8.24 % from
+                                      29.14 % at tt and 70 C
+4    pull-down fingers merged into    transient load 100.7 s to 69.3 s,    yes
+     nf=3 devices in the simulated    run 202.6 s to 138.1 s; access at
+     extraction                       ss 3.5888 ns against 3.5891 ns
+5    nodesets on every high node,     operating point 256 against 258      no
+     rail and bitline                 iterations
+6    ``vntol=1e-5``, ``abstol=1e-10``  8972, 8875 and 8817 iterations     no
+     or ``itl4=30``                   against 8817
+7    ``trtol=3`` in the whole-macro   8817 against 6568 iterations         yes
+     decks                            (+34 %), needed for correct reads
+8    Gear integration, sense bench    450 time points and 13 ps against    no
+     at sf                            437 and 8 ps for trapezoidal at
+                                      ``trtol=3``
+===  ===============================  ==================================  ========
+
+Attempt 7 adds cost. At the default truncation tolerance the function
+bench at sf lost a read, and its wordline timing was 0.25 ns off (failure
+note 12). The sense bench keeps ``trtol=2``, which stayed within 7 ps of
+a run with 5 ps steps at tt, ss and sf, where ``trtol=3`` was up to 13 ps
+and 62 mV of split away.
+
+3. Result
+=========
+
+RESULT

@@ -93,7 +93,7 @@ The function testbench runs the write-then-read pattern on the whole macro from 
 | sf, 1.62 V, 0 C | 8 | 216 | 1.036 | 1.039 | 0.48 | 2.84 |
 | fs, 1.98 V, 0 C | 0 | 216 | 1.551 | 1.550 | 0.27 | 1.59 |
 
-The lowest half-selected rail is taken over every time a wordline is up, and falls at most 11 mV below the settled rail.3 mV (ss) below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.55 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
+The lowest half-selected rail is taken over every time a wordline is up, and falls at most 11 mV below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.55 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
 
 ## 7. Cost
 
