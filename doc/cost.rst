@@ -71,4 +71,24 @@ and 62 mV of split away.
 3. Result
 =========
 
-RESULT
+CI run G (``.ci/run`` on a clean clone of commit cb9f069 with an empty
+HOME, 8 cores) took 1433 s of wall time and 9985 CPU-seconds (166
+CPU-minutes). The wall time meets the 30 minutes. The CPU time misses the
+75 CPU-minutes and stays on the pending list. The table gives the share of
+each bench, from its run folders' times.
+
+=========  =====  =============  ===============
+Bench      Runs   Each           Total (CPU-min)
+=========  =====  =============  ===============
+function   5      20 to 22 min   108
+sense      150    12 s           30
+read       600    1.3 s          13
+hold       300    1.7 s          8
+write      30     1.7 s          1
+others     7      1 to 2.5 min   about 7
+=========  =====  =============  ===============
+
+The function testbench alone exceeds the budget. Its five corners are
+required by the write_read row on the extracted column, and each run
+simulates 96 accesses of the whole macro. From run F (commit 6704e71) to
+run G the whole CI went from 204 to 166 CPU-minutes.

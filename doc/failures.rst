@@ -186,7 +186,10 @@ restore violations (-57 ps), which the default tolerance had hidden behind
 0.25 ns of delay error. The third cell went back in. On a copy of the
 working tree after commit 49b6c78 it gave +60 ps at the crossing, +133 ps
 in the access testbench at ss, and 0 errors in the function testbench at
-tt and sf (restore margins 0.46 and 0.54 ns). RESULT11
+tt and sf (restore margins 0.46 and 0.54 ns). CI run G (commit cb9f069)
+then gave 0 errors and 0 restore violations at all five corners, with
+the smallest restore margin 0.156 ns at ss, and 0 violations at the
+crossing (ss, 1.98 V, 0 C, margin 0.060 ns).
 
 12. Reads lost at sf on the extracted column
 ============================================
@@ -227,4 +230,6 @@ macro existed.
 
 The whole-macro decks (function, access and energy) now set ``trtol=3``.
 In the sense testbench at tt, ss and sf it put sense enable within 13 ps
-of a run with 5 ps steps, against 47 ps at the default (sf). RESULT12
+of a run with 5 ps steps, against 47 ps at the default (sf). In CI run G
+(commit cb9f069) the function testbench read all 216 checked bits
+correctly at every corner on the extracted column, sf included.

@@ -36,20 +36,22 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, and "schematic" the netlists alone. No figure comes from the model yet. Run F is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit 6704e71, 2026-12-24, on a clean clone with an empty HOME. Its verdict was SIGNOFF FAIL, because write_read missed at sf. That row is now on the pending list. Mismatch rows use 30 fixed-seed samples at each corner and condition.
+The table gives every row of the specification with its limit and the figure measured so far. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, and "schematic" the netlists alone. No figure comes from the model yet. Run G is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit cb9f069, 2026-12-24, on a clean clone with an empty HOME. Its verdicts were SIGNOFF OPEN for nunas, with energy_per_access missed and the model and self-test rows not yet built, and SIGNOFF PASS for the column. Mismatch rows use 30 fixed-seed samples at each corner and condition.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | extracted column | F |
-| write_read, errors at every corner | 0 bits | tt 0, ss 0, ff 0, sf 8, fs 0 (of 216 checked bits each) | tt, ss, ff, sf, fs | extracted column | F |
-| access_time, clock to Q | at most 6 ns | 3.59 ns (restore margin 0.13 ns) | ss, 1.62 V, 0 C | extracted column | F |
-| retention_ratio | at most 40 % | 29.1 % (316 pA against 1088 pA, rail 1.306 V) | tt, 1.8 V, 70 C | extracted column | F |
-| retention_ratio_stretch | at most 25 % | 29.1 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | F |
-| hold margin, mean minus 4 sigma | at least 50 mV | 251.2 mV (worst mean 288.7 mV at sf 70 1.62, largest sigma 9.4 mV) | all, 1.62 V, 0 and 70 C | schematic cell, extracted column for the rail | F |
-| half-selected read margin, mean minus 4 sigma | at least 30 mV | 49.4 mV (worst mean 100.3 mV at sf 0 1.62, largest sigma 12.7 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | F |
-| write margin, mean minus 4 sigma | at least 100 mV | 337.9 mV (mean 498.6 mV, sigma 40.2 mV) | ss, 1.62 V, 0 C | extracted column | F |
-| sense_mismatch, read errors | 0 bits | 0 in 150 samples, smallest split at sense enable 604 mV | all, 30 samples each | extracted columns | F |
-| energy_per_access | at most 4 pJ | 7.23 pJ, unmet (4.66 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | F |
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | extracted column | G |
+| write_read, errors at every corner | 0 bits | 0 of 216 checked bits at each of tt, ss, ff, sf and fs | tt, ss, ff, sf, fs | extracted column | G |
+| access_time, clock to Q | at most 6 ns | 3.33 ns (restore margin 0.13 ns) | ss, 1.62 V, 0 C | extracted column | G |
+| retention_ratio | at most 40 % | 29.1 % (316.6 pA against 1086.6 pA, rail 1.307 V) | tt, 1.8 V, 70 C | extracted column | G |
+| retention_ratio_stretch | at most 25 % | 29.1 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | G |
+| hold margin, mean minus 4 sigma | at least 50 mV | 253.0 mV (worst mean 290.7 mV at sf 70 1.62, largest sigma 9.4 mV) | all, 1.62 V, 0 and 70 C | schematic cell, extracted column for the rail | G |
+| half-selected read margin, mean minus 4 sigma | at least 30 mV | 52.2 mV (worst mean 101.7 mV at sf 0 1.62, largest sigma 12.4 mV) | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | G |
+| write margin, mean minus 4 sigma | at least 100 mV | 370.8 mV (mean 498.8 mV, sigma 32.0 mV) | ss, 1.62 V, 0 C | extracted column | G |
+| sense_mismatch, read errors | 0 bits | 0 in 150 samples, smallest split at sense enable 616 mV | all, 30 samples each | extracted columns | G |
+| energy_per_access | at most 4 pJ | 7.19 pJ, unmet (5.14 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | G |
+| restore (project row), wordline before the rail is restored | 0 accesses | 0 at every corner, smallest margin 0.156 ns at ss | tt, ss, ff, sf, fs | extracted column | G |
+| restore_crossing (project row) | 0 accesses | 0, margin 0.060 ns | ss, 1.98 V, 0 C | extracted column | G |
 | model_access_agreement | at most 15 % | not built | tt | model | none |
 | bist_bench, bist_reset | 0 | not built | none | logic | none |
 | bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
@@ -66,7 +68,7 @@ The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn bel
 
 The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
 
-The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run F with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
+The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run G with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
 
 ## 5. Tools and commands
 
@@ -83,18 +85,18 @@ make test                         # generated files, Python tests and signoff ru
 
 ## 6. Function testbench at each corner
 
-The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run F, extracted column).
+The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run G, extracted column).
 
 | Corner | Errors | Checked bits | Retention rail (V) | Lowest half-selected rail (V) | Restore margin (ns) | Wordline delay (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 216 | 1.329 | 1.328 | 0.32 | 1.98 |
-| ss, 1.62 V, 0 C | 0 | 216 | 1.116 | 1.110 | 0.21 | 2.59 |
-| ff, 1.98 V, 70 C | 0 | 216 | 1.483 | 1.476 | 0.23 | 1.51 |
-| sf, 1.62 V, 0 C | 8 | 216 | 1.036 | 1.039 | 0.48 | 2.84 |
-| fs, 1.98 V, 0 C | 0 | 216 | 1.551 | 1.550 | 0.27 | 1.59 |
+| tt, 1.8 V, 27 C | 0 | 216 | 1.332 | 1.317 | 0.46 | 2.00 |
+| ss, 1.62 V, 0 C | 0 | 216 | 1.130 | 1.113 | 0.16 | 2.46 |
+| ff, 1.98 V, 70 C | 0 | 216 | 1.489 | 1.479 | 0.27 | 1.51 |
+| sf, 1.62 V, 0 C | 0 | 216 | 1.049 | 1.033 | 0.54 | 2.74 |
+| fs, 1.98 V, 0 C | 0 | 216 | 1.565 | 1.552 | 0.37 | 1.63 |
 
-The lowest half-selected rail is taken over every time a wordline is up, and falls at most 11 mV below the settled rail. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.55 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
+The lowest half-selected rail is taken over every time a wordline is up, and falls at most 17 mV below the settled rail (ss). The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The written word read after the second sleep still has its rail near VDD (1.59 V at ss), because the refill at close lifts every rail and it decays over milliseconds. The column held at the settled retention rail for 1 us is the first one read.
 
 ## 7. Cost
 
-CI took 1792 s of wall time and 204 CPU-minutes on 8 cores in run F, against 30 minutes and 75 CPU-minutes. The function testbench takes about 21 CPU-minutes at each of its five corners on the extracted column, the sense testbench about 17 s for each of its 150 samples, and the hold and read testbenches about 2 s for each of their 900 runs. The planted circuit fault now reruns only the access row (72 s). The CPU time is listed as unmet in signoff/pending.
+CI took 1433 s of wall time and 166 CPU-minutes on 8 cores in run G, against 30 minutes and 75 CPU-minutes. The function testbench takes 20 to 22 CPU-minutes at each of its five corners on the extracted column (108 in all), the sense testbench about 12 s for each of its 150 samples, and the hold and read testbenches about 1.5 s for each of their 900 runs. The planted circuit fault reruns only the access row (69 s). The simulation cost record (doc/cost.rst) lists the attempts to cut it. The CPU time is listed as unmet in signoff/pending.
