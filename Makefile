@@ -17,7 +17,7 @@ LAYOUT  := build/layout/column.gds
 MERGED  := build/layout/column_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout figure sim pytest signoff test generated crossings clean
+.PHONY: all layout figure sim pytest signoff test generated crossings pin-timing flow clean
 
 all: $(LEVELS) $(DECKS) $(LAYOUT) $(MERGED)
 
@@ -68,6 +68,14 @@ test: generated pytest signoff
 # shortest benches at the corner crossings, run by hand and not in CI
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# setup and hold of the input pins, run by hand and not in CI
+pin-timing: all
+	$(PYTHON) benches/pin_timing.py build/pin_timing
+
+# self-test placed, routed and timed by the stock flow
+flow:
+	bash flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,579 @@
+=============================================
+NUNAS 256-bit Always-On SRAM Macro, Datasheet
+=============================================
+
+1. Description
+==============
+
+NUNAS is a 256-bit static RAM macro for SKY130 that keeps the sequencer
+program and trim registers of a power-management chip through sleep. It
+stores 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1
+column multiplexer, runs one access per cycle of a 50 MHz clock and needs
+a single supply of 1.62 to 1.98 V.
+
+The cells and precharge of each column draw from the column's own virtual
+rail (``vcell``). A header of a diode-connected PMOS in parallel with a
+PMOS switch feeds that rail from VDD. While a column is idle its switch is
+open, and the rail settles about one subthreshold diode drop below VDD,
+which cuts the leakage of its sixteen cells. An access closes the switches
+of its four columns, and the wordline rises only after their rails are
+back at VDD. When the access closes, a short refill closes all sixteen
+switches and lifts every rail to VDD, after which the idle rails decay
+again over milliseconds.
+
+Every access is timed from the rising edge of CLK by the control block.
+The sense amplifiers are fired by a replica row and a replica bitline,
+which trip when the data lines have split by about 0.2 V, so the read
+timing tracks the array at every corner. The blocks are shown below.
+
+::
+
+   CLK -> clkbuf -> A, D registers --+--> predecoder x2 --> wl_driver x16 --> WL[15:0]
+                                     +--> col_decoder --> hdr_b, sel, sel_b (4 each)
+   CE, WE -> ctrl (self-timed, replica row and bitline) --> pre_b wlen csen refill sae wen
+
+     column x16: header, precharge, 16 bitcells, mux leg   (array)
+          | dl/dlb per bit (4 pairs)
+   D -> write_driver x4 -> dl/dlb -> sense_amp x4 -> out_latch x4 -> Q[3:0]
+
+Bit b of word A is held in row A[5:2] and column 4b + A[1:0]. Every block
+is a hand-written SPICE subcircuit. One column is drawn and extracted
+(section 5), and the other blocks are simulated from their schematic
+netlists.
+
+Each figure below names its source. "Extracted column" means the
+hand-written netlists with the drawn column's capacitance-only extraction
+in place of the column's schematic. "Schematic" means the hand-written
+netlists alone. "Model" means the Python model of the model record, with parameters from
+block simulations at the same corner. Section 7 lists the run behind
+every figure.
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+=========  =========  ==================================================
+Pin        Direction  Function
+=========  =========  ==================================================
+CLK        input      clock, 50 MHz
+CE         input      access enable for the cycle
+WE         input      high for a write, low for a read
+A[5:0]     input      word address, A[5:2] the row, A[1:0] the column
+                      within each bit group
+D[3:0]     input      write data
+Q[3:0]     output     read data, held until the next read
+VDD        supply     1.62 to 1.98 V
+VSS        supply     ground
+=========  =========  ==================================================
+
+CE, WE, A and D are registered on the rising edge of CLK, and every
+access completes within the 20 ns cycle. The operations are given below.
+
+====  ====  ==========================================================
+CE    WE    Operation
+====  ====  ==========================================================
+0     x     none, every column stays in retention and Q holds
+1     0     read of word A, Q changes within the clock to Q time
+1     1     write of D to word A, Q holds
+====  ====  ==========================================================
+
+3. Timing
+=========
+
+3.1 Clock to Q
+--------------
+
+Clock to Q is taken from CLK to Q at 50 % of VDD on the first read after
+a sleep, which is the slowest read because the selected rails must be
+restored first. Each pin is driven through a kit buf_2, and each Q drives
+10 fF and a kit inv_4. The specification limits clock to Q to 6 ns at ss,
+1.62 V and 0 C. The table gives the access testbench's figure at each
+corner at the slow end (1.62 V, 0 C), at nominal (1.80 V, 27 C) and at the
+fast end (1.98 V, 0 C) of the range. The fast end is taken cold, because
+at 1.98 V the macro is faster cold than hot. At 1.98 V and 70 C clock to Q
+was 1.91 ns at ff and 2.18 ns at tt, against 1.83 ns and 2.06 ns at 0 C.
+Source: extracted column.
+
+======  ============  ============  ============
+Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
+        (ns)          (ns)          (ns)
+======  ============  ============  ============
+tt      3.26          2.56          2.06
+ss      3.33          2.69          2.20
+ff      2.57          2.12          1.83
+sf      3.39          2.55          2.19
+fs      3.14          2.55          2.09
+======  ============  ============  ============
+
+The longest clock to Q is 3.39 ns at sf, 1.62 V and 0 C, and the figure
+of the specification's condition is 3.33 ns at ss. Every read in these
+runs returned the right word.
+
+The selected rail must be within 50 mV of VDD before the wordline rises.
+The time between the two, the restore margin, is given below for the same
+runs. Source: extracted column.
+
+======  ============  ============  ============
+Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
+        (ns)          (ns)          (ns)
+======  ============  ============  ============
+tt      0.68          0.45          0.26
+ss      0.13          0.18          0.06
+ff      0.36          0.29          0.23
+sf      0.52          0.30          0.25
+fs      0.66          0.55          0.36
+======  ============  ============  ============
+
+The smallest restore margin is 0.06 ns at ss, 1.98 V and 0 C, where the
+delay cells run fast while the slow header still lifts the rail by about
+0.5 V. That condition is a row of the specification (restore_crossing).
+Note that the starting rail at 0 C is partly set by the simulator's gmin
+(section 4.2), so margins at 0 C carry an uncertainty of tens of
+millivolts in the rail.
+
+The model's access time is compared with the extracted column at tt, as
+below. The specification allows at most 15 % of error.
+
+================================  ===============================  ======
+Figure                            Value                            Source
+================================  ===============================  ======
+access time, tt, 1.80 V, 27 C     2.482 ns (run M1)                model
+error against the extracted       3.0 % against 2.559 ns (M1)      model
+column, tt
+================================  ===============================  ======
+
+3.2 Setup and hold
+------------------
+
+Setup and hold of CE, WE, A and D are taken at the pins against CLK, both
+at 50 % of VDD. A capture passes when the register's output makes exactly
+one transition, to the right value, and its clock to Q is at most 10 %
+longer than with the input settled 3.5 ns before the edge. Setup is the
+latest passing change of the input before the edge, and hold the earliest
+passing change after it. A negative setup means the input may change
+after the edge at the pin, because the clock reaches the registers through
+the macro's clkbuf_4.
+
+The figures come from the input path alone (benches/pin_timing.py). Its
+deck holds the pins' kit buffers as in the access testbench, the clkbuf_4
+with all twelve registers it drives in the macro (six dfxtp_1 for A, four
+dfxbp_1 for D, the dfrtp_1 of CE and the dfxbp_1 of WE), and the
+predecoders, column decoder, write drivers and control gates that those
+registers drive, with every enable held low. A0 and D0 stand for their
+buses, since every bit has the same register and almost the same load.
+Both input edges are searched by bisection to 2 ps. Source: schematic
+(kit standard cells and the project's decoders).
+
+Setup is given at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and
+70 C, at all five corners. At the pins, hold follows the delay of the
+macro's clock buffer, so it is longest at the low supply and the slow
+corner. At tt, setup was also run at 1.98 V, where it was 5 to 7 ps
+shorter. The table gives the worst of each pin over the corners,
+supplies, temperatures and input edges.
+
+=======  =========  ==========================  =========  ==========================
+Pin      Setup      Where                       Hold       Where
+         (ns)                                   (ns)
+=======  =========  ==========================  =========  ==========================
+A[5:0]   0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
+D[3:0]   0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
+CE       0.012      sf, 1.62 V, 0 C, falling    0.133      ss, 1.62 V, 0 C, rising
+WE       0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
+=======  =========  ==========================  =========  ==========================
+
+An input must therefore be stable from 12 ps before to 134 ps after the
+rising edge of CLK at the pins. Every setup was longest at 0 C with a
+falling input.
+
+The figures of each corner are given below, each the worst of the four
+pins, both temperatures and both input edges.
+
+======  ===========  ==============  ==============
+Corner  Setup,       Hold,           Hold,
+        1.62 V (ns)  1.62 V (ns)     1.98 V (ns)
+======  ===========  ==============  ==============
+tt      -0.032       0.112           0.079
+ss      -0.029       0.134           0.093
+ff      -0.036       0.095           0.071
+sf      0.012        0.121           0.083
+fs      -0.061       0.125           0.088
+======  ===========  ==============  ==============
+
+The four pins differ by at most 7 ps at any corner. The registers' own
+clock to Q with a settled input was 0.22 to 0.55 ns in these runs.
+
+4. Electrical characteristics
+=============================
+
+4.1 Operating conditions
+------------------------
+
+The macro is specified for a supply of 1.62 to 1.98 V and a temperature
+of 0 to 70 C. It is characterised at the five corners below, and at the
+conditions that each section names.
+
+======  =======  =======  =======  =========  ======================================
+Corner  Process  VDD (V)  Temp     Res, cap   Case
+                          (C)
+======  =======  =======  =======  =========  ======================================
+tt      tt       1.80     27       nominal    typical
+ss      ss       1.62     0        high       slow and cold, headroom and access time
+ff      ff       1.98     70       low        fast and hot, leakage and retention
+sf      sf       1.62     0        nominal    weak access against a strong pull-up
+fs      fs       1.98     0        nominal    strong access, weak pull-up, deep rail
+======  =======  =======  =======  =========  ======================================
+
+4.2 Retention current
+---------------------
+
+The retention current is the current of the sixteen columns' cells,
+headers and precharge, and of the data lines, with every column in
+retention. It is compared with the same array held at full VDD. The
+specification limits the share to 40 % at tt, 1.8 V and 70 C, with a
+stretch goal of 25 %. The table gives the retention testbench at each
+process at 70 C and the corner's supply. Source: extracted column.
+
+======  =======  =========  =========  =========  ========
+Corner  VDD (V)  Retention  Full rail  Share (%)  Rail (V)
+                 (pA)       (pA)
+======  =======  =========  =========  =========  ========
+tt      1.80     317        1087       29.1       1.307
+ss      1.62     215        486        44.3       1.117
+ff      1.98     673        2626       25.6       1.489
+sf      1.62     665        1123       59.2       1.026
+fs      1.98     528        4158       12.7       1.578
+======  =======  =========  =========  =========  ========
+
+The specification's row (29.1 % at tt) is met, and the stretch goal is
+not. The share is above 40 % at ss and sf, both at 1.62 V, as it was at
+the crossings of those processes at 1.62 V and 70 C (NUNAS Corner
+Crossings, section 3). Its cause was not analysed. The retention current
+is highest at ff, 673 pA. No retention figure is given at 0 C, because
+there the column's leakage falls to the order of the simulator's gmin
+currents and the testbench stops on its own check (NUNAS Corner
+Crossings, section 4.1).
+
+The figure below gives one cell's leakage by path against its rail at tt,
+1.8 V and 70 C, with the 40 % line drawn on the cell's full-rail total.
+At the 1.3 V of a retention rail the cell leaks 1.17 pA, 28.0 % of its
+4.19 pA at full rail. The junctions of the cell, the n-well junctions and
+the off pull-up's drain leakage into the n-well are the largest path at
+full rail, and the n-wells stay at VDD in retention. Source: schematic cell
+(``signoff sim signoff/nunas.toml split --corner tt --at temp=70``, run
+folder build/datasheet_c/split_tt_70C).
+
+.. image:: figures/leakage_split.png
+
+The model's retention figures at tt, 1.8 V and 70 C are given below.
+
+================================  =====================================  ======
+Figure                            Value                                  Source
+================================  =====================================  ======
+retention current, tt, 70 C       310.5 pA, rail 1.312 V (run M2)        model
+retention share, tt, 70 C         28.7 % of 1081 pA (run M2)             model
+================================  =====================================  ======
+
+4.3 Energy per access
+---------------------
+
+The energy per access is the energy drawn from the macro's own supply,
+averaged over a write of 0, a write of 1, a read of 0 and a read of 1.
+The first access after a sleep includes the restore of its rails. Inside
+a burst of accesses the rails have not decayed yet. The specification
+limits the average to 4 pJ at tt, 1.8 V and 27 C. The table gives both
+figures at three corners. Source: extracted column.
+
+======  =======  ========  ==================  ==============
+Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)
+======  =======  ========  ==================  ==============
+tt      1.80     27        7.19                5.14
+ss      1.62     0         5.71                3.86
+ff      1.98     70        8.83                6.21
+======  =======  ========  ==================  ==============
+
+The row is not met and is on the pending list. The close-phase refill
+lifts all sixteen rails from the retention rail to VDD, and with the
+bitlines and the ``hdr_b`` lines this takes about 3.7 pJ (NUNAS Energy per
+Access, section 2). Energy was not run at sf and fs. Note that the burst
+window ends between two time points of the simulator, so the burst figure
+is good to about 0.3 pJ.
+
+4.4 Cell margins
+----------------
+
+The hold margin is the static noise margin of a cell at the column's
+retention rail. The half-selected read margin is that of a cell whose
+wordline is up while its column sits at the retention rail, and the write
+margin is taken on a column restored to VDD. Each is simulated over 30
+fixed-seed mismatch samples at each condition, and the specification
+judges the worst mean less four times the largest sigma. The limits are
+50 mV (hold), 30 mV (read) and 100 mV (write). The table gives, at each
+corner, the lowest mean less four sigma over the conditions that were run.
+Hold runs at 1.62 V, 0 and 70 C, read at 1.62 and 1.98 V, 0 and 70 C,
+and write at ss, 1.62 V and 0 C only. Source: schematic cell at the
+extracted column's rail (hold and read), extracted column (write).
+
+======  ==================  ==================  ==================
+Corner  Hold (mV)           Read (mV)           Write (mV)
+======  ==================  ==================  ==================
+tt      365.5 (70 C)        133.7 (1.62 V 0 C)  not run
+ss      367.6 (70 C)        124.3 (1.62 V 0 C)  370.8
+ff      356.7 (70 C)        124.3 (1.62 V 0 C)  not run
+sf      257.3 (70 C)        58.9 (1.62 V 0 C)   not run
+fs      458.8 (0 C)         200.9 (1.62 V 0 C)  not run
+======  ==================  ==================  ==================
+
+The specification's figures, the worst mean less four times the largest
+sigma over every condition, are given below.
+
+============  ==========  =========================  =========  ========
+Margin        Worst mean  Largest sigma              4 sigma    Limit
+              (mV)        (mV)                       (mV)       (mV)
+============  ==========  =========================  =========  ========
+hold          290.7       9.41 (sf, 1.62 V, 0 C)     253.0      50
+read          101.7       12.37 (fs, 1.62 V, 70 C)   52.2       30
+write         498.8       32.00 (ss, 1.62 V, 0 C)    370.8      100
+============  ==========  =========================  =========  ========
+
+Every margin meets its limit. The read margin is smallest at sf, 1.62 V
+and 0 C, the corner with the lowest retention rail (section 4.5). The figure below draws the 30 samples of each margin at the
+condition with the lowest mean less four sigma, on a normal probability
+scale, with the fitted normal line carried to four sigma and the limit
+as a dashed line. Source: as in the table, CI run G (commit cb9f069).
+
+.. image:: figures/margins.png
+
+The model's margin figures are given below.
+
+================================  =====================================  ======
+Figure                            Value                                  Source
+================================  =====================================  ======
+hold margin, mean less 4 sigma    276.4 mV at sf, 1.62 V, 70 C (M4)      model
+read margin, mean less 4 sigma    69.3 mV at sf, 1.62 V, 0 C (M4)        model
+write margin, mean less 4 sigma   not modelled                           model
+================================  =====================================  ======
+
+4.5 Function and read path
+--------------------------
+
+The function testbench runs a write-then-read pattern on the whole macro
+from the settled retention state. It sleeps 1 us, reads the retention
+column first, reads the rest of its row, writes and reads a word in every
+row, makes 50 back-to-back accesses to word 37, and reads a written word
+after a second 1 us sleep. The table gives its figures at each corner,
+with the smallest restore margin of the reads after a sleep and the
+longest delay from CLK to a wordline. Source: extracted column.
+
+======  ======  =======  ==========  ================  ========  =========
+Corner  Errors  Checked  Retention   Lowest half-      Restore   Wordline
+                bits     rail (V)    selected rail     margin    delay
+                                     (V)               (ns)      (ns)
+======  ======  =======  ==========  ================  ========  =========
+tt      0       216      1.332       1.317             0.46      2.00
+ss      0       216      1.130       1.113             0.16      2.46
+ff      0       216      1.489       1.479             0.27      1.51
+sf      0       216      1.049       1.033             0.54      2.74
+fs      0       216      1.565       1.552             0.37      1.63
+======  ======  =======  ==========  ================  ========  =========
+
+The sense testbench reads one column slice through the real timing path
+under mismatch, 30 samples at each corner. It returned no read error in
+150 samples. The smallest data-line split at sense enable was 616 mV (ss),
+against 649 mV at tt, 770 mV at ff, 910 mV at sf and 632 mV at fs.
+Source: extracted column.
+
+The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
+the restore level and the access limit as lines. The selected rail
+reaches VDD before the wordline rises, Q0 rises and Q1 falls from the
+previous word 3.33 ns after CLK, and the refill at close lifts the
+half-selected rail. Source: extracted column, CI run G (commit cb9f069),
+the access testbench at ss.
+
+.. image:: figures/first_read_ss.png
+
+5. Layout
+=========
+
+One column is drawn in Magic from the kit's device generators: sixteen
+cells, the header, the precharge and equaliser, and one leg of the
+multiplexer. Its sizes are given below. The periphery and the macro's
+floorplan are not drawn.
+
+=============  =================  =====================================
+Item           Size (um)          Note
+=============  =================  =====================================
+cell           9.51 x 2.50        23.8 um2
+column         9.51 x 51.14       cells 40.00, periphery 11.14
+bounding box   489.6 um2          taps and wells past both ends
+=============  =================  =====================================
+
+The column's own configuration passed in CI run G with no DRC marker, an
+LVS match, 179.7 fF of extracted wiring and no pull-down finger off its
+1.0/0.18 um bin. A wordline of the farthest row gives a 100 mV split on
+the data lines within 57 ps (ff) to 120 ps (ss), against 500 ps allowed.
+The drawing is shown below, row 0 and the periphery on the right. It was
+made by ``make figure`` from build/layout/column.gds of ``make layout``
+before this datasheet and was not drawn again. The layers and ports are
+given in NUNAS Column Layout.
+
+.. image:: figures/column_layout.png
+
+6. Self-test
+============
+
+The March C- self-test (rtl/march_bist.sv) tests the macro from its own
+pins. It runs on the macro's clock, issues one access per cycle, compares
+every read with the word it expects and keeps the first failure until the
+next start. Its ports are listed below.
+
+=================  =========  ===============================================
+Port               Direction  Function
+=================  =========  ===============================================
+clk                input      the macro's clock
+rst_n              input      asynchronous reset, active low
+start              input      starts a run, sampled on a rising edge in idle
+q[3:0]             input      from Q of the macro
+ce                 output     to CE of the macro
+we                 output     to WE of the macro
+a[5:0]             output     to A of the macro
+d[3:0]             output     to D of the macro, the expected word in reads
+done               output     high from the end of a run to the next start
+fail               output     high once a read has differed
+fail_address[5:0]  output     address of the first failing read
+fail_bits[3:0]     output     bits of the first failing read that differed
+=================  =========  ===============================================
+
+A run applies March C- once for each of the data backgrounds 0000, 0101
+and 0011. The elements are given below, with D the background and D' its
+complement. Every pair of bits within a word takes opposite values in at
+least one background.
+
+=======  ==========  ==================
+Element  Order       Operations
+=======  ==========  ==================
+M0       ascending   write D
+M1       ascending   read D, write D'
+M2       ascending   read D', write D
+M3       descending  read D, write D'
+M4       descending  read D', write D
+M5       descending  read D
+=======  ==========  ==================
+
+Each element that reads and writes spends two cycles on a word. A
+background takes 640 accesses, and a run about 1920 cycles (38.4 us at
+50 MHz). The self-test's outputs are registered, the macro registers them
+on the next edge, and Q is compared on the edge after that. A read's data
+therefore has 20 ns less the macro's clock to Q to reach the compare
+register.
+
+The routed self-test's figures are given below. The flow times it at the
+slow and fast Liberty corners with a 5 % derate.
+
+====================================  =================================
+Figure                                Value
+====================================  =================================
+setup slack, slow corner              7.170 ns (run T) 
+setup slack, fast corner              8.915 ns (run T) 
+hold slack, slow corner               0.436 ns (run T) 
+hold slack, fast corner               0.106 ns (run T) 
+routing and design-rule violations    0 (run T) 
+area                                  2989 um2 in 334 cells, core 82.80 by 81.60 um (run T) 
+====================================  =================================
+
+7. Conditions and runs
+======================
+
+CI run G is ``.ci/run`` on a clean clone of commit cb9f069 with an empty
+HOME, which runs ``signoff run`` on signoff/nunas.toml and on
+signoff/column.toml. It ended SIGNOFF OPEN for the macro and SIGNOFF PASS
+for the column, in 1433 s of wall time. Its rows are run at their own
+corners, so not every figure exists at every corner. The other runs were
+made on the working tree at commit cb9f069, whose netlists, decks and
+layout script were unchanged from it, with the same extracted column. Each
+``signoff sim`` ran with ``-j 1``, two at a time.
+
+The runs are listed below. X stands for a corner, V for a supply and T
+for a temperature, as in the folder names.
+
+===  ==================================================================
+Run  Command and run folder
+===  ==================================================================
+G    ``.ci/run`` on a clean clone of commit cb9f069, as above
+A    ``signoff sim signoff/nunas.toml access --corner X --at vdd=V
+     --at temp=T --out build/datasheet_c/access_X_VV_TC``
+P    ``python3 benches/pin_timing.py build/datasheet_c/pin_timing``
+P2   ``python3 benches/pin_timing.py build/datasheet_c/pin_timing_hold
+     --kind hold --at 1.62,0 --at 1.62,70``
+P3   ``python3 benches/pin_timing.py build/datasheet_c/pin_timing_check
+     --corner tt --at 1.62,0 --at 1.98,0``
+R    ``signoff sim signoff/nunas.toml retention --corner X --at temp=70
+     --out build/datasheet_c/retention_X_70C``
+S    ``signoff sim signoff/nunas.toml split --corner tt --at temp=70
+     --out build/datasheet_c/split_tt_70C``
+E    ``signoff sim signoff/nunas.toml energy --corner X
+     --out build/datasheet_c/energy_X``
+M1   ``signoff sim signoff/nunas.toml model --corner tt
+     --out build/model_b/tt`` (model record, section 3)
+M2   ``signoff sim signoff/nunas.toml model --corner tt --at temp=70
+     --out build/model_b/tt70``
+M4   ``signoff sim signoff/nunas.toml model --corner X --at vdd=1.62
+     --at temp=0,70 --out build/model_b/hold_X``
+T    ``bash flow/run_flow.sh build/flow_a/run2`` (self-test flow
+     record, section 3)
+===  ==================================================================
+
+The table gives the run behind each figure.
+
+==========================================  =====  ==========================
+Figure                                      Run    Source
+==========================================  =====  ==========================
+clock to Q, restore margin, ss at 1.62 V    G      extracted column
+and 1.98 V, 0 C
+clock to Q, restore margin, other cases     A      extracted column
+setup and hold                              P, P2  schematic
+setup and hold at both supplies, tt         P3     schematic
+retention current, tt                       G      extracted column
+retention current, ss, ff, sf, fs           R      extracted column
+leakage split and its figure                S      schematic cell
+energy, tt                                  G      extracted column
+energy, ss and ff                           E      extracted column
+cell margins and their figure               G      schematic cell, extracted
+                                                   column (section 4.4)
+function and sense testbenches              G      extracted column
+first read figure                           G      extracted column
+column checks                               G      extracted column
+model access time and error                 M1     model, extracted column
+model retention current and share           M2     model
+model hold and read margins                 M4     model
+self-test slack, violations and area        T      flow
+column picture                              none   layout, made earlier
+==========================================  =====  ==========================
+
+Run P was made while the script ran hold at 1.98 V only. With the
+present script it is ``--kind setup`` together with ``--kind hold --at
+1.98,0 --at 1.98,70``, so P and P2 together cover its default. The
+script's measures have their tests in tests/test_pin_timing.py.
+
+In the access runs ``--at`` was left out where the corner's own supply
+and temperature were wanted. ``signoff sim`` then also runs the access
+testbench at the restore_crossing row's 1.98 V and 0 C, which gave the
+same figures as the runs with ``--at``. CI run G's access run at ss,
+1.98 V and 0 C and the run of the same condition in
+build/datasheet_c/access_ss_1.98V_0C gave the same figures.
+
+The plots are drawn by doc/plots.py, run by hand from the project's root
+as follows. The run folders of CI run G were copied to
+build/datasheet_c/ci_g before use.
+
+::
+
+   python3 doc/plots.py split build/datasheet_c/split_tt_70C/spec/split/tt_temp_70.0 \
+       "signoff sim split --corner tt --at temp=70, build/datasheet_c/split_tt_70C"
+   python3 doc/plots.py first-read build/datasheet_c/ci_g/spec/access/ss \
+       "CI run G (commit cb9f069), signoff run, access at ss"
+   python3 doc/plots.py margins build/datasheet_c/ci_g/spec "CI run G, commit cb9f069"
+
+The following were not run: retention current at 0 C, energy at sf and
+fs, and the write margin away from ss, 1.62 V and 0 C. The setup and hold figures come from the input
+registers and their loads alone, not from the whole macro.

@@ -70,15 +70,20 @@ The rows that are not met, and every part of the specification that is not built
 
 The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run G with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
 
+The datasheet (doc/datasheet.rst) gives the pins, clock to Q, setup and hold, retention current, energy and cell margins at each corner, the layout and the self-test, with the run behind every figure.
+
 ## 5. Tools and commands
 
-The project needs `signoff` (the sign-off command installed on this machine), ngspice 45, Python 3 with NumPy and pytest, and GNU make. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff` (the sign-off command installed on this machine), ngspice 45, Magic, Icarus Verilog 13, Yosys with its built-in slang front end, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy and pytest, and GNU make. The datasheet's plots need matplotlib. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make sim                          # function testbench at typical (make sim BENCH=access CORNER=ss)
 make layout                       # the drawn column, build/layout/column.gds
 make figure                       # doc/figures/column_layout.png from the layout
 make test                         # generated files, Python tests and signoff run on each configuration
+make flow                         # self-test routed and timed by the stock flow, build/flow
+make crossings                    # shortest benches at the corner crossings, not in CI
+make pin-timing                   # setup and hold of the input pins, not in CI
 ```
 
 `make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
@@ -100,3 +105,21 @@ The lowest half-selected rail is taken over every time a wordline is up, and fal
 ## 7. Cost
 
 CI took 1433 s of wall time and 166 CPU-minutes on 8 cores in run G, against 30 minutes and 75 CPU-minutes. The function testbench takes 20 to 22 CPU-minutes at each of its five corners on the extracted column (108 in all), the sense testbench about 12 s for each of its 150 samples, and the hold and read testbenches about 1.5 s for each of their 900 runs. The planted circuit fault reruns only the access row (69 s). The simulation cost record (doc/cost.rst) lists the attempts to cut it. The CPU time is listed as unmet in signoff/pending.
+
+## 8. Self-test
+
+rtl/march_bist.sv runs March C- over the 64 words with the data backgrounds 0000, 0101 and 0011, from the macro's own pins and on its clock. rtl/nunas_macro.sv is the macro's behavioural Verilog view, with switchable fault classes for testbenches. The self-test's ports are listed below, and the self-test record (doc/bist.rst) gives the algorithm, the testbench's cases and the reset test.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's clock, 50 MHz |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts a run, sampled on the rising edge in idle |
+| q[3:0] | input | Q of the macro |
+| ce, we | output | to CE and WE of the macro |
+| a[5:0] | output | to A of the macro |
+| d[3:0] | output | to D of the macro, the expected word during reads |
+| done | output | high from the end of a run until the next start |
+| fail | output | high once a read differed from the expected word |
+| fail_address[5:0] | output | address of the first failing read |
+| fail_bits[3:0] | output | bits of the first failing read that differed |
