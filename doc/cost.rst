@@ -92,3 +92,8 @@ The function testbench alone exceeds the budget. Its five corners are
 required by the write_read row on the extracted column, and each run
 simulates 96 accesses of the whole macro. From run F (commit 6704e71) to
 run G the whole CI went from 204 to 166 CPU-minutes.
+
+CI run H (commit 5883710) added the model's testbench, the self-test's
+testbench and its flow, and the two planted faults that go with them. It
+took 1423 s of wall time and 10259 CPU-seconds (170 CPU-minutes). The flow
+takes about 2.2 CPU-minutes and the model about 1.3.

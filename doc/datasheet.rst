@@ -493,6 +493,11 @@ made on the working tree at commit cb9f069, whose netlists, decks and
 layout script were unchanged from it, with the same extracted column. Each
 ``signoff sim`` ran with ``-j 1``, two at a time.
 
+CI run H is the same on a clean clone of commit 5883710, which adds the
+model, the self-test and its flow to the netlists of commit cb9f069. It
+gave the same figures as run G for every row that both ran, and the same
+figures as runs M1, M2 and T for the model's and the self-test's rows.
+
 The runs are listed below. X stands for a corner, V for a supply and T
 for a temperature, as in the folder names.
 

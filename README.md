@@ -36,7 +36,7 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 
 ## 3. Results
 
-The table gives every row of the specification with its limit and the figure measured so far. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, and "schematic" the netlists alone. No figure comes from the model yet. Run G is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit cb9f069, 2026-12-24, on a clean clone with an empty HOME. Its verdicts were SIGNOFF OPEN for nunas, with energy_per_access missed and the model and self-test rows not yet built, and SIGNOFF PASS for the column. Mismatch rows use 30 fixed-seed samples at each corner and condition.
+The table gives every row of the specification with its limit and the figure measured so far. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, "schematic" the netlists alone, and "model" the Python model (doc/model.rst). Run G is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit cb9f069 (2026-12-24), and run H the same on commit 5883710 (2026-12-25), each on a clean clone with an empty HOME. Run H gave the same figures as run G for every row that both ran. Its verdicts were SIGNOFF OPEN for nunas, with only energy_per_access missed, and SIGNOFF PASS for the column. Mismatch rows use 30 fixed-seed samples at each corner and condition. The datasheet (doc/datasheet.rst) gives the figures at the other corners.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -52,11 +52,13 @@ The table gives every row of the specification with its limit and the figure mea
 | energy_per_access | at most 4 pJ | 7.19 pJ, unmet (5.14 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | G |
 | restore (project row), wordline before the rail is restored | 0 accesses | 0 at every corner, smallest margin 0.156 ns at ss | tt, ss, ff, sf, fs | extracted column | G |
 | restore_crossing (project row) | 0 accesses | 0, margin 0.060 ns | ss, 1.98 V, 0 C | extracted column | G |
-| model_access_agreement | at most 15 % | not built | tt | model | none |
-| bist_bench, bist_reset | 0 | not built | none | logic | none |
-| bist setup and hold slack, routing | at least 0 ns, 0 violations | not built | slow, fast | flow | none |
+| model_access_agreement | at most 15 % | 3.0 % (model 2.482 ns against 2.559 ns) | tt, 1.8 V, 27 C | model against the extracted column | H |
+| model_retention_ratio (project row) | at most 40 % | 28.7 % | tt, 1.8 V, 70 C | model | H |
+| bist_bench, failed checks | 0 | 0 (19 cases, one named as not detectable) | none | logic | H |
+| bist_reset, unknown outputs | 0 | 0 | none | logic | H |
+| bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, 0 violations | setup 7.170 ns, hold 0.106 ns, 0 violations | slow, fast | routed self-test | H |
 
-The first read after a sleep at the slow corner is drawn below. It comes from run B of the first macro (CI on commit 0dfd108) and was not drawn again. The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
+The first read after a sleep at the slow corner is drawn below, from the access testbench at ss, 1.62 V and 0 C in run G. The selected rail is restored before the wordline rises, and the half-selected rail is refilled at close.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
@@ -66,9 +68,9 @@ The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn bel
 
 ## 4. Status
 
-The rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the design review table and a note on each design failure met.
+Every part of the specification is built. The rows that are not met are listed with their reasons in signoff/pending: the energy per access, CI's CPU time, and the retention current at the 0 C crossings, which the retention testbench cannot give. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the model record, the self-test and its flow record, the design review table and a note on each design failure met.
 
-The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run G with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
+The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in runs G and H with no DRC error, an LVS match, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run once with `make crossings` (doc/crossings.rst).
 
 The datasheet (doc/datasheet.rst) gives the pins, clock to Q, setup and hold, retention current, energy and cell margins at each corner, the layout and the self-test, with the run behind every figure.
 
@@ -104,7 +106,7 @@ The lowest half-selected rail is taken over every time a wordline is up, and fal
 
 ## 7. Cost
 
-CI took 1433 s of wall time and 166 CPU-minutes on 8 cores in run G, against 30 minutes and 75 CPU-minutes. The function testbench takes 20 to 22 CPU-minutes at each of its five corners on the extracted column (108 in all), the sense testbench about 12 s for each of its 150 samples, and the hold and read testbenches about 1.5 s for each of their 900 runs. The planted circuit fault reruns only the access row (69 s). The simulation cost record (doc/cost.rst) lists the attempts to cut it. The CPU time is listed as unmet in signoff/pending.
+CI took 1423 s of wall time and 170 CPU-minutes on 8 cores in run H (1433 s and 166 CPU-minutes in run G), against 30 minutes and 75 CPU-minutes. The function testbench takes 20 to 22 CPU-minutes at each of its five corners on the extracted column (108 in all), the sense testbench about 12 s for each of its 150 samples, and the hold and read testbenches about 1.5 s for each of their 900 runs. The model, the self-test's testbench and its flow add about 4 CPU-minutes. The three planted faults rerun only the access row, the self-test's testbench and the model's retention row (68 s together). The simulation cost record (doc/cost.rst) lists the attempts to cut it. The CPU time is listed as unmet in signoff/pending.
 
 ## 8. Self-test
 
