@@ -26,8 +26,12 @@ class CheckError(Exception):
 # Reading
 # --------------------------------------------------------------------------
 
-def read_waves(path, names):
-    """Columns of an ngspice wrdata file with one time scale."""
+def read_waves(path, names, scale="time"):
+    """Columns of an ngspice wrdata file with one scale, by name.
+
+    The scale is the first column and must not decrease. With scale None it
+    is left unchecked, for a swept source.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
@@ -37,12 +41,14 @@ def read_waves(path, names):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise CheckError(f"{path}: {error}") from error
-    if not heading or heading[0] != "time":
-        raise CheckError(f"{path}: no time column")
+    if not heading or (scale is not None and heading[0] != scale):
+        raise CheckError(f"{path}: no {scale} column")
     if data.shape[0] < 2 or data.shape[1] != len(heading):
         raise CheckError(f"{path}: {data.shape} does not match its {len(heading)} names")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise CheckError(f"{path}: values not finite or time not increasing")
+    if not np.all(np.isfinite(data)):
+        raise CheckError(f"{path}: values not finite")
+    if scale is not None and np.any(np.diff(data[:, 0]) < 0):
+        raise CheckError(f"{path}: {scale} not increasing")
     columns = {name: data[:, i] for i, name in enumerate(heading)}
     missing = [name for name in names if name not in columns]
     if missing:

@@ -21,6 +21,8 @@ import tomllib
 
 import numpy as np
 
+import macro_check
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/nunas.limits.toml"
 CONFIG = ROOT / "signoff/nunas.toml"
@@ -220,23 +222,13 @@ def deck(corner, vdd, temp, kind, edge, offsets, waves):
 # --------------------------------------------------------------------------
 
 def read_waves(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    names = lines[0].split() if lines else []
-    rows = [line for line in lines[1:] if line.strip()]
-    if not names or len(rows) < 2:
-        raise MeasureError(f"{path}: {len(names)} names and {len(rows)} rows")
     try:
-        data = np.loadtxt(rows, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {len(names)} names and {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time not increasing or values not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
+        waves = macro_check.read_waves(path, [])
+    except macro_check.CheckError as error:
+        raise MeasureError(str(error)) from None
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise MeasureError(f"{path}: time not increasing")
+    return waves
 
 
 def crossings(time, values, level, start, stop):

@@ -10,8 +10,13 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+from macro_check import CheckError, read_waves  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -76,24 +81,10 @@ def echoed(text, names):
 
 def read_table(path, names=None):
     """Columns of an ngspice wrdata file written with wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} is missing")
-    with path.open() as handle:
-        heading = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BlockError(f"{path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != len(heading):
-        raise BlockError(f"{path}: {data.shape} does not match its {len(heading)} names")
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: a value is not finite")
-    columns = {name: data[:, i] for i, name in enumerate(heading)}
-    for name in names or []:
-        if name not in columns:
-            raise BlockError(f"{path}: no column {name}")
-    return columns
+    try:
+        return read_waves(path, names or [], scale=None)
+    except CheckError as error:
+        raise BlockError(str(error)) from error
 
 
 def crossing(time, wave, level, start, rising=True):
