@@ -48,7 +48,9 @@ column is the total less the four channel currents: the drain junctions of
 the cell, the n-well junctions and the off pull-up's gate-induced drain
 leakage into the n-well. Run E: ``signoff sim signoff/nunas.toml split
 --corner tt --at temp=70`` on commit c34c209.
-doc/figures/leakage_split.png draws the whole sweep.
+doc/figures/leakage_split.png draws the whole sweep from the same command
+run again on the netlists of commit cb9f069 (run S of the datasheet),
+which gave the same figures at 1.3 V.
 
 ======  =========  ===========  =========  ===========  ========  =======
 vcell   pull-down  pull-up      access 0   remainder    total     share

@@ -62,7 +62,7 @@ The first read after a sleep at the slow corner is drawn below, from the access 
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
-The cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn below for the first cell (run C, `signoff sim signoff/nunas.toml split --corner tt --at temp=70` on commit 62cc063). The fingered pull-down of the present cell leaks a sixth as much, and the leakage split record gives its figures.
+The present cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is drawn below from the schematic cell (`signoff sim signoff/nunas.toml split --corner tt --at temp=70` on the netlists of commit cb9f069, run S of the datasheet). At a 1.3 V rail the cell leaks 1.17 pA, 28.0 % of its 4.19 pA at full rail, and the leakage split record gives the figures of the first cell beside it.
 
 ![Leakage split of one cell](doc/figures/leakage_split.png)
 
