@@ -17,6 +17,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ["rtl/march_bist.sv", "rtl/nunas_macro.sv"]
+FAULT_MODEL = "benches/nunas_macro_faults.sv"
 TIMEOUT = 300
 
 CASE_LINE = re.compile(
@@ -106,9 +107,9 @@ def run(command, folder, what):
 
 
 # Icarus prints nothing for a clean compile, so any message fails the bench.
-def simulate(name, source, folder):
+def simulate(name, sources, folder):
     program = folder / f"{name}.vvp"
-    sources = [str(ROOT / path) for path in RTL + [source]]
+    sources = [str(ROOT / path) for path in RTL + sources]
     compiled = run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + sources,
                    folder, f"iverilog {name}")
     if compiled.stdout.strip() or compiled.stderr.strip():
@@ -132,8 +133,8 @@ def main(argv):
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    failures = parse_bench(simulate("bist_tb", "benches/bist_tb.sv", folder))
-    unknown = parse_reset(simulate("bist_reset_tb", "benches/bist_reset_tb.sv", folder))
+    failures = parse_bench(simulate("bist_tb", [FAULT_MODEL, "benches/bist_tb.sv"], folder))
+    unknown = parse_reset(simulate("bist_reset_tb", ["benches/bist_reset_tb.sv"], folder))
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

@@ -45,7 +45,7 @@ module bist_tb;
       .clk(clk), .rst_n(rst_n), .start(start), .q(q), .ce(ce), .we(we), .a(a), .d(d), \
       .done(done[INDEX]), .fail(fail[INDEX]), .fail_address(fail_address[INDEX]), \
       .fail_bits(fail_bits[INDEX])); \
-    nunas_macro #( \
+    nunas_macro_faulty #( \
       .CLOCK_TO_Q(DELAY), .FAULT(CLASS), .FAULT_WORD(WORD), .FAULT_BIT(BIT), \
       .AGGRESSOR_WORD(AGGRESSOR_WORD_), .AGGRESSOR_BIT(AGGRESSOR_BIT_), \
       .OTHER_WORD(OTHER), .RISING(RISE), .VALUE(FORCED)) macro ( \

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -113,6 +114,7 @@ def test_missing_reset_summary_fails():
 # --------------------------------------------------------------------------
 
 IVERILOG = """#!/bin/sh
+echo "$@" >> "$FAKE_COMPILES"
 while [ $# -gt 0 ]; do
   if [ "$1" = "-o" ]; then touch "$2"; fi
   shift
@@ -143,6 +145,7 @@ def run_script(tmp_path, bench, reset, iverilog_exit=0):
     env["FAKE_BENCH"] = str(tmp_path / "bench.txt")
     env["FAKE_RESET"] = str(tmp_path / "reset.txt")
     env["FAKE_IVERILOG_EXIT"] = str(iverilog_exit)
+    env["FAKE_COMPILES"] = str(tmp_path / "compiles.txt")
     env.pop("SIGNOFF_DIR", None)
     return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run")],
                           cwd=ROOT, env=env, capture_output=True, text=True)
@@ -152,6 +155,17 @@ def test_script_prints_both_figures(tmp_path):
     result = run_script(tmp_path, BENCH, RESET)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["failures = 5", "unknown_outputs = 7"]
+
+
+def test_only_the_march_testbench_reads_the_fault_model(tmp_path):
+    result = run_script(tmp_path, BENCH, RESET)
+    assert result.returncode == 0, result.stderr
+    compiles = (tmp_path / "compiles.txt").read_text().splitlines()
+    model = str(ROOT / "benches" / "nunas_macro_faults.sv")
+    view = str(ROOT / "rtl" / "nunas_macro.sv")
+    bench, reset = (line.split() for line in compiles)
+    assert model in bench and view in bench
+    assert model not in reset and view in reset
 
 
 def test_script_fails_on_garbled_simulation_output(tmp_path):
@@ -179,3 +193,34 @@ def test_script_needs_a_run_folder():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# --------------------------------------------------------------------------
+# Macro views
+# --------------------------------------------------------------------------
+
+def parameters(path):
+    return re.findall(r"^\s*parameter\b.*?(\w+)\s*=", path.read_text(), re.MULTILINE)
+
+
+def test_product_view_has_no_fault_parameter():
+    assert parameters(ROOT / "rtl" / "nunas_macro.sv") == ["CLOCK_TO_Q"]
+
+
+def test_fault_model_keeps_the_view_parameter_and_adds_the_faults():
+    assert parameters(ROOT / "benches" / "nunas_macro_faults.sv") == [
+        "CLOCK_TO_Q", "FAULT", "FAULT_WORD", "FAULT_BIT", "AGGRESSOR_WORD", "AGGRESSOR_BIT",
+        "OTHER_WORD", "RISING", "VALUE", "RETENTION"]
+
+
+# A behavioural test against x can be folded to a constant by synthesis,
+# which once removed the whole array, so the flops are counted.
+def test_product_view_synthesises_to_its_array(tmp_path):
+    script = (f"read_slang -D SYNTHESIS {ROOT / 'rtl' / 'nunas_macro.sv'}; "
+              "synth -top nunas_macro; tee -q -o stat.txt stat")
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    stat = (tmp_path / "stat.txt").read_text()
+    flops = re.findall(r"^\s*(\d+)\s+\$_S?DFF\w*$", stat, re.MULTILINE)
+    assert sum(int(count) for count in flops) == 64 * 4 + 4
