@@ -65,18 +65,33 @@ Q on the edge after that, 20 ns after the macro's edge, so a read's data has
 14 ns to spare at 50 MHz. The routed self-test's slack at the slow and fast
 corners is given in the self-test flow record.
 
-4. Behavioural view of the macro
---------------------------------
+4. Macro views
+--------------
+
+4.1 Behavioural view
+~~~~~~~~~~~~~~~~~~~~
 
 rtl/nunas_macro.sv is the macro's Verilog view. It has the macro's pins and
 cycle timing: inputs are sampled on the rising edge of CLK, a write stores
 D in that cycle, and a read drives Q after ``CLOCK_TO_Q`` (3.3 ns by
-default). Q and the contents are unknown at power-up, and an access with
-an unknown CE, WE or address drives Q unknown, and a possible write with
-an unknown address spoils the whole array.
+default). Q holds the last read until the next one. Q and the contents are
+unknown at power-up, an access with an unknown CE, WE or address drives Q
+unknown, and a possible write with an unknown address spoils the whole
+array. The view has no fault parameter.
 
-For testbenches the view carries one switchable fault. The fault is off by
-default. The classes are given below.
+With SYNTHESIS defined the view drops the clock to Q delay and the checks
+for unknown addresses. Yosys (read_slang) then maps it to 260 flops, 256
+for the array and 4 for Q, and tests/test_bist.py checks that count.
+
+4.2 Fault model
+~~~~~~~~~~~~~~~
+
+The testbench plants its faults in benches/nunas_macro_faults.sv, whose
+module ``nunas_macro_faulty`` has the view's pins and ``CLOCK_TO_Q`` and
+holds one instance of the view. On each rising edge of CLK it applies the
+fault to the view's cells, address and data, and only then clocks the
+view, so the fault sees the cells as they were before the edge. The fault
+is off by default. The classes are given below.
 
 ====================== ==========================================================
 FAULT                  Behaviour
@@ -94,8 +109,8 @@ retention              the bit decays to VALUE RETENTION ns after its last write
 5. Testbench
 ------------
 
-benches/bist_tb.sv runs 19 self-tests side by side, each with its own macro
-view, under one clock. Each case must end with done, report its first
+benches/bist_tb.sv runs 19 self-tests side by side, each with its own fault
+model, under one clock. Each case must end with done, report its first
 failure at the right address and bit, hold it, clear it on a new start and
 find the same again on a second run. A read whose Q is still unknown when
 it is compared counts as a failed check. An address fault must be reported
@@ -103,9 +118,9 @@ at one of its two words with all four bits wrong, because it is first seen
 in the 0000 background, where the two words differ in every bit after M1.
 
 The cases and their results are listed below. They come from
-``python3 benches/bist.py build/bist0`` (Icarus Verilog 13), which printed
-``failures = 0`` and ``unknown_outputs = 0``. CI runs the same command as
-the bist testbench of signoff/nunas.toml.
+``python3 benches/bist.py build/bist_check`` (Icarus Verilog 13), which
+printed ``failures = 0`` and ``unknown_outputs = 0``. CI runs the same
+command as the bist testbench of signoff/nunas.toml.
 
 ==== ========================= ======== ========= ==================
 Case Name                      Reported Address   Bits
@@ -133,22 +148,23 @@ Case Name                      Reported Address   Bits
 
 Case 18 is a fault that March C- cannot detect. March C- has no pause
 element, and no cell is read more than 253 cycles (5.1 us) after its last
-write, while the view's cell loses its bit only after 100 us. The case is
-named as not detectable and is not counted as a failure. It must still pass
-the self-test, so that the stated reason is checked.
+write, while the fault model's cell loses its bit only after 100 us. The
+case is named as not detectable and is not counted as a failure. It must
+still pass the self-test, so that the stated reason is checked.
 
-Cases 1 and 3 set the view's clock to Q to 6 ns, the specification's limit
-at the slow corner.
+Cases 1 and 3 set ``CLOCK_TO_Q`` to 6 ns, the specification's limit at
+the slow corner.
 
 6. Reset test
 -------------
 
 benches/bist_reset_tb.sv counts every output bit of the self-test that is
-unknown after reset. The outputs are sampled just after reset is released
-and after each of the following eight rising edges, with start and q
-unknown before release, in four phases: at power-up, after a driven start,
-with reset asserted in the middle of a march, and through a whole march
-after reset. The run above gave 0 unknown bits in 1942 samples.
+unknown after reset, with the behavioural view as its macro. The outputs
+are sampled just after reset is released and after each of the following
+eight rising edges, with start and q unknown before release, in four
+phases: at power-up, after a driven start, with reset asserted in the
+middle of a march, and through a whole march after reset. The run above
+gave 0 unknown bits in 1942 samples.
 
 7. Planted fault
 ----------------

@@ -110,7 +110,7 @@ CI took 1423 s of wall time and 170 CPU-minutes on 8 cores in run H (1433 s and 
 
 ## 8. Self-test
 
-rtl/march_bist.sv runs March C- over the 64 words with the data backgrounds 0000, 0101 and 0011, from the macro's own pins and on its clock. rtl/nunas_macro.sv is the macro's behavioural Verilog view, with switchable fault classes for testbenches. The self-test's ports are listed below, and the self-test record (doc/bist.rst) gives the algorithm, the testbench's cases and the reset test.
+rtl/march_bist.sv runs March C- over the 64 words with the data backgrounds 0000, 0101 and 0011, from the macro's own pins and on its clock. rtl/nunas_macro.sv is the macro's behavioural Verilog view and has no fault parameter. The self-test's testbench plants its fault classes in its own model (benches/nunas_macro_faults.sv), which wraps that view. The self-test's ports are listed below, and the self-test record (doc/bist.rst) gives the algorithm, the testbench's cases and the reset test.
 
 | Port | Direction | Function |
 |---|---|---|
