@@ -70,8 +70,16 @@ crossings: all
 	$(PYTHON) benches/crossings.py
 
 # setup and hold of the input pins, run by hand and not in CI
-pin-timing: all
-	$(PYTHON) benches/pin_timing.py build/pin_timing
+# Setup is shorter at 1.98 V and runs at 1.62 V only. Hold follows the
+# macro's clock buffer and runs at both supplies. Every run simulates both
+# input edges at once, so -j 1 keeps the target on two cores.
+PIN_CORNERS ?= tt,ss,ff,sf,fs
+PIN_OUT     := build/pin_timing
+
+pin-timing:
+	signoff sim $(CONFIG) pin_setup --corner $(PIN_CORNERS) --at vdd=1.62 --at temp=0,70 -j 1 --out $(PIN_OUT)/setup
+	signoff sim $(CONFIG) pin_hold --corner $(PIN_CORNERS) --at vdd=1.62,1.98 --at temp=0,70 -j 1 --out $(PIN_OUT)/hold
+	$(PYTHON) benches/pin_timing.py table $(PIN_OUT)
 
 # self-test placed, routed and timed by the stock flow
 flow:

@@ -2,46 +2,26 @@
 # ==========================================================================
 # pin_timing.py  setup and hold of the macro's input pins
 # ==========================================================================
-"""Finds setup and hold of A, D, CE and WE against CLK by bisection.
-
-Usage: pin_timing.py [OUT_DIR] [--corner NAME ...] [--kind setup|hold ...]
-                     [--at VDD,TEMP ...]
-
-Without --at, setup runs at 1.62 V and hold at 1.62 and 1.98 V, each at 0
-and 70 C.
-"""
+"""Setup or hold of A, D, CE and WE against CLK, by bisection."""
 
 import argparse
+import csv
 import os
 import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 import macro_check
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/nunas.limits.toml"
-CONFIG = ROOT / "signoff/nunas.toml"
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-KIT_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MODELS = PDK / "libs.tech/combined"
-SPINIT = PDK / "libs.tech/ngspice/spinit"
 CORES = 2
 
 # pin, its tested flop's output
 PINS = [("a0", "ar0"), ("d0", "dr0"), ("ce", "go"), ("we", "wer")]
 EDGES = ["rise", "fall"]
 KINDS = ["setup", "hold"]
-
-# supply and temperature ends that bound each constraint
-# Hold at the pins follows the clock buffer's delay, so it is longest at
-# the low supply and not at the fast end. Setup is shorter at 1.98 V.
-BOUNDS = {"setup": [(1.62, 0), (1.62, 70)],
-          "hold": [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]}
 
 # clock edges at the clock source (ns); edge 1 is the reference, edge 3
 # the test, and edges 0 and 2 set the flop to the opposite value
@@ -61,11 +41,23 @@ STEPS = 11
 # and its clock to Q is at most this much over the reference edge's.
 PUSHOUT = 1.10
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
-             "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxbp_1",
-             "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlygate4sd3_1",
-             "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__and2b_1",
-             "sky130_fd_sc_hd__and3_1", "sky130_fd_sc_hd__and3b_1"]
+# blocks that the input registers drive, each port by name
+# A port that the block has and the bench does not name, or the reverse,
+# stops the bench, so that a changed block is never wired by position.
+LOADS = [("xpda", "predecoder", dict(a0="ar2", a1="ar3", en="0", vdd="vdd", vss="0",
+                                     **{f"p{k}": f"pa{k}" for k in range(4)})),
+         ("xpdb", "predecoder", dict(a0="ar4", a1="ar5", en="0", vdd="vdd", vss="0",
+                                     **{f"p{k}": f"pb{k}" for k in range(4)})),
+         ("xcd", "col_decoder", dict(a0="ar0", a1="ar1", en="0", refill="0", vdd="vdd", vss="0",
+                                     **{f"{net}{k}": f"{net}{k}" for k in range(4)
+                                        for net in ("hdr_b", "sel", "sel_b")}))]
+LOADS += [(f"xwd{bit}", "write_driver", dict(dl="vdd", dlb="vdd", d=f"dr{bit}", db=f"drb{bit}",
+                                            wen="0", vss="0"))
+          for bit in range(4)]
+
+TIMES = ["constraint_ns", "reference_ns", "delay_ns"]
+COLUMNS = ["kind", "corner", "vdd", "temp", "pin", "edge", *TIMES]
+ROWS_FILE = "pin_timing.csv"
 
 
 class MeasureError(Exception):
@@ -73,51 +65,46 @@ class MeasureError(Exception):
 
 
 # --------------------------------------------------------------------------
-# Corners and model header
+# Run from signoff
 # --------------------------------------------------------------------------
 
-def read_corners():
-    spec = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in spec["corner"]}
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{missing[0]} is not set; run the bench through signoff")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise MeasureError(f"supply or temperature from signoff: {error}") from None
+    return dict(folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                header=pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                netlist=pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                corner=os.environ["SIGNOFF_CORNER"], vdd=vdd, temp=temp)
 
 
-def spice_options():
-    config = tomllib.loads(CONFIG.read_text())
-    return config.get("spice", {}).get("options", "")
+def subcircuit_ports(text):
+    """Port names of every subcircuit of a netlist, by name."""
+    text = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
 
 
-def model_header(corner, vdd, temp):
-    process = corner["process"]
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = {"nom": "typical"}
-    lines = [f"* run at {process}, {vdd:g} V, {temp:g} C, res {res}, cap {cap}"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor",
-                                              "mismatch_factor")]
-    files = [f"continuous/parameters_fet_{process}.spice",
-             f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice"]
-    pair = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
-    files += [f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
-    lines += [f".include {MODELS / name}" for name in files]
-    lines += [f".option seed=1 {spice_options()}".rstrip(), f".temp {temp:g}",
-              f".param vdd={vdd:g}"]
-    return lines
-
-
-def kit_cells():
-    text = KIT_LIBRARY.read_text()
-    cells = []
-    for name in KIT_CELLS:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-        if not match:
-            raise MeasureError(f"{KIT_LIBRARY}: no subcircuit {name}")
-        cells += [f"* {name}", match.group(0), ""]
-    return cells
+def instance(ports, label, block, nets):
+    if block not in ports:
+        raise MeasureError(f"the netlist has no subcircuit {block}")
+    extra = [port for port in ports[block] if port not in nets]
+    absent = [port for port in nets if port not in ports[block]]
+    if extra or absent or len(ports[block]) != len(nets):
+        raise MeasureError(f"{block} has the ports {' '.join(ports[block])}; the bench "
+                           f"leaves out {' '.join(extra) or 'none'} and names "
+                           f"{' '.join(absent) or 'none'} in addition")
+    return f"{label} {' '.join(nets[port] for port in ports[block])} {block}"
 
 
 # --------------------------------------------------------------------------
@@ -158,28 +145,28 @@ def clock_source():
     return f"vclk clk_s 0 pwl({pwl(points)})"
 
 
-def deck(corner, vdd, temp, kind, edge, offsets, waves):
+def deck(run, ports, kind, edge, offsets, waves):
     tested = {pin for pin, _ in PINS}
     lines = [f"* pin_timing {kind} of A, D, CE and WE, data {edge}, "
-             f"{corner['name']} {vdd:g} V {temp:g} C",
-             "* Typed out by benches/pin_timing.py."]
-    lines += model_header(corner, vdd, temp)
-    lines += kit_cells()
-    lines += [f".include {ROOT / 'spice' / name}.sp"
-              for name in ("predecoder", "col_decoder", "write_driver")]
-    lines += ["",
-              "* supplies",
-              "vdd       vdd       0 {vdd}",
-              "vdd_bench vdd_bench 0 {vdd}",
-              "",
-              "* stimulus, each through a kit buffer as in the access bench",
-              clock_source(),
-              "xbclk clk_s 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2"]
+             f"{run['corner']} {run['vdd']:g} V {run['temp']:g} C",
+             "* Typed out by benches/pin_timing.py.",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             "",
+             "* supplies",
+             "vdd       vdd       0 {vdd}",
+             "vdd_bench vdd_bench 0 {vdd}",
+             "",
+             "* stimulus, each through a kit buffer as in the access bench",
+             clock_source(),
+             "xbclk clk_s 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2"]
     for pin, _ in PINS:
         lines += [data_source(pin, kind, edge, offsets[pin]),
                   f"xb{pin} {pin}_s 0 0 vdd_bench vdd_bench {pin} sky130_fd_sc_hd__buf_2"]
 
-    # the macro's clock buffer and its twelve flops, as in nunas_macro and ctrl
+    # The clock buffer and the twelve flops are typed here as nunas_macro and
+    # ctrl place them, and not taken from those blocks, so that a change of
+    # the control block's ports does not reach this bench.
     lines += ["", "* clock and input registers",
               "xclk clk 0 0 vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4"]
     for bit in range(6):
@@ -194,14 +181,10 @@ def deck(corner, vdd, temp, kind, edge, offsets, waves):
               "xwe clk_i we 0 0 vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1"]
 
     # what each register drives in the macro, every enable held low
-    lines += ["", "* register loads, enables low",
-              "xpda ar2 ar3 0 pa0 pa1 pa2 pa3 vdd 0 predecoder",
-              "xpdb ar4 ar5 0 pb0 pb1 pb2 pb3 vdd 0 predecoder",
-              "xcd ar0 ar1 0 0 hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 "
-              "sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder"]
-    for bit in range(4):
-        lines.append(f"xwd{bit} vdd vdd dr{bit} drb{bit} 0 0 write_driver")
-    lines += ["xd1a go 0 0 vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1",
+    lines += ["", "* register loads, enables low"]
+    lines += [instance(ports, label, block, nets) for label, block, nets in LOADS]
+    lines += ["* the gates on go and wer, copied from ctrl",
+              "xd1a go 0 0 vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1",
               "xcs go 0 0 vdd vdd csen sky130_fd_sc_hd__buf_2",
               "xac go 0 0 0 vdd vdd acc sky130_fd_sc_hd__and2_1",
               "xsa wer go 0 0 0 vdd vdd sae_i sky130_fd_sc_hd__and3b_1",
@@ -329,42 +312,37 @@ def simulate(jobs):
             raise MeasureError(f"{log_path}: ngspice reported an error")
 
 
-def run_step(folder, corner, vdd, temp, kind, step, offsets):
+def run_step(run, ports, kind, step, offsets):
     """One simulation for each data edge with the given source offsets."""
+    folder = run["folder"]
     jobs, waves = [], {}
     for edge in EDGES:
         stem = f"{kind}_{edge}_{step}"
         waves[edge] = folder / f"{stem}.txt"
         deck_path = folder / f"{stem}.sp"
-        deck_path.write_text(deck(corner, vdd, temp, kind, edge, offsets[edge], waves[edge].name))
+        deck_path.write_text(deck(run, ports, kind, edge, offsets[edge], waves[edge].name))
         jobs.append((deck_path, folder / f"{stem}.log"))
     simulate(jobs)
     judged = {}
     for edge in EDGES:
         wave = read_waves(waves[edge])
         for pin, q in PINS:
-            judged[edge, pin] = judge(wave, pin, q, kind, edge, vdd)
+            judged[edge, pin] = judge(wave, pin, q, kind, edge, run["vdd"])
     return judged, waves
 
 
-def characterise(out, corner, vdd, temp, kind):
-    folder = out / f"{corner['name']}_{vdd:.2f}V_{temp:g}C"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # The kit's start-up file sets the compatibility mode that its models
-    # need. Without it one bin of the delay cell's PMOS fails its model
-    # check at ss and 0 C.
-    (folder / ".spiceinit").write_text(SPINIT.read_text())
+def characterise(run, kind):
+    ports = subcircuit_ports(run["netlist"].read_text())
     bounds = {(edge, pin): [OFFSET_LOW_NS, OFFSET_HIGH_NS] for edge in EDGES for pin, _ in PINS}
 
     # both ends of the bracket must be on their own side
     for end, want in ((1, True), (0, False)):
         offsets = {edge: {pin: bounds[edge, pin][end] for pin, _ in PINS} for edge in EDGES}
-        judged, waves = run_step(folder, corner, vdd, temp, kind, "high" if end else "low", offsets)
+        judged, waves = run_step(run, ports, kind, "high" if end else "low", offsets)
         for key, result in judged.items():
             if result["passed"] != want:
-                raise MeasureError(f"{folder.name} {kind} {key}: offset "
-                                   f"{bounds[key][end]:g} ns does not {'pass' if want else 'fail'}")
+                raise MeasureError(f"{kind} {key}: offset {bounds[key][end]:g} ns does not "
+                                   f"{'pass' if want else 'fail'}")
         if end:
             passing = dict(judged)
             reference = {key: result["reference_ns"] for key, result in judged.items()}
@@ -373,7 +351,7 @@ def characterise(out, corner, vdd, temp, kind):
 
     for step in range(STEPS):
         offsets = {edge: {pin: sum(bounds[edge, pin]) / 2 for pin, _ in PINS} for edge in EDGES}
-        judged, waves = run_step(folder, corner, vdd, temp, kind, step, offsets)
+        judged, waves = run_step(run, ports, kind, step, offsets)
         for key, result in judged.items():
             bounds[key][1 if result["passed"] else 0] = offsets[key[0]][key[1]]
             if result["passed"]:
@@ -384,15 +362,66 @@ def characterise(out, corner, vdd, temp, kind):
 
     rows = []
     for (edge, pin), result in sorted(passing.items()):
-        rows.append(dict(corner=corner["name"], vdd=vdd, temp=temp, kind=kind, pin=pin,
-                         edge=edge, constraint_ns=result["constraint_ns"],
+        rows.append(dict(kind=kind, corner=run["corner"], vdd=run["vdd"], temp=run["temp"],
+                         pin=pin, edge=edge, constraint_ns=result["constraint_ns"],
                          reference_ns=reference[edge, pin], delay_ns=result["delay_ns"]))
     return rows
 
 
 # --------------------------------------------------------------------------
-# Table
+# Tables
 # --------------------------------------------------------------------------
+
+def write_rows(path, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(COLUMNS) + "\n")
+        for row in rows:
+            handle.write(f"{row['kind']},{row['corner']},{row['vdd']:.2f},{row['temp']:g},"
+                         f"{row['pin']},{row['edge']},{row['constraint_ns']:.4f},"
+                         f"{row['reference_ns']:.4f},{row['delay_ns']:.4f}\n")
+
+
+def read_rows(path):
+    """Rows of one run's table, every field present and every time finite."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != COLUMNS:
+                raise MeasureError(f"{path}: columns {reader.fieldnames}, not {COLUMNS}")
+            rows = list(reader)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise MeasureError(f"{path}, line {number}: {len(COLUMNS)} fields expected")
+        if row["kind"] not in KINDS or row["edge"] not in EDGES:
+            raise MeasureError(f"{path}, line {number}: kind {row['kind']}, edge {row['edge']}")
+        try:
+            for name in ("vdd", "temp", *TIMES):
+                row[name] = float(row[name])
+        except ValueError as error:
+            raise MeasureError(f"{path}, line {number}: {error}") from None
+        if not all(np.isfinite(row[name]) for name in TIMES):
+            raise MeasureError(f"{path}, line {number}: a time is not finite")
+    return rows
+
+
+def gather(out):
+    """Rows of every run of the pin benches under a folder of signoff sim runs.
+
+    A run folder is one that holds signoff's command log, and each of them
+    must hold its table.
+    """
+    runs = sorted(log.parent for log in pathlib.Path(out).glob("**/spec/pin_*/*/command.log"))
+    if not runs:
+        raise MeasureError(f"{out}: no run of pin_setup or pin_hold")
+    rows = []
+    for folder in runs:
+        rows += read_rows(folder / ROWS_FILE)
+    return rows
+
 
 def write_table(out, rows):
     lines = ["# Setup and hold of the input pins", "",
@@ -415,13 +444,17 @@ def write_table(out, rows):
             if found:
                 label, value = worst(found)
                 lines.append(f"| {kind} | {pin.upper()} | {value:.3f} | {label} |")
+    lines += ["", "## Worst of each corner and supply", "",
+              "| kind | corner | vdd (V) | worst | at |", "|---|---|---|---|---|"]
+    groups = sorted({(row["kind"], row["corner"], row["vdd"]) for row in rows})
+    for kind, corner, vdd in groups:
+        found = [(f"{row['pin'].upper()} {row['temp']:g} C {row['edge']}", row["constraint_ns"])
+                 for row in rows
+                 if (row["kind"], row["corner"], row["vdd"]) == (kind, corner, vdd)]
+        label, value = worst(found)
+        lines.append(f"| {kind} | {corner} | {vdd:.2f} | {value:.3f} | {label} |")
     (out / "table.md").write_text("\n".join(lines) + "\n")
-    with (out / "values.csv").open("w") as handle:
-        handle.write("kind,corner,vdd,temp,pin,edge,constraint_ns,reference_ns,delay_ns\n")
-        for row in rows:
-            handle.write(f"{row['kind']},{row['corner']},{row['vdd']:.2f},{row['temp']:g},"
-                         f"{row['pin']},{row['edge']},{row['constraint_ns']:.4f},"
-                         f"{row['reference_ns']:.4f},{row['delay_ns']:.4f}\n")
+    write_rows(out / "values.csv", rows)
 
 
 # --------------------------------------------------------------------------
@@ -430,35 +463,32 @@ def write_table(out, rows):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("out", nargs="?", default="build/pin_timing")
-    parser.add_argument("--corner", action="append")
-    parser.add_argument("--kind", action="append", choices=KINDS)
-    parser.add_argument("--at", action="append", help="VDD,TEMP")
+    actions = parser.add_subparsers(dest="action", required=True)
+    for kind in KINDS:
+        actions.add_parser(kind, help=f"{kind} at the corner and condition that signoff sets")
+    table = actions.add_parser("table", help="worst of each pin over the runs in a folder")
+    table.add_argument("out")
     arguments = parser.parse_args(argv)
 
-    corners = read_corners()
-    names = arguments.corner or list(corners)
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        raise SystemExit(f"pin_timing: no corner {', '.join(unknown)}")
-    out = ROOT / arguments.out
-    out.mkdir(parents=True, exist_ok=True)
+    if arguments.action == "table":
+        out = pathlib.Path(arguments.out)
+        write_table(out, gather(out))
+        print((out / "table.md").read_text())
+        return
 
-    rows = []
-    for kind in arguments.kind or KINDS:
-        conditions = BOUNDS[kind]
-        if arguments.at:
-            conditions = [tuple(float(part) for part in at.split(",")) for at in arguments.at]
-        for name in names:
-            for vdd, temp in conditions:
-                print(f"pin_timing: {kind} at {name} {vdd:g} V {temp:g} C", flush=True)
-                rows += characterise(out, corners[name], vdd, temp, kind)
-                write_table(out, rows)
-    print((out / "table.md").read_text())
+    run = environment()
+    rows = characterise(run, arguments.action)
+    write_rows(run["folder"] / ROWS_FILE, rows)
+    for row in rows:
+        print(f"{row['pin']}_{row['edge']}_ns = {row['constraint_ns']:.4f}")
+    for row in rows:
+        print(f"{row['pin']}_{row['edge']}_clock_q_ns = {row['reference_ns']:.4f}")
+    print(f"worst_ns = {worst((row['pin'], row['constraint_ns']) for row in rows)[1]:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except MeasureError as error:
-        raise SystemExit(f"pin_timing: {error}")
+        print(f"pin_timing: {error}", file=sys.stderr)
+        sys.exit(1)

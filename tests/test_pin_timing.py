@@ -203,3 +203,128 @@ def test_garbled_waves_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         pin_timing.read_waves(path)
+
+
+# --------------------------------------------------------------------------
+# Netlist from signoff
+# --------------------------------------------------------------------------
+
+NETLIST = """* The cells of bench pin_hold
+.subckt write_driver dl dlb d db
++ wen vss
+.ends write_driver
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+.ends sky130_fd_sc_hd__buf_2
+.subckt trimmed a b w=1 l=0.15
+.ends trimmed
+"""
+
+
+def test_subcircuit_ports():
+    ports = pin_timing.subcircuit_ports(NETLIST)
+    assert ports["write_driver"] == ["dl", "dlb", "d", "db", "wen", "vss"]
+    assert ports["sky130_fd_sc_hd__buf_2"] == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert ports["trimmed"] == ["a", "b"]
+
+
+def test_instance_follows_the_netlist_order():
+    ports = {"write_driver": ["wen", "vss", "dl", "dlb", "d", "db"]}
+    nets = dict(dl="vdd", dlb="vdd", d="dr0", db="drb0", wen="0", vss="0")
+    line = pin_timing.instance(ports, "xwd0", "write_driver", nets)
+    assert line == "xwd0 0 0 vdd vdd dr0 drb0 write_driver"
+
+
+@pytest.mark.parametrize("ports", [
+    ["dl", "dlb", "d", "db", "wen", "lift_b", "vss"],
+    ["dl", "dlb", "d", "db", "vss"],
+    ["dl", "dlb", "d", "d", "wen", "vss"],
+])
+def test_instance_with_other_ports_fails(ports):
+    nets = dict(dl="vdd", dlb="vdd", d="dr0", db="drb0", wen="0", vss="0")
+    with pytest.raises(MeasureError):
+        pin_timing.instance({"write_driver": ports}, "xwd0", "write_driver", nets)
+
+
+def test_instance_of_a_missing_block_fails():
+    with pytest.raises(MeasureError):
+        pin_timing.instance({}, "xcd", "col_decoder", {"a0": "ar0"})
+
+
+def test_every_load_block_is_named():
+    assert {block for _, block, _ in pin_timing.LOADS} == {"predecoder", "col_decoder",
+                                                           "write_driver"}
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "/tmp")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        pin_timing.environment()
+
+
+# --------------------------------------------------------------------------
+# Tables of the runs
+# --------------------------------------------------------------------------
+
+ROW = dict(kind="hold", corner="ss", vdd=1.62, temp=0.0, pin="a0", edge="rise",
+           constraint_ns=0.1344, reference_ns=0.4795, delay_ns=0.5190)
+
+
+def run_folder(root, bench, name, rows=None):
+    folder = root / bench.split("_")[1] / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("")
+    if rows is not None:
+        pin_timing.write_rows(folder / pin_timing.ROWS_FILE, rows)
+    return folder
+
+
+def test_rows_round_trip(tmp_path):
+    path = tmp_path / "rows.csv"
+    pin_timing.write_rows(path, [ROW, dict(ROW, kind="setup", constraint_ns=-0.029)])
+    rows = pin_timing.read_rows(path)
+    assert len(rows) == 2
+    assert rows[0]["constraint_ns"] == pytest.approx(0.1344)
+    assert rows[1]["kind"] == "setup" and rows[1]["vdd"] == pytest.approx(1.62)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ",".join(pin_timing.COLUMNS) + "\n",
+    "kind,corner\nhold,ss\n",
+    ",".join(pin_timing.COLUMNS) + "\nhold,ss,1.62,0,a0,rise,0.1344,0.4795\n",
+    ",".join(pin_timing.COLUMNS) + "\nhold,ss,1.62,0,a0,rise,0.1344,0.4795,0.5190,1\n",
+    ",".join(pin_timing.COLUMNS) + "\nhold,ss,1.62,0,a0,rise,nan,0.4795,0.5190\n",
+    ",".join(pin_timing.COLUMNS) + "\nhold,ss,1.62,0,a0,rise,short,0.4795,0.5190\n",
+    ",".join(pin_timing.COLUMNS) + "\nsetup,ss,1.62,0,a0,up,0.1,0.4,0.5\n",
+])
+def test_garbled_rows_fail(tmp_path, text):
+    path = tmp_path / "rows.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        pin_timing.read_rows(path)
+
+
+def test_gather_and_table(tmp_path):
+    run_folder(tmp_path, "pin_hold", "ss_temp_0.0_vdd_1.62", [ROW])
+    run_folder(tmp_path, "pin_setup", "ss_temp_0.0_vdd_1.62",
+               [dict(ROW, kind="setup", edge="fall", constraint_ns=-0.029)])
+    rows = pin_timing.gather(tmp_path)
+    assert sorted(row["kind"] for row in rows) == ["hold", "setup"]
+    pin_timing.write_table(tmp_path, rows)
+    table = (tmp_path / "table.md").read_text()
+    assert "| hold | A0 | 0.134 | ss 1.62 V 0 C rise |" in table
+    assert "| setup | A0 | -0.029 | ss 1.62 V 0 C fall |" in table
+
+
+def test_gather_of_a_run_without_its_table_fails(tmp_path):
+    run_folder(tmp_path, "pin_hold", "ss_temp_0.0_vdd_1.62", [ROW])
+    run_folder(tmp_path, "pin_hold", "ss_temp_70.0_vdd_1.62")
+    with pytest.raises(MeasureError):
+        pin_timing.gather(tmp_path)
+
+
+def test_gather_of_no_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pin_timing.gather(tmp_path)
