@@ -155,21 +155,32 @@ passing change after it. A negative setup means the input may change
 after the edge at the pin, because the clock reaches the registers through
 the macro's clkbuf_4.
 
-The figures come from the input path alone (benches/pin_timing.py). Its
+The figures come from the input path alone, in the testbenches pin_setup
+and pin_hold of signoff/nunas.toml (benches/pin_timing.py). Each is run by
+signoff once for every corner and condition, and its decks include the
+model header and the cell netlist that signoff supplies for that run. The
 deck holds the pins' kit buffers as in the access testbench, the clkbuf_4
 with all twelve registers it drives in the macro (six dfxtp_1 for A, four
 dfxbp_1 for D, the dfrtp_1 of CE and the dfxbp_1 of WE), and the
 predecoders, column decoder, write drivers and control gates that those
-registers drive, with every enable held low. A0 and D0 stand for their
-buses, since every bit has the same register and almost the same load.
-Both input edges are searched by bisection to 2 ps. Source: schematic
-(kit standard cells and the project's decoders).
+registers drive, with every enable held low. The clock buffer, the
+registers and the control gates are kit cells placed in the deck as the
+macro and the control block place them. A change of the control block's
+ports therefore does not reach the deck, but a change of its gates on the
+CE and WE registers must be copied into it. The decoders and write drivers
+are connected by port name, and a port that the deck does not expect stops
+the run. A0 and D0 stand for their buses, since every bit has the same
+register and almost the same load. Both input edges are searched by
+bisection to 2 ps. Source: schematic (kit standard cells and the project's
+decoders).
 
 Setup is given at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and
-70 C, at all five corners. At the pins, hold follows the delay of the
-macro's clock buffer, so it is longest at the low supply and the slow
-corner. At tt, setup was also run at 1.98 V, where it was 5 to 7 ps
-shorter. The table gives the worst of each pin over the corners,
+70 C, at all five corners, as ``make pin-timing`` runs them. No row of
+the specification reads the two testbenches, so ``signoff run`` and CI
+leave them out. At the pins, hold follows the delay of the macro's clock
+buffer, so it is longest at the low supply and the slow corner. At tt,
+setup was also run at 1.98 V and 0 C, where the worst of each pin was 5
+to 7 ps shorter. The table gives the worst of each pin over the corners,
 supplies, temperatures and input edges.
 
 =======  =========  ==========================  =========  ==========================
@@ -491,7 +502,9 @@ for the column, in 1433 s of wall time. Its rows are run at their own
 corners, so not every figure exists at every corner. The other runs were
 made on the working tree at commit cb9f069, whose netlists, decks and
 layout script were unchanged from it, with the same extracted column. Each
-``signoff sim`` ran with ``-j 1``, two at a time.
+``signoff sim`` ran with ``-j 1``, two at a time. Runs P4 and P5 were
+made later on commit d1df221, whose netlists are those of commit cb9f069,
+one at a time with two simulations in parallel.
 
 CI run H is the same on a clean clone of commit 5883710, which adds the
 model, the self-test and its flow to the netlists of commit cb9f069. It
@@ -507,11 +520,10 @@ Run  Command and run folder
 G    ``.ci/run`` on a clean clone of commit cb9f069, as above
 A    ``signoff sim signoff/nunas.toml access --corner X --at vdd=V
      --at temp=T --out build/datasheet_c/access_X_VV_TC``
-P    ``python3 benches/pin_timing.py build/datasheet_c/pin_timing``
-P2   ``python3 benches/pin_timing.py build/datasheet_c/pin_timing_hold
-     --kind hold --at 1.62,0 --at 1.62,70``
-P3   ``python3 benches/pin_timing.py build/datasheet_c/pin_timing_check
-     --corner tt --at 1.62,0 --at 1.98,0``
+P4   ``make pin-timing``, run folders build/pin_timing/setup and
+     build/pin_timing/hold, table build/pin_timing/table.md
+P5   ``signoff sim signoff/nunas.toml pin_setup --corner tt --at vdd=1.98
+     --at temp=0 -j 1 --out build/pin_setup_tt``
 R    ``signoff sim signoff/nunas.toml retention --corner X --at temp=70
      --out build/datasheet_c/retention_X_70C``
 S    ``signoff sim signoff/nunas.toml split --corner tt --at temp=70
@@ -536,8 +548,8 @@ Figure                                      Run    Source
 clock to Q, restore margin, ss at 1.62 V    G      extracted column
 and 1.98 V, 0 C
 clock to Q, restore margin, other cases     A      extracted column
-setup and hold                              P, P2  schematic
-setup and hold at both supplies, tt         P3     schematic
+setup and hold                              P4     schematic
+setup at 1.98 V, tt                         P5     schematic
 retention current, tt                       G      extracted column
 retention current, ss, ff, sf, fs           R      extracted column
 leakage split and its figure                S      schematic cell
@@ -555,10 +567,12 @@ self-test slack, violations and area        T      flow
 column picture                              none   layout, made earlier
 ==========================================  =====  ==========================
 
-Run P was made while the script ran hold at 1.98 V only. With the
-present script it is ``--kind setup`` together with ``--kind hold --at
-1.98,0 --at 1.98,70``, so P and P2 together cover its default. The
-script's measures have their tests in tests/test_pin_timing.py.
+Run P4 took 40.5 minutes of wall time and 77 CPU-minutes. Runs P4 and P5
+gave every figure of section 3.2 to its last digit, as the earlier runs
+P, P2 and P3 had given them on commit cb9f069 with a form of
+benches/pin_timing.py that typed its own model header and kit cells into
+its decks. The testbenches' measures have their tests in
+tests/test_pin_timing.py.
 
 In the access runs ``--at`` was left out where the corner's own supply
 and temperature were wanted. ``signoff sim`` then also runs the access

@@ -85,10 +85,10 @@ make figure                       # doc/figures/column_layout.png from the layou
 make test                         # generated files, Python tests and signoff run on each configuration
 make flow                         # self-test routed and timed by the stock flow, build/flow
 make crossings                    # shortest benches at the corner crossings, not in CI
-make pin-timing                   # setup and hold of the input pins, not in CI
+make pin-timing                   # setup and hold of the input pins through signoff sim, not in CI
 ```
 
-`make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
+`make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. `make pin-timing` runs the testbenches pin_setup and pin_hold of signoff/nunas.toml with `signoff sim` at every corner, setup at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and 70 C, and writes the worst of each pin to build/pin_timing/table.md. It took 40.5 minutes on two cores in run P4 of the datasheet. No row of the specification reads those two testbenches, so `signoff run` leaves them out and CI does not run them. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
 
 ## 6. Function testbench at each corner
 
