@@ -21,10 +21,12 @@ set diode_l      1.00
 set switch_w     2.00  ;# each finger
 set switch_l     0.15
 set switch_nf    2
-set pre_w        0.84
+set pre_w        0.42
 set pre_l        0.15
 set equal_w      0.42
 set equal_l      0.15
+set lift_w       0.42
+set lift_l       0.15
 set muxn_w       0.84
 set muxn_l       0.15
 set muxp_w       0.84
@@ -186,6 +188,7 @@ set diode    [device nunas_diode    $hvt  [list w $diode_w l $diode_l topc 0 bot
 set switch   [device nunas_switch   $hvt  [list w $switch_w l $switch_l nf $switch_nf topc 0 botc 1 min_allc 0]]
 set pre      [device nunas_pre      $pfet [list w $pre_w l $pre_l nf 2 topc 1 botc 0 min_allc 0]]
 set equal    [device nunas_equal    $pfet [list w $equal_w l $equal_l topc 0 botc 0]]
+set lift     [device nunas_lift     $hvt  [list w $lift_w l $lift_l topc 1 botc 0]]
 set muxp     [device nunas_muxp     $hvt  [list w $muxp_w l $muxp_l topc 1 botc 0]]
 set muxn     [device nunas_muxn     $nfet [list w $muxn_w l $muxn_l topc 0 botc 1]]
 
@@ -296,7 +299,10 @@ set well_top -0.5
 set y_equal [grid [expr {$well_top - 0.23 - [diff $equal 3]}]]
 set y_pre_b [grid [expr {$y_equal + [diff $equal 1] - 0.415}]]
 set y_pre   [grid [expr {$y_pre_b - [lindex [pad $pre] 1]}]]
-set y_ntap  [grid [expr {$y_pre + [diff $pre 1] - 0.5}]]
+# The precharge contacts' metal 1 spans their diffusion, so lift_b keeps
+# its spacing below the diffusion edge.
+set y_lift_b [grid [expr {$y_pre + [diff $pre 1] - 0.26}]]
+set y_ntap  [grid [expr {$y_lift_b - [lindex [pad $lift] 1]}]]
 set y_switch [grid [expr {$y_ntap - 0.5 - [diff $switch 3]}]]
 set y_hdr_b [expr {$y_switch + [lindex [pad $switch] 1]}]
 set y_diode [grid [expr {$y_hdr_b - 0.55 - [diff $diode 3]}]]
@@ -320,9 +326,17 @@ foreach sign {-1 1} {
 }
 via1 0 $y_pre
 
-# well taps, with both vdd rails joined
+# lift, drains under the bitline rails
+set x_lift [grid [expr {$x_bl - [cx $lift 0]}]]
+set x_source [expr {$x_lift + [cx $lift end]}]
+foreach sign {-1 1} {
+    place nunas_lift [expr {$sign * $x_lift}] $y_ntap
+    via1 [expr {$sign * $x_bl}] $y_ntap
+}
+
+# well taps, with both vdd rails and the lift sources joined
 foreach sign {-1 1} {tap n [expr {$sign * $x_vdd}] $y_ntap}
-rect metal1 [expr {-$x_vdd}] [expr {$y_ntap - 0.115}] $x_vdd [expr {$y_ntap + 0.115}]
+rect metal1 [expr {$x_source - 0.115}] [expr {$y_ntap - 0.115}] [expr {-$x_source + 0.115}] [expr {$y_ntap + 0.115}]
 
 # header: switch to vdd, diode beside it
 place nunas_switch 0 $y_switch
@@ -362,7 +376,7 @@ foreach sign {-1 1} {
 rect metal1 [expr {-$x_vss}] [expr {$y_muxn - 0.115}] $x_vss [expr {$y_muxn + 0.115}]
 
 # control lines on metal 1
-foreach y [list $y_pre_b $y_hdr_b $y_sel_b $y_sel] {
+foreach y [list $y_pre_b $y_lift_b $y_hdr_b $y_sel_b $y_sel] {
     rect metal1 [expr {-$half_width}] [expr {$y - 0.115}] $half_width [expr {$y + 0.115}]
 }
 
@@ -378,6 +392,7 @@ rect nwell [expr {-$well}] $well_top $well 0
 
 # ports
 label_at pre_b metal1 [expr {-$half_width + 0.3}] $y_pre_b
+label_at lift_b metal1 [expr {-$half_width + 0.3}] $y_lift_b
 label_at hdr_b metal1 [expr {-$half_width + 0.3}] $y_hdr_b
 label_at sel_b metal1 [expr {-$half_width + 0.3}] $y_sel_b
 label_at sel   metal1 [expr {-$half_width + 0.3}] $y_sel
