@@ -10,16 +10,17 @@ BENCH   ?= function
 CORNER  ?= tt
 AT      ?=
 
-LEVELS  := spice/column.sp spice/array.sp spice/nunas_macro.sp
+LEVELS  := spice/column.sp spice/column_pair.sp spice/array.sp spice/nunas_macro.sp
 DECKS   := benches/function.sp benches/access.sp benches/energy.sp
 SCHEDULES := $(DECKS:.sp=.json)
 LAYOUT  := build/layout/column.gds
+PAIR    := build/layout/column_pair.gds
 MERGED  := build/layout/column_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout figure sim pytest signoff test generated crossings pin-timing flow clean
 
-all: $(LEVELS) $(DECKS) $(LAYOUT) $(MERGED)
+all: $(LEVELS) $(DECKS) $(LAYOUT) $(PAIR) $(MERGED)
 
 # generated netlists and decks
 $(LEVELS) &: spice/make_levels.py
@@ -28,13 +29,17 @@ $(LEVELS) &: spice/make_levels.py
 $(DECKS) $(SCHEDULES) &: benches/macro_bench.py
 	$(PYTHON) benches/macro_bench.py
 
-# drawn column
-layout: $(LAYOUT)
+# drawn column, and two of them abutted
+layout: $(LAYOUT) $(PAIR)
 
 $(LAYOUT): layout/column.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+$(PAIR): layout/column_pair.tcl $(LAYOUT)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column_pair.tcl < /dev/null > pair.log 2>&1
 	test -s $@
 
 # The macro's benches simulate the extraction with each pull-down's three

@@ -376,8 +376,15 @@ foreach sign {-1 1} {
 rect metal1 [expr {-$x_vss}] [expr {$y_muxn - 0.115}] $x_vss [expr {$y_muxn + 0.115}]
 
 # control lines on metal 1
-foreach y [list $y_pre_b $y_lift_b $y_hdr_b $y_sel_b $y_sel] {
+# pre_b and lift_b are common to the array and run into the neighbours.
+# Each column has a header and select of its own, so those lines stop
+# short of the edges by half the metal 1 spacing.
+foreach y [list $y_pre_b $y_lift_b] {
     rect metal1 [expr {-$half_width}] [expr {$y - 0.115}] $half_width [expr {$y + 0.115}]
+}
+set own_end [expr {$half_width - 0.07}]
+foreach y [list $y_hdr_b $y_sel_b $y_sel] {
+    rect metal1 [expr {-$own_end}] [expr {$y - 0.115}] $own_end [expr {$y + 0.115}]
 }
 
 # rails through the periphery

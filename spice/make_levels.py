@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# make_levels.py  types out column, array and nunas_macro netlists
+# make_levels.py  types out the column, array and macro netlists
 # ==========================================================================
-"""Write spice/column.sp, spice/array.sp and spice/nunas_macro.sp."""
+"""Write spice/column.sp, spice/column_pair.sp, spice/array.sp and spice/nunas_macro.sp."""
 
 import pathlib
 
@@ -42,6 +42,28 @@ def column():
     return lines
 
 
+def column_instance(c):
+    """Column c of the array, which holds bit c/4 at select c%4."""
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    k, b = c % SELECTS, c // SELECTS
+    return f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b lift_b dl{b} dlb{b} vdd vss column"
+
+
+def pair():
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = banner("column_pair.sp", "columns 0 and 1 of the array, abutted")
+    lines += [
+        f".subckt column_pair {wls} hdr_b0 sel0 sel_b0 hdr_b1 sel1 sel_b1 pre_b lift_b dl0 dlb0 vdd vss",
+        "",
+        "* drawn by layout/column_pair.tcl, for the neighbour coupling",
+        column_instance(0),
+        column_instance(1),
+        "",
+        ".ends column_pair",
+    ]
+    return lines
+
+
 def array_ports():
     return (
         [f"wl{r}" for r in range(ROWS)]
@@ -61,10 +83,7 @@ def array():
     lines += [f".subckt array {' '.join(array_ports())}", ""]
     lines.append("* column c holds bit c/4 at select c%4")
     for c in range(COLUMNS):
-        k, b = c % SELECTS, c // SELECTS
-        lines.append(
-            f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b lift_b dl{b} dlb{b} vdd vss column"
-        )
+        lines.append(column_instance(c))
     lines += [
         "",
         "* wire loads",
@@ -134,7 +153,7 @@ def macro():
 
 
 def main():
-    for name, make in (("column", column), ("array", array), ("nunas_macro", macro)):
+    for name, make in (("column", column), ("column_pair", pair), ("array", array), ("nunas_macro", macro)):
         (HERE / f"{name}.sp").write_text("\n".join(make()) + "\n")
 
 
