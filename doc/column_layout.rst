@@ -6,11 +6,14 @@ NUNAS Column Layout
 =========
 
 One column of the array is drawn: sixteen 6T cells, the header, the
-precharge and equaliser, and one leg of the 4:1 multiplexer. It matches the
-subcircuit ``column`` of spice/column.sp. layout/column.tcl draws it in
-Magic from the kit's device generators (the ``sky130::*_draw`` procedures
-of sky130A.tcl) and plain wiring paint, under ordinary logic rules, and
-writes build/layout/column.gds (``make layout``). The GDS is not committed.
+precharge, equaliser and lift, and one leg of the 4:1 multiplexer. It
+matches the subcircuit ``column`` of spice/column.sp. layout/column.tcl
+draws it in Magic from the kit's device generators (the ``sky130::*_draw``
+procedures of sky130A.tcl) and plain wiring paint, under ordinary logic
+rules, and writes build/layout/column.gds (``make layout``). The same
+target places two columns side by side (layout/column_pair.tcl,
+build/layout/column_pair.gds) to check the shared edge and the coupling
+across it. No GDS is committed.
 
 The sizes are given below.
 
@@ -18,8 +21,9 @@ The sizes are given below.
 Item               Size (um)            Note
 =================  ===================  =============================
 Cell               9.51 x 2.50          23.8 um2
-Column             9.51 x 51.14         cells 40.00, periphery 11.14
-Bounding box       489.6 um2            taps and wells past both ends
+Column             9.51 x 51.01         cells 40.00, periphery 11.01
+Bounding box       488.4 um2            taps and wells past both ends
+Pair               19.02 x 51.01        two columns at 9.51 um pitch
 =================  ===================  =============================
 
 Device sizes are variables at the top of the script. A new size of the
@@ -27,7 +31,7 @@ header diode is one edit there (and in spice/header.sp): its source sits
 under the vdd rail and its drain is wired back to the vcell rail, so
 neither rail moves. Diodes of 0.42/0.15, 0.42/0.30, 0.42/0.50,
 0.60/0.70, 0.42/1.00, 0.84/2.00 and 0.42/3.00 um were drawn and passed
-DRC and LVS in a scratch copy.
+DRC and LVS in a scratch copy, before the lift was added.
 
 2. Cell
 =======
@@ -40,12 +44,12 @@ gate contact on one side only off its origin.
 The left half of the cell holds the access device, the three pull-down
 fingers and the pull-up. The right half is the same drawing turned by 180
 degrees about the cell's centre, so the two halves are alike and bl and
-blb see the same wiring (both extract to 12.29 fF). The two pull-ups share
-one vcell contact on the centre line. Each storage node runs on metal 1
-from its drains to the other half's gate contacts, above the devices for q
-and below them for qb. The three fingers of each pull-down are drawn as
-one three-finger device of 1.0/0.18 um fingers, with their gate contacts
-joined by a bar of poly, li and metal 1.
+blb see the same wiring. The two pull-ups share one vcell contact on the
+centre line. Each storage node runs on metal 1 from its drains to the
+other half's gate contacts, above the devices for q and below them for
+qb. The three fingers of each pull-down are drawn as one three-finger
+device of 1.0/0.18 um fingers, with their gate contacts joined by a bar of
+poly, li and metal 1.
 
 Neighbouring cells are mirrored about their common edge. The substrate taps
 (vss) and the n-well taps (vdd) sit on that edge and are shared by both
@@ -59,7 +63,8 @@ Layer       Use
 ==========  ========================================================
 li          device contacts and gate-contact bars
 metal 1     storage nodes, wordline jogs, control lines of the
-            periphery (pre_b, hdr_b, sel, sel_b)
+            periphery (pre_b, lift_b, hdr_b, sel, sel_b), the vdd
+            strap of the well-tap row
 metal 2     vertical rails: bl, blb, vss (two), vdd (two), vcell, and
             dl, dlb below the cells
 metal 3     wordlines, one across each cell's centre
@@ -69,22 +74,56 @@ metal 3     wordlines, one across each cell's centre
 ============
 
 Below row 0 the periphery holds, from the cells down: the equaliser, the
-two precharge devices sharing their vcell contact (pre_b joins both rows),
-a row of n-well taps that also joins the two vdd rails, the header switch
-(two 2.0 um fingers with vcell in the middle) and the diode, the PMOS and
-then the NMOS of the mux leg under the bitline rails, and substrate taps
-joined on metal 1. The PMOS rows share one n-well with the cells' band.
+precharge device with pre_b above it, the lift_b line, the row of n-well
+taps and lift devices, the header switch with hdr_b below it, the diode,
+the PMOS and then the NMOS of the mux leg under the bitline rails, and
+substrate taps joined on metal 1. The PMOS rows share one n-well with the
+cells' band. Every device but the diode is mirrored about the centre line,
+so bl and blb keep the same wiring.
+
+The devices are listed below, with the width of one finger.
+
+=============  ===================  =========  =======  ===================
+Device         Model                W/L (um)   Fingers  Between (gate)
+=============  ===================  =========  =======  ===================
+Equaliser      pfet_01v8            0.42/0.15  1        bl, blb (pre_b)
+Precharge      pfet_01v8            0.42/0.15  2        bl, blb to vcell
+                                                        (pre_b)
+Lift, two      pfet_01v8_hvt        0.42/0.15  1 each   bl, blb to vdd
+                                                        (lift_b)
+Switch         pfet_01v8_hvt        2.00/0.15  2        vdd to vcell (hdr_b)
+Diode          pfet_01v8_hvt        0.42/1.00  1        vdd to vcell (vcell)
+Mux PMOS, two  pfet_01v8_hvt        0.84/0.15  1 each   bl, blb to dl, dlb
+                                                        (sel_b)
+Mux NMOS, two  nfet_01v8            0.84/0.15  1 each   bl, blb to dl, dlb
+                                                        (sel)
+=============  ===================  =========  =======  ===================
+
+The precharge is one two-finger device whose middle contact is the shared
+vcell contact, and its outer contacts are wired on metal 1 to the bitline
+rails. The lift devices sit in the well-tap row, each with its drain
+under its bitline rail and its source on the metal 1 strap that joins
+both vdd rails through the taps. Their gates are contacted on top and the
+lift_b line runs over the contacts. The line passes 0.14 um below the
+precharge contacts' metal 1, which spans their diffusion.
+
+pre_b, lift_b, the wordlines and the periphery's n-well run to both edges
+of the column and join those of its neighbours. The hdr_b, sel and sel_b
+lines end 0.07 um inside each edge, because neighbouring columns have
+different selects (Section 7).
 
 4. Ports
 ========
 
-Every port of ``.subckt column`` is labelled on metal in the top cell.
+Every port of ``.subckt column`` is labelled on metal in the top cell, in
+the order ``wl0 .. wl15 hdr_b sel sel_b pre_b lift_b dl dlb vdd vss``.
 
 ===============  ========  ========================================
 Port             Layer     Place
 ===============  ========  ========================================
 wl0 .. wl15      metal 3   left end of each cell's wordline
-pre_b, hdr_b     metal 1   left end of the periphery's lines
+pre_b, lift_b    metal 1   left end of the periphery's lines
+hdr_b            metal 1   left end of the periphery's line
 sel, sel_b       metal 1   left end of the periphery's lines
 dl, dlb          metal 2   bottom edge
 vss              metal 2   bottom edge, right vss rail
@@ -94,68 +133,143 @@ vdd              metal 2   left vdd rail, beside the mux PMOS
 5. Checks
 =========
 
-``signoff run signoff/column.toml -j 1`` on commit a435634 ended
-SIGNOFF PASS. Its checks gave the following.
+signoff/column.toml lists two cells, the column and the pair. signoff
+checks DRC, LVS and the extraction of each. A deck bench simulates the
+cells that it instantiates and a command bench reads the netlists of the
+cells that its ``cell`` key names. So column_read and fingers run on the
+column alone and coupling on the pair alone, and no row of the column is
+run on the pair.
 
-===============  ===============================================
-Check            Result
-===============  ===============================================
-drc              no violation, in the kit's KLayout deck and in
-                 Magic's full rules (antenna and density not run)
-lvs              169 devices and 24 ports match (the switch's two
-                 fingers compare as one device)
-pex              179.8 fF of wiring, capacitance only
-read_split_time  57.5 ps (ff), 78.2 ps (tt), 120.0 ps (ss),
-                 limit 500 ps
-pulldown_bin     0 fingers off the 1.0/0.18 um bin
-faults           the planted fault is caught by lvs
-===============  ===============================================
+``signoff run signoff/column.toml -j 2`` on commit d42e2d1 ended SIGNOFF
+FAIL, on the row neighbour_coupling alone (Section 7). Every other check
+passed, as follows.
+
+===================  ===============================================
+Check                Result
+===================  ===============================================
+drc                  no violation in either cell, in the kit's
+                     KLayout deck and in Magic's full rules (antenna
+                     and density not run)
+lvs                  column: 107 devices and 25 ports match; pair:
+                     214 devices and 28 ports match (parallel
+                     fingers compare as one device)
+pex                  column 181.7 fF, pair 360.5 fF of wiring,
+                     capacitance only
+read_split_time      57.96 ps (ff), 78.87 ps (tt), 121.14 ps (ss),
+                     limit 500 ps
+pulldown_bin         0 of 96 fingers off the 1.0/0.18 um bin
+neighbour_coupling   96.4 mV, limit 30 mV (missed)
+faults               the planted fault is caught by lvs
+===================  ===============================================
+
+On commit 788430e, with the lift and before the pair, the same command
+ended SIGNOFF PASS with the same column figures.
 
 The row read_split_time is printed by benches/column_read.sp. The
 extracted column is restored (hdr_b low), precharge releases and the leg
-closes, and the project's wordline driver raises wl15. Cell 15, the
-farthest from the mux, holds 0 and every other cell the opposite. The
-data lines carry the sense amplifier, the write driver and 11 fF of wire
-and idle legs. The figure is the time from the wordline's 50 % point to a
-100 mV split of dl and dlb, against the 0.5 ns of the access budget. Half
-a nanosecond after the wordline the split is 842 mV at ss, and the cell's
-low node rises by at most 61 mV (ff).
+closes, and the project's wordline driver raises wl15. lift_b is held
+high. Cell 15, the farthest from the mux, holds 0 and every other cell
+the opposite. The data lines carry the sense amplifier, the write driver
+and 11 fF of wire and idle legs. The figure is the time from the
+wordline's 50 % point to a 100 mV split of dl and dlb, against the 0.5 ns
+of the access budget. Half a nanosecond after the wordline the split is
+828 mV at ss, and the cell's low node rises by at most 61 mV (ff).
 
 6. Extracted capacitance
 ========================
 
 The extraction carries capacitance only. The column netlist lost its
 estimated 10 fF loads on bl, blb and vcell. The table sums each net's
-capacitance to every other net of the extracted column.
+capacitance to every other net of the extracted column
+(build/signoff/column/netlists/column.spice of the run on commit d42e2d1).
 
 =============  ==========  =========
 Net            Extracted   Estimate
                (fF)        (fF)
 =============  ==========  =========
-bl             12.29       10
-blb            12.29       10
-vcell          17.12       10
+bl             12.58       10
+blb            12.58       10
+vcell          16.99       10
+pre_b          2.34        none
+lift_b         2.40        none
 dl, dlb        1.00        none
 wl0            2.55        none
 xcell0_q       3.21        none
 =============  ==========  =========
 
+Of each bitline's 12.58 fF, 0.42 fF is to lift_b and 0.64 fF to pre_b.
 The array's own wire loads (spice/array.sp) are unchanged. Its wordline,
-select and data-line estimates now overlap the part of those wires that the
-extracted columns carry, so the array is somewhat pessimistic.
+select, precharge, lift and data-line estimates now overlap the part of
+those wires that the extracted columns carry, so the array is somewhat
+pessimistic.
 
-7. Pull-down fingers
+7. Abutted pair
+===============
+
+layout/column_pair.tcl loads the drawn column and places it twice,
+turned alike, at the pitch of its bounding box (9.51 um), as columns 0
+and 1 of the array. It draws nothing of the column again. It copies the
+column's port labels into its top cell with the names of
+spice/column_pair.sp, which spice/make_levels.py types out from the same
+column lines as spice/array.sp. The ports are listed below.
+
+=====================  ============================================
+Port                   Labelled in
+=====================  ============================================
+wl0 .. wl15            left column, joined across the edge
+pre_b, lift_b          left column, joined across the edge
+hdr_b0, sel0, sel_b0   left column
+hdr_b1, sel1, sel_b1   right column
+dl0, dlb0              both columns, joined by the level above
+vdd, vss               both columns, joined by the level above
+=====================  ============================================
+
+The configuration names dl0, dlb0, vdd and vss as joined, since the data
+lines and rails of the two columns meet only in the array's wiring. Before
+the hdr_b, sel and sel_b lines were shortened, the pair's LVS found
+hdr_b0 and hdr_b1, sel0 and sel1, and sel_b0 and sel_b1 shorted, which
+the array's decoder drives apart. How the array reaches each column's own
+lines is not drawn.
+
+A half-selected column discharges one of its bitlines by up to VDD while
+the selected neighbour's split is sensed. The facing bitlines are blb of
+the left column and bl of the right one, whose metal 2 rails lie 1.51 um
+apart over 50.1 um. The victim is read through its closed leg, so it
+carries the data line as well, taken as 12 fF: the 8 fF of data-line wire
+of spice/array.sp and about 4 fF of diffusion of the four legs, the sense
+amplifier and the write driver. The bitline's own device diffusion is left
+out, which overstates the figure. benches/coupling.py reads the pair's
+extraction and gives the following at 1.98 V, the highest supply.
+
+========================================  ==========
+Figure                                    Value
+========================================  ==========
+Coupling of the facing bitlines           1.206 fF
+Victim bitline, extracted total           12.77 fF
+Victim with the data-line load            24.77 fF
+coupling_mv                               96.4 mV
+Limit                                     30 mV
+========================================  ==========
+
+The facing bitlines themselves are the largest coupling between a bitline
+of one column and any net of the other. The next is 2 aF (sel_b of the
+other column). Magic's extraction takes the coupling of parallel wires as
+falling with the inverse of their spacing, which gives 24 aF per um here.
+The row would need at most 0.375 fF, less than a third of this. The cells
+leave 0.4 um of metal 2 between the wordline stubs of two neighbours,
+short of a shield rail with its spacing on both sides (0.42 um).
+
+8. Pull-down fingers
 ====================
 
 The kit's off current of nfet_01v8 follows its width bin, so each
 pull-down finger must stay a 1.0/0.18 um device after extraction. The
 extraction holds 96 pull-down fingers, six in each of the 16 cells, each
-with w=1 and l=0.18, and no merged device. The same holds in the netlist
-that the access bench simulated (build/lay_access). benches/finger_check.py
-counts them and the row pulldown_bin of signoff/column.toml holds the
-count of fingers off the bin at 0 in every run.
+with w=1 and l=0.18, and no merged device. benches/finger_check.py counts
+them and the row pulldown_bin of signoff/column.toml holds the count of
+fingers off the bin at 0 in every run.
 
-8. Planted fault
+9. Planted fault
 ================
 
 tests/faults/pulldown_finger_open.patch leaves the first pull-down
@@ -165,8 +279,8 @@ first pulls a floating contact to vss. signoff run caught it with LVS (98
 nfet_01v8 in the layout against 66 in the schematic, counting parallel
 fingers as one).
 
-9. Back in the array
-====================
+10. Back in the array
+=====================
 
 signoff/nunas.toml lists ``column`` as a [[cell]] with its layout, so every
 bench that instantiates the column simulates the extracted netlist in place
@@ -184,15 +298,19 @@ three fingers merged into one device of nf=3 (build/layout/column_merged.spice).
 ``signoff extract signoff/column.toml column``, and the cell's ``extracted``
 key in signoff/nunas.toml names it. The kit's models bin such a device by
 its 1.0 um finger, as they bin the schematic's cell. The merged column has
-105 devices instead of 170 and the whole macro 2658 MOSFETs instead of
-3682, so each Newton iteration of a whole-macro bench takes about a third
-less time. The column's own configuration keeps Magic's netlist, so
-pulldown_bin still counts the separate fingers. On the merged column the
-access bench gave 3.5888 ns at ss (3.5891 ns on separate fingers, run F)
-and the retention bench 29.14 % at tt and 70 C (29.08 %).
+107 devices instead of 172, and keeps both lift devices and the port
+lift_b. Before the lift the merged column had 105 devices instead of 170
+and the whole macro 2658 MOSFETs instead of 3682, so each Newton
+iteration of a whole-macro bench took about a third less time. The
+column's own configuration keeps Magic's netlist, so pulldown_bin still
+counts the separate fingers. On the merged column the access bench gave
+3.5888 ns at ss (3.5891 ns on separate fingers, run F) and the retention
+bench 29.14 % at tt and 70 C (29.08 %).
 
-The figures below come from the extracted column with every other block
-as its schematic.
+The figures below come from the extracted column before the lift, with
+every other block as its schematic. They were not run again on the
+present layout, and the sense, read, write and hold benches still
+instantiate the column without lift_b.
 
 ==========================  =========  ===================  ==============
 Figure                      Value      Corner               Limit
@@ -208,30 +326,28 @@ At tt the function bench's settled retention rail was 1.329 V, the
 restore margin 0.32 ns and the largest wordline delay 1.98 ns, and the
 half-selected rails sagged by at most 0.5 mV. It ran on the layout of
 commit 62d8e0f, whose header diode was wired the other way round (source
-jogged to the vdd rail); the access and retention figures are from the
-final layout.
+jogged to the vdd rail). The access and retention figures are from the
+layout that followed it.
 
 The retention share was 31.7 % on the schematic, with the estimated
 diffusion areas of one finger per device. The drawn fingers share their
 drain and source diffusions, and the cause of the lower extracted share
 was not analysed further.
 
-10. What was run
+11. What was run
 ================
 
-The commands were, each on one core:
+The commands for the present layout were, on at most two cores:
 
-- ``signoff run signoff/column.toml -j 1`` (the whole column
-  configuration, with its fault).
-- ``signoff sim signoff/nunas.toml access --corner ss -j 1 --out
-  build/lay_access``.
-- ``signoff sim signoff/nunas.toml retention --corner tt --at temp=70 -j 1
-  --out build/lay_ret``.
-- ``signoff sim signoff/nunas.toml function --corner tt -j 1 --out
-  build/lay_fn`` (about 21 CPU-minutes).
-- ``signoff sim signoff/nunas.toml hold --corner tt -j 2 --out
-  build/lay_hold`` (the hold margin on the extracted column's rail).
+- ``signoff run signoff/column.toml -j 2`` on commit 788430e (SIGNOFF
+  PASS) and on commit d42e2d1 (SIGNOFF FAIL on neighbour_coupling).
+- ``make build/layout/column_merged.spice`` and ``python3 -m pytest -q
+  tests/test_merge_fingers.py tests/test_finger_check.py
+  tests/test_coupling.py`` (29 passed) on commit d42e2d1.
+- ``make figure`` on commit d42e2d1, for the picture in the NUNAS
+  datasheet.
 
-The function bench was not run at ss, ff, sf or fs, and the energy, sense,
-read and write benches were not run on the extracted column. The whole
-``signoff run signoff/nunas.toml`` was not run here.
+Before the lift, the access, retention, function and hold benches of
+signoff/nunas.toml were run on one core each on the extracted column.
+No bench of signoff/nunas.toml and no whole ``signoff run
+signoff/nunas.toml`` was run on the present layout.

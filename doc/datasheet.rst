@@ -413,9 +413,9 @@ LVS match, 179.7 fF of extracted wiring and no pull-down finger off its
 1.0/0.18 um bin. A wordline of the farthest row gives a 100 mV split on
 the data lines within 57 ps (ff) to 120 ps (ss), against 500 ps allowed.
 The drawing is shown below, row 0 and the periphery on the right. It was
-made by ``make figure`` from build/layout/column.gds of ``make layout``
-before this datasheet and was not drawn again. The layers and ports are
-given in NUNAS Column Layout.
+drawn again by ``make figure`` from the layout of commit d42e2d1, so it
+shows the lift devices, which the figures above predate. The layers and
+ports are given in NUNAS Column Layout.
 
 .. image:: figures/column_layout.png
 
