@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# make_levels.py  types out column, array and nunas_macro netlists
+# make_levels.py  types out the column, array and macro netlists
 # ==========================================================================
-"""Write spice/column.sp, spice/array.sp and spice/nunas_macro.sp."""
+"""Write spice/column.sp, spice/column_pair.sp, spice/array.sp and spice/nunas_macro.sp."""
 
 import pathlib
 
@@ -22,10 +22,10 @@ def column():
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     lines = banner("column.sp", "sixteen cells with header, precharge and mux leg")
     lines += [
-        f".subckt column {wls} hdr_b sel sel_b pre_b dl dlb vdd vss",
+        f".subckt column {wls} hdr_b sel sel_b pre_b lift_b dl dlb vdd vss",
         "",
         "xheader vdd vcell hdr_b header",
-        "xpre    bl blb pre_b vcell vdd precharge",
+        "xpre    bl blb pre_b lift_b vcell vdd precharge",
         "xmux    bl blb dl dlb sel sel_b vdd vss colmux",
         "",
         "* cells, row 0 nearest the mux",
@@ -42,13 +42,35 @@ def column():
     return lines
 
 
+def column_instance(c):
+    """Column c of the array, which holds bit c/4 at select c%4."""
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    k, b = c % SELECTS, c // SELECTS
+    return f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b lift_b dl{b} dlb{b} vdd vss column"
+
+
+def pair():
+    wls = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = banner("column_pair.sp", "columns 0 and 1 of the array, abutted")
+    lines += [
+        f".subckt column_pair {wls} hdr_b0 sel0 sel_b0 hdr_b1 sel1 sel_b1 pre_b lift_b dl0 dlb0 vdd vss",
+        "",
+        "* drawn by layout/column_pair.tcl, for the neighbour coupling",
+        column_instance(0),
+        column_instance(1),
+        "",
+        ".ends column_pair",
+    ]
+    return lines
+
+
 def array_ports():
     return (
         [f"wl{r}" for r in range(ROWS)]
         + [f"hdr_b{k}" for k in range(SELECTS)]
         + [f"sel{k}" for k in range(SELECTS)]
         + [f"sel_b{k}" for k in range(SELECTS)]
-        + ["pre_b"]
+        + ["pre_b", "lift_b"]
         + [f"dl{b}" for b in range(BITS)]
         + [f"dlb{b}" for b in range(BITS)]
         + ["vdd", "vss"]
@@ -61,10 +83,7 @@ def array():
     lines += [f".subckt array {' '.join(array_ports())}", ""]
     lines.append("* column c holds bit c/4 at select c%4")
     for c in range(COLUMNS):
-        k, b = c % SELECTS, c // SELECTS
-        lines.append(
-            f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b dl{b} dlb{b} vdd vss column"
-        )
+        lines.append(column_instance(c))
     lines += [
         "",
         "* wire loads",
@@ -79,6 +98,7 @@ def array():
         lines.append(f"csel{k}  sel{k}   vss 16f")
         lines.append(f"cselb{k} sel_b{k} vss 16f")
     lines.append("cpre   pre_b   vss 20f")
+    lines.append("clift  lift_b  vss 20f")
     for b in range(BITS):
         lines.append(f"cdl{b}   dl{b}    vss 8f")
         lines.append(f"cdlb{b}  dlb{b}   vss 8f")
@@ -105,20 +125,21 @@ def macro():
     lines.append("")
 
     lines += ["* control",
-              "xctrl clk_i ce we pre_b wlen csen refill sae wen vdd vss ctrl", ""]
+              "xctrl clk_i ce we wlany pre_b wlen csen lift_b sae wen vdd vss ctrl", ""]
 
     lines += ["* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder",
               "xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd vss predecoder"]
     for r in range(ROWS):
         lines.append(f"xwl{r:<2} pa{r % 4} pb{r // 4} wl{r:<2} vdd vss wl_driver")
+    lines.append(f"xws {' '.join(f'wl{r}' for r in range(ROWS))} wlany vdd vss wl_sense")
     lines.append("")
 
     hdr = " ".join(f"hdr_b{k}" for k in range(SELECTS))
     sel = " ".join(f"sel{k}" for k in range(SELECTS))
     selb = " ".join(f"sel_b{k}" for k in range(SELECTS))
     lines += ["* column decode",
-              f"xcd ar0 ar1 csen refill {hdr} {sel} {selb} vdd vss col_decoder", ""]
+              f"xcd ar0 ar1 csen {hdr} {sel} {selb} vdd vss col_decoder", ""]
 
     lines += ["* array", f"xarr {' '.join(array_ports())} array", ""]
 
@@ -132,7 +153,7 @@ def macro():
 
 
 def main():
-    for name, make in (("column", column), ("array", array), ("nunas_macro", macro)):
+    for name, make in (("column", column), ("column_pair", pair), ("array", array), ("nunas_macro", macro)):
         (HERE / f"{name}.sp").write_text("\n".join(make()) + "\n")
 
 
