@@ -40,7 +40,7 @@ xblow  low_s  0 0 vdd vdd low   sky130_fd_sc_hd__buf_2
 
 xwl15 pa pb wl15 vdd 0 wl_driver
 
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 hdr_b sel sel_b pre_b dl dlb vdd 0 column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 hdr_b sel sel_b pre_b vdd dl dlb vdd 0 column
 
 * cell 15 holds q = 0 and every other cell the opposite, so that the idle
 * cells' access devices leak against the split

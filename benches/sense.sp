@@ -38,12 +38,13 @@ xblow  low_s  0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
 * --------------------------------------------------------------------------
 
 xclk  clk 0 0 vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
-xctrl clk_i ce low pre_b wlen csen refill sae wen vdd 0 ctrl
+xctrl clk_i ce low wlany pre_b wlen csen lift_b sae wen vdd 0 ctrl
 
 * row path
 xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
 xpdb low high wlen pb0 pb1 pb2 pb3 vdd 0 predecoder
 xwl9 pa1 pb2 wl9 vdd 0 wl_driver
+xws 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 wlany vdd 0 wl_sense
 
 * unused predecoder outputs
 cpa0 pa0 0 2f
@@ -53,17 +54,17 @@ cpb0 pb0 0 2f
 cpb1 pb1 0 2f
 cpb3 pb3 0 2f
 
-xcd a0 a1 csen refill hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
+xcd a0 a1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder
 
 * --------------------------------------------------------------------------
 * Bit slice
 * --------------------------------------------------------------------------
 
-xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 sel0 sel_b0 pre_b dl dlb vdd 0 column
-xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b dl dlb vdd 0 column
-xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b dl dlb vdd 0 column
-xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 sel3 sel_b3 pre_b dl dlb vdd 0 column
+xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 sel0 sel_b0 pre_b lift_b dl dlb vdd 0 column
+xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b lift_b dl dlb vdd 0 column
+xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b lift_b dl dlb vdd 0 column
+xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 sel3 sel_b3 pre_b lift_b dl dlb vdd 0 column
 
 xwd  dl dlb low high wen 0 write_driver
 xsa  dl dlb sae pre_b sq sqb vdd 0 sense_amp
@@ -88,6 +89,7 @@ cslb1 sel_b1 0 16f
 cslb2 sel_b2 0 16f
 cslb3 sel_b3 0 16f
 cpre  pre_b  0 20f
+clift lift_b 0 20f
 cdl   dl     0 8f
 cdlb  dlb    0 8f
 
@@ -111,6 +113,7 @@ cxslb1 sel_b1 0 5f
 cxslb2 sel_b2 0 5f
 cxslb3 sel_b3 0 5f
 cxpre  pre_b  0 27f
+cxlift lift_b 0 5f
 cxsae  sae    0 21f
 cxwen  wen    0 10f
 

@@ -286,7 +286,7 @@ def leakage_sweep(folder, header, netlist, vdd):
         "vsel  sel   0 0",
         "vwl   wl    0 0",
         "",
-        "xpre bl blb pre_b rail vdd precharge",
+        "xpre bl blb pre_b vdd rail vdd precharge",
         "xmux bl blb dl dlb sel vdd vdd 0 colmux",
     ]
     for row in range(ROWS):
@@ -383,7 +383,7 @@ def capacitances(folder, header, netlist, root):
         "vwlo  wloff 0 0",
         "vidle idle  0 {vdd}",
         "vwl   wl0   0 dc {vdd/2} ac 0",
-        f"xcol wl0 {wlo} hdr_b sel sel_b pre_b dl dlb vdd 0 column",
+        f"xcol wl0 {wlo} hdr_b sel sel_b pre_b vdd dl dlb vdd 0 column",
         "vbl   xcol.bl 0 dc {vdd} ac 0",
         "",
         "* the other three legs on the data lines, and their wire",
@@ -392,7 +392,7 @@ def capacitances(folder, header, netlist, root):
         lines.append(f"xleg{leg} idle idle dl dlb 0 vdd vdd 0 colmux")
     lines += [f"cdl  dl  0 {dataline:.4e}", f"cdlb dlb 0 {dataline:.4e}", "",
               "* control, idle",
-              "xctrl 0 0 0 cpre cwlen ccsen crefill csae cwen vdd 0 ctrl",
+              "xctrl 0 0 0 0 cpre cwlen ccsen clift csae cwen vdd 0 ctrl",
               "vrbl  xctrl.rbl 0 dc {vdd} ac 0", ""]
     body = []
     for name, source in (("bitline", "vbl"), ("wordline", "vwl"), ("replica", "vrbl")):

@@ -2,46 +2,43 @@
 * ctrl.sp  self-timed access sequence from the clock edge
 * ==========================================================================
 
-.subckt ctrl clk ce we pre_b wlen csen refill sae wen vdd vss
+.subckt ctrl clk ce we wlany pre_b wlen csen lift_b sae wen vdd vss
 
-* access flop, cleared by the end of its own sequence
+* access flop, cleared once the lift has ended
 * The clear leaves no state beyond the cycle, so no reset pin is needed.
-xgo   clk ce rst_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
+xgo   clk ce lend_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
 xwe   clk we vss vss vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1
+xgi   go vss vss vdd vdd go_b sky130_fd_sc_hd__inv_1
 
 * restore delay
-* The wordline waits for the selected rails to reach vdd. d2 only times
-* the refill after close. The short third cell is for ss at 1.98 V and
-* 0 C, where the delay cells run fast while the slow header lifts the rail
-* by 0.5 V. With two cells the wordline rose there 78 ps before the rail
-* was within 50 mV of vdd.
+* The wordline waits for the selected rails to reach vdd. The short third
+* cell is for ss at 1.98 V and 0 C, where the delay cells run fast while
+* the slow header lifts the rail by 0.5 V.
 xd1a  go  vss vss vdd vdd t1  sky130_fd_sc_hd__dlygate4sd3_1
 xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
-xd2a  d1  vss vss vdd vdd d2  sky130_fd_sc_hd__dlygate4sd3_1
 
 * column select, from the clock edge
 xcs   go  vss vss vdd vdd csen sky130_fd_sc_hd__buf_2
 
-* wordline enable and precharge release
-* pre_b gates 16 column precharges and 4 data-line precharges (about
-* 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8.
-* Precharge waits for the replica wordline to fall. Released with acc, it
-* reconnected the emptied half-selected bitlines to their rails while the
-* wordline was still high, and the rails dipped up to 140 mV at fs.
-xac   go d1 vss vss vdd vdd acc sky130_fd_sc_hd__and2_1
+* wordline enable
+* The wordline falls at sense enable on a read and one delay cell later on
+* a write.
+xac   wend go d1 vss vss vdd vdd acc sky130_fd_sc_hd__and3b_1
 xwl   acc vss vss vdd vdd wlen  sky130_fd_sc_hd__buf_2
-xpo   acc rwl vss vss vdd vdd pre_i sky130_fd_sc_hd__or2_1
+
+* precharge release
+* pre_b gates 16 column precharges and 4 data-line precharges (about
+* 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8. It
+* stays high until go clears, which is after the lift.
+xpo   go d1 vss vss vdd vdd pre_i sky130_fd_sc_hd__and2_1
 xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
 
 * --------------------------------------------------------------------------
 * replica row and bitline
 * --------------------------------------------------------------------------
-* A fixed delay from d1 fired the sense amplifiers 0.2 ns after the
-* wordline at ss 0 C, where the kit's delay cells run faster than the
-* decoders, and reads resolved the wrong way. sae therefore follows a
-* replica of the row path and two replica cells discharging a short
-* bitline, which tracks the real bitline split at every corner.
+* sae follows a replica of the row path and replica cells discharging a
+* short bitline, which tracks the real bitline split at every corner.
 
 * predecoder stage: NAND3 and inverter as in the predecoder
 xr1a  rn1 wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -73,31 +70,40 @@ xc2a  rbl rwl rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xc2b  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * replica bitline
-* Two cells on 20 fF fall to the detector's trip in the time one cell
-* splits the 40 fF of bitline and data line by about 0.2 V.
 xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl  rbl vss 18f
 xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
 
 * --------------------------------------------------------------------------
-* enables and end of access
+* enables and end of the wordline
 * --------------------------------------------------------------------------
 
 * sense enable, reads only
 xsa   wer go rdet vss vss vdd vdd sae_i sky130_fd_sc_hd__and3b_1
 xsb   sae_i vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 
-* write enable, for the whole wordline window
-xwa   go d1 wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and3_1
+* end of the wordline: rdet on a read, rdet one delay cell later on a write
+xwd   rdet vss vss vdd vdd rdw sky130_fd_sc_hd__dlygate4sd3_1
+xwo   werb rdw rdet vss vss vdd vdd wend sky130_fd_sc_hd__o21a_1
+
+* write enable, while the wordline is enabled
+xwa   acc wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and2_1
 xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
-* close: the latch resolves and a write settles before go clears
-xd3a  rdet vss vss vdd vdd t3  sky130_fd_sc_hd__dlygate4sd3_1
-xd3b  t3   vss vss vdd vdd d3  sky130_fd_sc_hd__dlygate4sd3_1
-xrst  d3   vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
+* --------------------------------------------------------------------------
+* lift and end of access
+* --------------------------------------------------------------------------
 
-* refill after close, while d2 is still high
-xrf   go d2 vss vss vdd vdd rf_i sky130_fd_sc_hd__and2b_1
-xrb   rf_i vss vss vdd vdd refill sky130_fd_sc_hd__buf_2
+* wordline seen high in this access, cleared while go is low
+xls1  go_b wlx vss vss vdd vdd wlseen sky130_fd_sc_hd__nor2_1
+xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
+
+* lift_b falls once every wordline is low again after the window, and
+* rises two delay cells later. The same edge clears go, whose reset and
+* the pre_b buffer take longer than this gate, so the lift has ended
+* before the precharge reconnects the bitlines to their rails.
+xlf   wlany wlseen wend lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand4b_1
+xl1   lift_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
+xl2   t4 vss vss vdd vdd lend_b sky130_fd_sc_hd__dlygate4sd3_1
 
 .ends ctrl

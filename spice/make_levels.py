@@ -22,10 +22,10 @@ def column():
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     lines = banner("column.sp", "sixteen cells with header, precharge and mux leg")
     lines += [
-        f".subckt column {wls} hdr_b sel sel_b pre_b dl dlb vdd vss",
+        f".subckt column {wls} hdr_b sel sel_b pre_b lift_b dl dlb vdd vss",
         "",
         "xheader vdd vcell hdr_b header",
-        "xpre    bl blb pre_b vcell vdd precharge",
+        "xpre    bl blb pre_b lift_b vcell vdd precharge",
         "xmux    bl blb dl dlb sel sel_b vdd vss colmux",
         "",
         "* cells, row 0 nearest the mux",
@@ -48,7 +48,7 @@ def array_ports():
         + [f"hdr_b{k}" for k in range(SELECTS)]
         + [f"sel{k}" for k in range(SELECTS)]
         + [f"sel_b{k}" for k in range(SELECTS)]
-        + ["pre_b"]
+        + ["pre_b", "lift_b"]
         + [f"dl{b}" for b in range(BITS)]
         + [f"dlb{b}" for b in range(BITS)]
         + ["vdd", "vss"]
@@ -63,7 +63,7 @@ def array():
     for c in range(COLUMNS):
         k, b = c % SELECTS, c // SELECTS
         lines.append(
-            f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b dl{b} dlb{b} vdd vss column"
+            f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b lift_b dl{b} dlb{b} vdd vss column"
         )
     lines += [
         "",
@@ -79,6 +79,7 @@ def array():
         lines.append(f"csel{k}  sel{k}   vss 16f")
         lines.append(f"cselb{k} sel_b{k} vss 16f")
     lines.append("cpre   pre_b   vss 20f")
+    lines.append("clift  lift_b  vss 20f")
     for b in range(BITS):
         lines.append(f"cdl{b}   dl{b}    vss 8f")
         lines.append(f"cdlb{b}  dlb{b}   vss 8f")
@@ -105,20 +106,21 @@ def macro():
     lines.append("")
 
     lines += ["* control",
-              "xctrl clk_i ce we pre_b wlen csen refill sae wen vdd vss ctrl", ""]
+              "xctrl clk_i ce we wlany pre_b wlen csen lift_b sae wen vdd vss ctrl", ""]
 
     lines += ["* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder",
               "xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd vss predecoder"]
     for r in range(ROWS):
         lines.append(f"xwl{r:<2} pa{r % 4} pb{r // 4} wl{r:<2} vdd vss wl_driver")
+    lines.append(f"xws {' '.join(f'wl{r}' for r in range(ROWS))} wlany vdd vss wl_sense")
     lines.append("")
 
     hdr = " ".join(f"hdr_b{k}" for k in range(SELECTS))
     sel = " ".join(f"sel{k}" for k in range(SELECTS))
     selb = " ".join(f"sel_b{k}" for k in range(SELECTS))
     lines += ["* column decode",
-              f"xcd ar0 ar1 csen refill {hdr} {sel} {selb} vdd vss col_decoder", ""]
+              f"xcd ar0 ar1 csen {hdr} {sel} {selb} vdd vss col_decoder", ""]
 
     lines += ["* array", f"xarr {' '.join(array_ports())} array", ""]
 
