@@ -19,7 +19,7 @@ xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 
 * column select, from the clock edge
-xcs   go  vss vss vdd vdd csen sky130_fd_sc_hd__buf_2
+xcs   sae_i go vss vss vdd vdd csen sky130_fd_sc_hd__and2b_1
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
@@ -32,7 +32,7 @@ xwl   acc vss vss vdd vdd wlen  sky130_fd_sc_hd__buf_2
 * 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8. It
 * stays high until go clears, which is after the lift.
 xpo   go d1 vss vss vdd vdd pre_i sky130_fd_sc_hd__and2_1
-xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_8
+xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
 * replica row and bitline
@@ -68,10 +68,14 @@ xc1a  rbl rwl rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xc1b  rc1 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xc2a  rbl rwl rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2b  rc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc3a  rbl rwl rc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3b  rc3 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc4a  rbl rwl rc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b  rc4 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * replica bitline
 xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-crbl  rbl vss 18f
+crbl  rbl vss 10f
 xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
 
 * --------------------------------------------------------------------------
@@ -102,7 +106,7 @@ xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 * rises two delay cells later. The same edge clears go, whose reset and
 * the pre_b buffer take longer than this gate, so the lift has ended
 * before the precharge reconnects the bitlines to their rails.
-xlf   wlany wlseen wend lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand4b_1
+xlf   wlany wlseen wend lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand4b_2
 xl1   lift_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
 xl2   t4 vss vss vdd vdd lend_b sky130_fd_sc_hd__dlygate4sd3_1
 

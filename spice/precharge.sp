@@ -7,8 +7,8 @@
 * Idle bitlines follow vcell, so no access device holds full vdd across
 * an idle cell. Refill after a half-selected access must return a fully
 * discharged bitline (about 30 fF) within the close interval.
-xpbl  bl  pre_b vcell vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpblb blb pre_b vcell vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpbl  bl  pre_b vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpblb blb pre_b vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * equaliser
 xeq   bl  pre_b blb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
