@@ -19,13 +19,13 @@ xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 
 * column select, from the clock edge
-xcs   sae_i go vss vss vdd vdd csen sky130_fd_sc_hd__and2b_1
+xcs   sae_b go vss vss vdd vdd csen sky130_fd_sc_hd__and2_1
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
 * a write.
-xac   wend go d1 vss vss vdd vdd acc sky130_fd_sc_hd__and3b_1
-xwl   acc vss vss vdd vdd wlen  sky130_fd_sc_hd__buf_2
+xac   go d1 wend_b vss vss vdd vdd acc_b sky130_fd_sc_hd__nand3_1
+xwl   acc_b vss vss vdd vdd wlen sky130_fd_sc_hd__inv_2
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
@@ -83,15 +83,15 @@ xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
 * --------------------------------------------------------------------------
 
 * sense enable, reads only
-xsa   wer go rdet vss vss vdd vdd sae_i sky130_fd_sc_hd__and3b_1
-xsb   sae_i vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+xsa   werb go rdet vss vss vdd vdd sae_b sky130_fd_sc_hd__nand3_1
+xsb   sae_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_4
 
 * end of the wordline: rdet on a read, rdet one delay cell later on a write
 xwd   rdet vss vss vdd vdd rdw sky130_fd_sc_hd__dlygate4sd3_1
-xwo   werb rdw rdet vss vss vdd vdd wend sky130_fd_sc_hd__o21a_1
+xwo   werb rdw rdet vss vss vdd vdd wend_b sky130_fd_sc_hd__o21ai_1
 
 * write enable, while the wordline is enabled
-xwa   acc wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and2_1
+xwa   acc_b werb vss vss vdd vdd wen_i sky130_fd_sc_hd__nor2_1
 xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
@@ -106,7 +106,8 @@ xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 * rises two delay cells later. The same edge clears go, whose reset and
 * the pre_b buffer take longer than this gate, so the lift has ended
 * before the precharge reconnects the bitlines to their rails.
-xlf   wlany wlseen wend lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand4b_2
+xlw   wlany wend_b vss vss vdd vdd wlow sky130_fd_sc_hd__nor2_1
+xlf   wlow wlseen lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand3_2
 xl1   lift_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
 xl2   t4 vss vss vdd vdd lend_b sky130_fd_sc_hd__dlygate4sd3_1
 
