@@ -19,19 +19,19 @@ xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 
 * column select, from the clock edge
-xcs   sae_b go vss vss vdd vdd csen sky130_fd_sc_hd__and2_1
+xcs   sae_b go vss vss vdd vdd csen sky130_fd_sc_hd__and2_2
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
 * a write.
-xac   go d1 wend_b vss vss vdd vdd acc_b sky130_fd_sc_hd__nand3_1
-xwl   acc_b vss vss vdd vdd wlen sky130_fd_sc_hd__inv_2
+xac   go d1 wend_b vss vss vdd vdd acc sky130_fd_sc_hd__and3_1
+xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
 * 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8. It
 * stays high until go clears, which is after the lift.
-xpo   go d1 vss vss vdd vdd pre_i sky130_fd_sc_hd__and2_1
+xpo   go d1 lift_b vss vss vdd vdd pre_i sky130_fd_sc_hd__a21bo_1
 xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
@@ -91,7 +91,7 @@ xwd   rdet vss vss vdd vdd rdw sky130_fd_sc_hd__dlygate4sd3_1
 xwo   werb rdw rdet vss vss vdd vdd wend_b sky130_fd_sc_hd__o21ai_1
 
 * write enable, while the wordline is enabled
-xwa   acc_b werb vss vss vdd vdd wen_i sky130_fd_sc_hd__nor2_1
+xwa   acc wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and2_1
 xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
