@@ -11,13 +11,13 @@ CORNER  ?= tt
 AT      ?=
 
 LEVELS  := spice/column.sp spice/array.sp spice/nunas_macro.sp
-DECKS   := benches/function.sp benches/access.sp benches/energy.sp
+DECKS   := benches/function.sp benches/access.sp benches/energy.sp benches/cases.sp
 SCHEDULES := $(DECKS:.sp=.json)
 LAYOUT  := build/layout/column.gds
 MERGED  := build/layout/column_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout figure sim pytest signoff test generated crossings pin-timing flow clean
+.PHONY: all layout figure sim pytest signoff test generated crossings cases pin-timing flow clean
 
 all: $(LEVELS) $(DECKS) $(LAYOUT) $(MERGED)
 
@@ -68,6 +68,10 @@ test: generated pytest signoff
 # shortest benches at the corner crossings, run by hand and not in CI
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# access spacings at the slow and skewed corners, run by hand and not in CI
+cases: all
+	signoff sim $(CONFIG) cases --corner ss,sf,fs -j 3 --out build/cases
 
 # setup and hold of the input pins, run by hand and not in CI
 pin-timing: all

@@ -61,6 +61,9 @@ class Schedule:
         self.time_ns += PERIOD_NS
         return cycle
 
+    def idle(self):
+        return self._add("idle")
+
     def sleep(self, length_ns):
         self.cycles.append(dict(kind="sleep", edge_ns=self.time_ns, length_ns=length_ns))
         self.time_ns += length_ns
@@ -223,11 +226,16 @@ def header(title):
     ] + [""]
 
 
+def bitline_node(column, side):
+    return f"x1.xarr.xcol{column}.{side}"
+
+
 def saved_waves():
     """Vectors that the checking script reads, in file order."""
     return ([f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vdd)", "v(clk)"]
             + [f"v(x1.wl{r})" for r in range(ROWS)]
-            + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)])
+            + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)]
+            + [f"v({bitline_node(c, s)})" for c in range(SELECTS * BITS) for s in ("bl", "blb")])
 
 
 def settled_check():
@@ -331,6 +339,69 @@ def function_schedule():
     return schedule
 
 
+def cases_schedule():
+    """Access spacings that the lift must hold, from the settled state."""
+    written = [0x5 if r % 2 == 0 else 0xA for r in range(ROWS)]
+    initial = []
+    for r in range(ROWS):
+        initial += [written[r] if s % 2 == 0 else complement(written[r]) for s in range(SELECTS)]
+    schedule = Schedule(initial, q_start=complement(initial[0]))
+
+    # first read after a 1 us sleep, then the rest of its row
+    schedule.sleep(1000.0)
+    for word in range(SELECTS):
+        schedule.read(word)
+
+    # 50 back-to-back accesses to word 37, then the rest of its row
+    burst = 37
+    value = complement(schedule.q)
+    for _ in range(25):
+        schedule.write(burst, value)
+        schedule.read(burst)
+        value = complement(value)
+    for word in range(row_of(burst) * SELECTS, (row_of(burst) + 1) * SELECTS):
+        if word != burst:
+            schedule.read(word)
+
+    # an access every other cycle for 40 cycles, to word 21
+    spaced = 21
+    value = complement(schedule.q)
+    for _ in range(10):
+        schedule.write(spaced, value)
+        schedule.idle()
+        schedule.read(spaced)
+        schedule.idle()
+        value = complement(value)
+
+    # accesses 64 cycles apart, to word 42
+    apart = 42
+    for _ in range(2):
+        schedule.read(apart)
+        for _ in range(63):
+            schedule.idle()
+    schedule.read(apart)
+
+    # a write after a long run of reads to row 12
+    run = [48, 49]
+    for k in range(16):
+        schedule.read(run[k % 2], spacer=False)
+    schedule.write(50, complement(schedule.memory[50]))
+    schedule.read(50)
+    schedule.read(51)
+    return schedule
+
+
+def cases_deck():
+    schedule = cases_schedule()
+    first = next(c for c in schedule.cycles if c["kind"] == "read")
+    lines = header("cases.sp  access spacings of the whole macro")
+    lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
+    lines += control_block(schedule, first["edge_ns"])
+    record = schedule_record(schedule, bench="cases",
+                             retention_columns=[column_of(0, b) for b in range(BITS)])
+    return lines, record
+
+
 def function_deck():
     schedule = function_schedule()
     first = next(c for c in schedule.cycles if c["kind"] == "read")
@@ -420,7 +491,12 @@ def energy_deck():
                     f"wrdata waves_{case}.txt " + " ".join(saved_waves()),
                     "destroy all", ""]
     control += [".endc", ".end"]
-    record = record_fields(bench="energy",
+    # A half-selected rail that ends an access more than the tolerance below
+    # its start is charged C x dV x VDD. The capacitance is the charge that
+    # vdd gives one extracted column whose rail is restored from 1.33 V at
+    # tt with its bitlines floating (92.3 fC), which counts the high storage
+    # nodes and the wells.
+    record = record_fields(bench="energy", rail_capacitance_f=197e-15, rail_tolerance_v=0.005,
                            cases={case: schedule_record(schedules[case])["cycles"]
                                   for case in ENERGY_CASES})
     return lines + control, record
@@ -443,6 +519,7 @@ def main():
     write_deck("function", *function_deck())
     write_deck("access", *access_deck())
     write_deck("energy", *energy_deck())
+    write_deck("cases", *cases_deck())
 
 
 if __name__ == "__main__":

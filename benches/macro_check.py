@@ -127,12 +127,18 @@ def access_figures(schedule, waves):
     time, vdd = waves["time"], waves["v(vdd)"][0]
     half, restored = vdd / 2, vdd - 0.05
     rails = [waves[f"v(x1.xarr.xcol{c}.vcell)"] for c in range(schedule["columns"])]
+    bitlines = {c: [waves[f"v(x1.xarr.xcol{c}.{side})"] for side in ("bl", "blb")]
+                for c in range(schedule["columns"]) if f"v(x1.xarr.xcol{c}.bl)" in waves}
     figures = dict(restore_violations=0, halfsel_rail_min_v=vdd,
                    restore_margin_ns=None, wordline_delay_max_ns=0.0)
+    if bitlines:
+        figures.update(halfsel_bitline_min_v=vdd, halfsel_rail_drop_mv=-1000.0)
     after_sleep = True
     for cycle in schedule["cycles"]:
         if cycle["kind"] == "sleep":
             after_sleep = True
+            continue
+        if cycle["kind"] == "idle":
             continue
         edge = cycle["edge_ns"] * ns
         period = schedule["period_ns"] * ns
@@ -150,6 +156,14 @@ def access_figures(schedule, waves):
             else:
                 lowest = min(value_at(time, rail, rise), float(np.min(rail[high], initial=vdd)))
                 figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], lowest)
+                if column in bitlines:
+                    # the lift must return every charge the access took
+                    cycle_time = (time >= edge) & (time <= edge + period)
+                    for line in bitlines[column]:
+                        figures["halfsel_bitline_min_v"] = min(
+                            figures["halfsel_bitline_min_v"], float(np.min(line[cycle_time])))
+                    drop = value_at(time, rail, edge) - value_at(time, rail, min(edge + period, time[-1]))
+                    figures["halfsel_rail_drop_mv"] = max(figures["halfsel_rail_drop_mv"], 1000 * drop)
         if after_sleep:
             for column in cycle["columns"]:
                 if value_at(time, rails[column], edge) >= restored:
@@ -249,25 +263,47 @@ def access_time_figures(schedule, waves, cells):
     return figures
 
 
+def rail_deficit(schedule, waves, cycle, start, stop):
+    """Largest fall of a half-selected rail over an access, and the energy
+    that repays every fall of more than the tolerance from VDD."""
+    time, vdd = waves["time"], waves["v(vdd)"][0]
+    largest, joules = -1.0, 0.0
+    for column in range(schedule["columns"]):
+        if column in cycle["columns"]:
+            continue
+        rail = waves[f"v(x1.xarr.xcol{column}.vcell)"]
+        fall = value_at(time, rail, start) - value_at(time, rail, stop)
+        largest = max(largest, fall)
+        if fall > schedule["rail_tolerance_v"]:
+            joules += schedule["rail_capacitance_f"] * fall * vdd
+    return largest, joules
+
+
 def energy_figures(schedule, run):
     """Energy of each case's first access and of the same access in a burst."""
     ns = 1e-9
     period = schedule["period_ns"] * ns
-    figures, first, burst = {}, [], []
+    rails = [f"v(x1.xarr.xcol{c}.vcell)" for c in range(schedule["columns"])]
+    figures, first, burst, deficits, falls = {}, [], [], [], []
     for case, cycles in schedule["cases"].items():
-        waves = read_waves(run / f"waves_{case}.txt", ["time", "v(vdd)", "i(vdd)"])
+        waves = read_waves(run / f"waves_{case}.txt", ["time", "v(vdd)", "i(vdd)"] + rails)
         accesses = [c for c in cycles if c["kind"] in ("read", "write")]
         if len(accesses) != 2:
             raise CheckError(f"case {case} needs two accesses")
-        joules = [energy(waves["time"], waves["v(vdd)"], waves["i(vdd)"],
-                         c["edge_ns"] * ns, c["edge_ns"] * ns + period) for c in accesses]
+        windows = [(c["edge_ns"] * ns, c["edge_ns"] * ns + period) for c in accesses]
+        joules = [energy(waves["time"], waves["v(vdd)"], waves["i(vdd)"], *w) for w in windows]
         if joules[0] <= 0:
             raise CheckError(f"case {case} draws no energy")
-        figures[f"epa_{case}_pj"] = joules[0] * 1e12
-        first.append(joules[0])
+        fall, deficit = rail_deficit(schedule, waves, accesses[0], *windows[0])
+        figures[f"epa_{case}_pj"] = (joules[0] + deficit) * 1e12
+        first.append(joules[0] + deficit)
         burst.append(joules[1])
+        deficits.append(deficit)
+        falls.append(fall)
     figures["epa_pj"] = 1e12 * sum(first) / len(first)
     figures["burst_epa_pj"] = 1e12 * sum(burst) / len(burst)
+    figures["rail_deficit_pj"] = 1e12 * sum(deficits) / len(deficits)
+    figures["halfsel_rail_fall_mv"] = 1000 * max(falls)
     return figures
 
 
@@ -279,13 +315,13 @@ def main(argv):
     bench = schedule.get("bench")
     if bench == "energy":
         figures = energy_figures(schedule, run)
-    elif bench in ("function", "access"):
+    elif bench in ("function", "access", "cases"):
         waves = read_waves(run / "waves.txt", ["time"] + schedule["waves"])
         cells = read_figures(run / "cells.txt")
         for key in ("rmin", "unresolved"):
             if key not in cells:
                 raise CheckError(f"cells.txt has no {key}")
-        measure = function_figures if bench == "function" else access_time_figures
+        measure = access_time_figures if bench == "access" else function_figures
         figures = measure(schedule, waves, cells)
     else:
         raise CheckError(f"unknown bench {bench}")
