@@ -41,18 +41,18 @@ set num_threads=1
 
 * bisection on the split, dl - dlb at sense enable
 * A positive split must read 1. The offset is the split at which the
-* amplifier changes its decision, and 10 steps from +-80 mV leave 0.16 mV.
+* amplifier changes its decision, and 9 steps from +-80 mV leave 0.3 mV.
 * Vectors go out of scope with each new analysis, so the bounds are kept
 * in variables.
 set low = -0.08
 set high = 0.08
 let steps = 0
-while steps < 10
+while steps < 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam split = $middle
   reset
-  tran 10p 4n
+  tran 20p 3n
   let out = v(q)
   if out[length(out) - 1] gt v(vdd)[0] / 2
     set high = $middle
@@ -67,13 +67,13 @@ end
 * the ends must decide both ways, else the offset lies outside the range
 alterparam split = 0.08
 reset
-tran 10p 4n
+tran 20p 3n
 let out = v(q)
 let wrong = out[length(out) - 1] lt v(vdd)[0] / 2
 set wrong = "$&wrong"
 alterparam split = -0.08
 reset
-tran 10p 4n
+tran 20p 3n
 let out = v(q)
 let wrong = $wrong + (out[length(out) - 1] gt v(vdd)[0] / 2)
 if wrong gt 0

@@ -79,6 +79,12 @@ xcell held held wlc held vdd vss bitcell
 * One resistor at a time is closed to 1 ohm. The open one stays at 1e15
 * ohm, which draws no more than gmin.
 vforce force 0 0
+
+* rail offset
+* The held rail sits rail_drop below the solved retention rail, to find
+* the margin's slope against the rail. The bench runs with 0 otherwise.
+.param rail_drop=0
+vdrop drop 0 {rail_drop}
 rforq  force xcell.q  1e15
 rforqb force xcell.qb 1e15
 
@@ -147,9 +153,10 @@ echo "split_min = $&split"
 * Vectors of the operating point go out of scope with the next analysis,
 * so the limits are kept in variables. The top sits a quarter step past
 * the rail to include it.
-let step = retention / 100
-let top = retention + step / 4
-set rail = "$&retention"
+let kept = retention - v(drop)
+let step = kept / 100
+let top = kept + step / 4
+set rail = "$&kept"
 set step = "$&step"
 set top = "$&top"
 

@@ -451,7 +451,8 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
     lines += [f"xra{i} clk_i low 0 0 vdd vdd ar{i} sky130_fd_sc_hd__dfxtp_1" for i in range(6)]
     lines += [f"xrd{b} clk_i low 0 0 vdd vdd dr{b} drb{b} sky130_fd_sc_hd__dfxbp_1"
               for b in range(BITS)]
-    lines += ["", "xctrl clk_i ce low pre_b wlen csen refill sae wen vdd 0 ctrl", "",
+    lines += ["", "xctrl clk_i ce low wlany pre_b wlen csen lift_b sae wen vdd 0 ctrl",
+              f"xws {' '.join(f'wl{row}' for row in range(ROWS))} wlany vdd 0 wl_sense", "",
               "* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd 0 predecoder",
               "xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd 0 predecoder"]
@@ -459,10 +460,11 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
         lines.append(f"xwl{row} pa{row % 4} pb{row // 4} wl{row} vdd 0 wl_driver")
         lines.append(f"cwl{row} wl{row} 0 {wordline:.4e}")
     lines += ["", "* column decode and precharge",
-              "xcd ar0 ar1 csen refill hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 "
+              "xcd ar0 ar1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 "
               "sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder"]
-    lines += [f"xpre{c} vdd vdd pre_b vdd vdd precharge" for c in range(COLUMNS)]
-    lines += [f"cpre pre_b 0 {wire_load(root, 'pre_b'):.4e}", "", "* data path"]
+    lines += [f"xpre{c} vdd vdd pre_b lift_b vdd vdd precharge" for c in range(COLUMNS)]
+    lines += [f"cpre pre_b 0 {wire_load(root, 'pre_b'):.4e}",
+              f"clift lift_b 0 {wire_load(root, 'lift_b'):.4e}", "", "* data path"]
     for bit in range(BITS):
         value = (cycle["data"] >> bit) & 1
         # a cell holding 1 pulls dlb, a cell holding 0 pulls dl
