@@ -48,7 +48,7 @@ LOADS = [("xpda", "predecoder", dict(a0="ar2", a1="ar3", en="0", vdd="vdd", vss=
                                      **{f"p{k}": f"pa{k}" for k in range(4)})),
          ("xpdb", "predecoder", dict(a0="ar4", a1="ar5", en="0", vdd="vdd", vss="0",
                                      **{f"p{k}": f"pb{k}" for k in range(4)})),
-         ("xcd", "col_decoder", dict(a0="ar0", a1="ar1", en="0", refill="0", vdd="vdd", vss="0",
+         ("xcd", "col_decoder", dict(a0="ar0", a1="ar1", en="0", vdd="vdd", vss="0",
                                      **{f"{net}{k}": f"{net}{k}" for k in range(4)
                                         for net in ("hdr_b", "sel", "sel_b")}))]
 LOADS += [(f"xwd{bit}", "write_driver", dict(dl="vdd", dlb="vdd", d=f"dr{bit}", db=f"drb{bit}",
@@ -183,13 +183,15 @@ def deck(run, ports, kind, edge, offsets, waves):
     # what each register drives in the macro, every enable held low
     lines += ["", "* register loads, enables low"]
     lines += [instance(ports, label, block, nets) for label, block, nets in LOADS]
-    lines += ["* the gates on go and wer, copied from ctrl",
+    lines += ["* the gates on go, wer and werb, copied from ctrl",
+              "xgi go 0 0 vdd vdd go_b sky130_fd_sc_hd__inv_1",
               "xd1a go 0 0 vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1",
-              "xcs go 0 0 vdd vdd csen sky130_fd_sc_hd__buf_2",
-              "xac go 0 0 0 vdd vdd acc sky130_fd_sc_hd__and2_1",
-              "xsa wer go 0 0 0 vdd vdd sae_i sky130_fd_sc_hd__and3b_1",
-              "xwa go 0 wer 0 0 vdd vdd wen_i sky130_fd_sc_hd__and3_1",
-              "xrf go 0 0 0 vdd vdd rf_i sky130_fd_sc_hd__and2b_1"]
+              "xcs vdd go 0 0 vdd vdd csen sky130_fd_sc_hd__and2_2",
+              "xac go 0 vdd 0 0 vdd vdd acc sky130_fd_sc_hd__and3_1",
+              "xpo go 0 vdd 0 0 vdd vdd pre_i sky130_fd_sc_hd__a21bo_1",
+              "xsa werb go 0 0 0 vdd vdd sae_b sky130_fd_sc_hd__nand3_1",
+              "xwa 0 wer 0 0 vdd vdd wen_i sky130_fd_sc_hd__and2_1",
+              "xwo werb 0 0 0 0 vdd vdd wend_b sky130_fd_sc_hd__o21ai_1"]
 
     saved = ["v(clk)"] + [f"v({pin})" for pin, _ in PINS] + [f"v({q})" for _, q in PINS]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
