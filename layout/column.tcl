@@ -25,7 +25,7 @@ set pre_w        0.42
 set pre_l        0.15
 set equal_w      0.42
 set equal_l      0.15
-set lift_w       0.42
+set lift_w       0.84
 set lift_l       0.15
 set muxn_w       0.84
 set muxn_l       0.15
