@@ -18,19 +18,25 @@ xd1a  go  vss vss vdd vdd t1  sky130_fd_sc_hd__dlygate4sd3_1
 xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 
-* column select, from the clock edge
+* column select, from the clock edge to sense enable
+* A read opens the mux legs and the selected headers at sense enable, so
+* the data lines keep the split they had and do not follow the bitlines
+* down. and2_2 keeps the restore as fast as the buf_2 it replaced.
 xcs   sae_b go vss vss vdd vdd csen sky130_fd_sc_hd__and2_2
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
-* a write.
+* a write. Its rise keeps the and3 and buf_2 of the first macros: a
+* faster nand3 and inv_2 cut the restore margin at ss, 1.98 V, 0 C to
+* 7 ps.
 xac   go d1 wend_b vss vss vdd vdd acc sky130_fd_sc_hd__and3_1
 xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
-* 45 um of PMOS gate and 20 fF of metal), so it has its own buf_8. It
-* stays high until go clears, which is after the lift.
+* 25 um of PMOS gate and 20 fF of metal). It stays high from the wordline's
+* rise until go clears, and while lift_b is low, so the bitlines never
+* reach vdd and their rail at once.
 xpo   go d1 lift_b vss vss vdd vdd pre_i sky130_fd_sc_hd__a21bo_1
 xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
 
@@ -38,7 +44,9 @@ xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
 * replica row and bitline
 * --------------------------------------------------------------------------
 * sae follows a replica of the row path and replica cells discharging a
-* short bitline, which tracks the real bitline split at every corner.
+* short bitline, which tracks the real bitline split at every corner. The
+* row stages are half the width of the real ones on half their load, which
+* keeps their delay at half the energy.
 
 * predecoder stage: NAND3 and inverter as in the predecoder
 xr1a  rn1 wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,7 +57,7 @@ xr1e  rs1 vdd  rs2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827
 xr1f  rs2 vdd  vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xr1p  rpa rn1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr1n  rpa rn1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* four wordline-driver inputs and 40 um of metal
+* half of four wordline-driver inputs and 40 um of metal
 crpa  rpa vss 4f
 
 * wordline driver stage: NAND2 and inverter as in wl_driver
@@ -59,7 +67,7 @@ xr2c  rn2 rpa rs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr2d  rs3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr2p  rwl rn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 xr2n  rwl rn2 vss vss sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wordline metal (9 fF) and the gates of 30 access devices (13 fF)
+* half of the wordline metal (9 fF) and 30 access gates (13 fF)
 crwl  rwl vss 11f
 
 * replica cells, each an access device on an always-on pull-down
@@ -74,6 +82,10 @@ xc4a  rbl rwl rc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xc4b  rc4 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * replica bitline
+* Four cells on 10 fF trip the detector within about 20 ps of the real
+* wordline's rise, so sense enable follows the wordline by the delay of
+* the detector, nand3 and inv_4, and the split at sae is set by that delay
+* (380 to 800 mV over the corners).
 xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl  rbl vss 10f
 xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
