@@ -61,10 +61,19 @@ xcd a0 a1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
 * Bit slice
 * --------------------------------------------------------------------------
 
-xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 sel0 sel_b0 pre_b lift_b dl dlb vdd 0 column
 xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b lift_b dl dlb vdd 0 column
 xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b lift_b dl dlb vdd 0 column
-xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 sel3 sel_b3 pre_b lift_b dl dlb vdd 0 column
+
+* selects 0 and 3 by their mux legs alone
+* Their columns take no part in either read but load the data lines with
+* their off legs. Each full column costs a quarter of the run's netlist
+* expansion, which dominates its CPU time.
+xleg0 bl0 blb0 dl dlb sel0 sel_b0 vdd 0 colmux
+xleg3 bl3 blb3 dl dlb sel3 sel_b3 vdd 0 colmux
+cbl0  bl0  0 20f
+cblb0 blb0 0 20f
+cbl3  bl3  0 20f
+cblb3 blb3 0 20f
 
 xwd  dl dlb low high wen 0 write_driver
 xsa  dl dlb sae pre_b sq sqb vdd 0 sense_amp
@@ -93,17 +102,18 @@ clift lift_b 0 20f
 cdl   dl     0 8f
 cdlb  dlb    0 8f
 
-* gates of the other three bits
-* The shared lines also drive twelve more columns, three more sense
+* gates of the other bits and columns
+* The shared lines also drive fourteen more columns, three more sense
 * amplifiers and write drivers, and three more wordline drivers on each
-* used predecoder output. They are lumped here by their gate charge at tt.
-cxwl9  wl9    0 12f
+* used predecoder output. They are lumped here by their gate charge at tt,
+* with the extracted wire of the two columns that selects 0 and 3 leave out.
+cxwl9  wl9    0 19f
 cxpa1  pa1    0 6f
 cxpb2  pb2    0 6f
-cxhdr0 hdr_b0 0 12f
+cxhdr0 hdr_b0 0 19f
 cxhdr1 hdr_b1 0 12f
 cxhdr2 hdr_b2 0 12f
-cxhdr3 hdr_b3 0 12f
+cxhdr3 hdr_b3 0 19f
 cxsel0 sel0   0 3f
 cxsel1 sel1   0 3f
 cxsel2 sel2   0 3f
@@ -112,23 +122,19 @@ cxslb0 sel_b0 0 5f
 cxslb1 sel_b1 0 5f
 cxslb2 sel_b2 0 5f
 cxslb3 sel_b3 0 5f
-cxpre  pre_b  0 27f
-cxlift lift_b 0 5f
+cxpre  pre_b  0 37f
+cxlift lift_b 0 40f
 cxsae  sae    0 21f
 cxwen  wen    0 10f
 
 * --------------------------------------------------------------------------
 * Stored data
 * --------------------------------------------------------------------------
-* Row 9 holds 0 1 0 1 across selects 0 to 3, and every other cell of a
+* Row 9 holds 1 0 across selects 1 and 2, and every other cell of a
 * column holds the complement of its row 9 cell, so that the unselected
 * cells leak against the split. Each cell is set on its low node only.
 * The output latch starts at 0, the complement of the first read.
 
-.ic v(xcol0.xcell0.qb)=0  v(xcol0.xcell1.qb)=0  v(xcol0.xcell2.qb)=0  v(xcol0.xcell3.qb)=0
-+   v(xcol0.xcell4.qb)=0  v(xcol0.xcell5.qb)=0  v(xcol0.xcell6.qb)=0  v(xcol0.xcell7.qb)=0
-+   v(xcol0.xcell8.qb)=0  v(xcol0.xcell9.q)=0   v(xcol0.xcell10.qb)=0 v(xcol0.xcell11.qb)=0
-+   v(xcol0.xcell12.qb)=0 v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.qb)=0 v(xcol0.xcell15.qb)=0
 .ic v(xcol1.xcell0.q)=0   v(xcol1.xcell1.q)=0   v(xcol1.xcell2.q)=0   v(xcol1.xcell3.q)=0
 +   v(xcol1.xcell4.q)=0   v(xcol1.xcell5.q)=0   v(xcol1.xcell6.q)=0   v(xcol1.xcell7.q)=0
 +   v(xcol1.xcell8.q)=0   v(xcol1.xcell9.qb)=0  v(xcol1.xcell10.q)=0  v(xcol1.xcell11.q)=0
@@ -137,19 +143,14 @@ cxwen  wen    0 10f
 +   v(xcol2.xcell4.qb)=0  v(xcol2.xcell5.qb)=0  v(xcol2.xcell6.qb)=0  v(xcol2.xcell7.qb)=0
 +   v(xcol2.xcell8.qb)=0  v(xcol2.xcell9.q)=0   v(xcol2.xcell10.qb)=0 v(xcol2.xcell11.qb)=0
 +   v(xcol2.xcell12.qb)=0 v(xcol2.xcell13.qb)=0 v(xcol2.xcell14.qb)=0 v(xcol2.xcell15.qb)=0
-.ic v(xcol3.xcell0.q)=0   v(xcol3.xcell1.q)=0   v(xcol3.xcell2.q)=0   v(xcol3.xcell3.q)=0
-+   v(xcol3.xcell4.q)=0   v(xcol3.xcell5.q)=0   v(xcol3.xcell6.q)=0   v(xcol3.xcell7.q)=0
-+   v(xcol3.xcell8.q)=0   v(xcol3.xcell9.qb)=0  v(xcol3.xcell10.q)=0  v(xcol3.xcell11.q)=0
-+   v(xcol3.xcell12.q)=0  v(xcol3.xcell13.q)=0  v(xcol3.xcell14.q)=0  v(xcol3.xcell15.q)=0
 .ic v(xout.qi)=0 v(xout.qbi)={vdd}
 
 * rail guess
 * A guess near the retention rail spares the operating point its gmin
 * stepping, about 3 s of the run, at every corner but ss.
-.nodeset v(xcol0.vcell)={vdd-0.55} v(xcol0.bl)={vdd-0.55} v(xcol0.blb)={vdd-0.55}
 .nodeset v(xcol1.vcell)={vdd-0.55} v(xcol1.bl)={vdd-0.55} v(xcol1.blb)={vdd-0.55}
 .nodeset v(xcol2.vcell)={vdd-0.55} v(xcol2.bl)={vdd-0.55} v(xcol2.blb)={vdd-0.55}
-.nodeset v(xcol3.vcell)={vdd-0.55} v(xcol3.bl)={vdd-0.55} v(xcol3.blb)={vdd-0.55}
+.nodeset v(bl0)={vdd-0.55} v(blb0)={vdd-0.55} v(bl3)={vdd-0.55} v(blb3)={vdd-0.55}
 
 * timestep control
 * At the default truncation tolerance the access ran up to 0.3 ns late at
@@ -169,7 +170,7 @@ save v(vdd) v(q) v(sae) v(dl) v(dlb) v(wl9) v(pre_b)
 save v(hdr_b0) v(hdr_b1) v(hdr_b2) v(hdr_b3)
 * Loops name the extracted column's flat nets (xcell0_q). signoff renames
 * xcol0.xcell0.q to them only where the name is written out.
-foreach c 0 1 2 3
+foreach c 1 2
   save v(xcol{$c}.vcell)
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xcol{$c}.xcell{$r}_q) v(xcol{$c}.xcell{$r}_qb)
@@ -205,13 +206,15 @@ let last   = length(time) - 1
 * until the first access. The control path must start at rest.
 
 let unsettled = 0
-let rails     = vector(4)
-let drifts    = vector(4)
+let rails     = vector(2)
+let drifts    = vector(2)
+foreach c 1 2
+  let rail          = v(xcol{$c}.vcell)
+  let rails[$c - 1]  = rail[0]
+  let drifts[$c - 1] = abs(rail[k] - rail[0])
+  let unsettled     = unsettled + (rail[0] gt supply - 0.1) + (rail[0] lt 0.5)
+end
 foreach c 0 1 2 3
-  let rail        = v(xcol{$c}.vcell)
-  let rails[$c]   = rail[0]
-  let drifts[$c]  = abs(rail[k] - rail[0])
-  let unsettled   = unsettled + (rail[0] gt supply - 0.1) + (rail[0] lt 0.5)
   let select      = v(hdr_b{$c})
   let unsettled   = unsettled + (select[0] lt 0.9 * supply)
 end
@@ -229,15 +232,15 @@ if unsettled > 0
 end
 
 * cells resolved before the first access, and kept to the end
-let resolution = vector(64)
+let resolution = vector(32)
 let flipped    = 0
-foreach c 0 1 2 3
+foreach c 1 2
   let rail = v(xcol{$c}.vcell)
-  let odd  = ($c eq 1) + ($c eq 3)
+  let odd  = $c eq 1
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let true_node = v(xcol{$c}.xcell{$r}_q)
     let comp_node = v(xcol{$c}.xcell{$r}_qb)
-    let resolution[16 * $c + $r] = abs(true_node[k] - comp_node[k]) / rail[k]
+    let resolution[16 * $c - 16 + $r] = abs(true_node[k] - comp_node[k]) / rail[k]
     let stored  = ($r eq 9) eq odd
     let flipped = flipped + ((true_node[last] gt comp_node[last]) ne stored)
   end
