@@ -375,18 +375,20 @@ def cases_schedule():
 
     # accesses 64 cycles apart, to word 42
     apart = 42
-    for _ in range(2):
-        schedule.read(apart)
-        for _ in range(63):
-            schedule.idle()
     schedule.read(apart)
+    for _ in range(63):
+        schedule.idle()
+    schedule.write(apart, complement(schedule.q))
+    for _ in range(63):
+        schedule.idle()
+    schedule.read(apart, spacer=False)
 
-    # a write after a long run of reads to row 12
+    # a write after a long run of reads to row 12, then its read
     run = [48, 49]
     for k in range(16):
         schedule.read(run[k % 2], spacer=False)
-    schedule.write(50, complement(schedule.memory[50]))
-    schedule.read(50)
+    schedule.write(50, complement(schedule.q))
+    schedule.read(50, spacer=False)
     schedule.read(51)
     return schedule
 

@@ -85,3 +85,60 @@ def test_spacer_without_a_complement_word_fails():
     schedule.read(0)
     with pytest.raises(ValueError):
         schedule.read(1)
+
+
+# --------------------------------------------------------------------------
+# Access spacings
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cases():
+    return mb.cases_schedule()
+
+
+def gaps_before(schedule, word):
+    """Idle cycles before each access to word, after its first."""
+    gaps, idle, seen = [], 0, False
+    for cycle in schedule.cycles:
+        if cycle["kind"] == "idle":
+            idle += 1
+        elif cycle["kind"] in ("read", "write"):
+            if cycle["word"] == word:
+                if seen:
+                    gaps.append(idle)
+                seen = True
+            idle = 0
+    return gaps
+
+
+def test_cases_start_with_a_read_after_a_sleep(cases):
+    assert cases.cycles[0]["kind"] == "sleep" and cases.cycles[0]["length_ns"] >= 1000
+    first = cases.cycles[1]
+    assert first["kind"] == "read" and first["word"] == 0 and first["checked"]
+
+
+def test_cases_hold_a_burst_of_fifty(cases):
+    rows = [mb.row_of(c["word"]) for c in accesses(cases)]
+    longest = run = 1
+    for previous, row in zip(rows, rows[1:]):
+        run = run + 1 if row == previous else 1
+        longest = max(longest, run)
+    assert longest >= 50
+
+
+def test_cases_access_every_other_cycle_for_forty_cycles(cases):
+    gaps = gaps_before(cases, 21)
+    assert len(gaps) >= 19 and all(gap == 1 for gap in gaps)
+
+
+def test_cases_access_sixty_four_cycles_apart(cases):
+    assert gaps_before(cases, 42) == [63, 63]
+
+
+def test_cases_write_after_a_run_of_reads_to_one_row(cases):
+    cycles = accesses(cases)
+    index = next(i for i, c in enumerate(cycles) if c["kind"] == "write" and c["word"] == 50)
+    before = cycles[index - 16:index]
+    assert all(c["kind"] == "read" and mb.row_of(c["word"]) == 12 for c in before)
+    assert cycles[index + 1]["kind"] == "read" and cycles[index + 1]["word"] == 50
+    assert cycles[index + 1]["checked"]

@@ -224,3 +224,95 @@ def test_half_selected_dip_while_the_wordline_is_up_is_seen():
     waves["v(x1.xarr.xcol2.vcell)"] = np.interp(time, [11.5 * NS, 12 * NS, 12.5 * NS], [1.25, 1.15, 1.25])
     figures = macro_check.access_figures(schedule, waves)
     assert figures["halfsel_rail_min_v"] == pytest.approx(1.15, abs=0.002)
+
+
+# --------------------------------------------------------------------------
+# Half-selected bitlines, rail falls and the energy's rail check
+# --------------------------------------------------------------------------
+
+def half_selected_waves(low_bl, low_blb, rail_end):
+    """access_waves with a third, half-selected column and its bitlines."""
+    schedule, waves = access_waves((2.0, 3.0))
+    schedule["columns"] = 3
+    time = waves["time"]
+    waves["v(x1.wl0)"] = np.interp(time, [11 * NS, 11.1 * NS, 13 * NS, 13.1 * NS], [0, VDD, VDD, 0])
+    waves["v(x1.xarr.xcol2.vcell)"] = np.interp(time, [10 * NS, 29 * NS], [1.25, rail_end])
+    for column in range(3):
+        for side in ("bl", "blb"):
+            waves[f"v(x1.xarr.xcol{column}.{side})"] = np.full_like(time, 1.25)
+    waves["v(x1.xarr.xcol2.bl)"] = np.interp(time, [11 * NS, 12 * NS, 14 * NS, 15 * NS],
+                                             [1.25, low_bl, low_bl, VDD])
+    waves["v(x1.xarr.xcol2.blb)"] = np.interp(time, [11 * NS, 12 * NS, 14 * NS, 15 * NS],
+                                              [1.25, low_blb, low_blb, VDD])
+    # a selected column's bitline falls further and must not count
+    waves["v(x1.xarr.xcol0.bl)"] = np.interp(time, [11 * NS, 12 * NS], [1.25, 0.0])
+    return schedule, waves
+
+
+@pytest.mark.parametrize("low_bl, low_blb", [(0.2, 0.9), (0.9, 0.2)])
+def test_lowest_half_selected_bitline_in_either_order(low_bl, low_blb):
+    schedule, waves = half_selected_waves(low_bl, low_blb, 1.30)
+    figures = macro_check.access_figures(schedule, waves)
+    assert figures["halfsel_bitline_min_v"] == pytest.approx(0.2, abs=0.002)
+
+
+def test_half_selected_rail_fall_is_start_minus_end():
+    schedule, waves = half_selected_waves(0.2, 1.25, 1.20)
+    figures = macro_check.access_figures(schedule, waves)
+    # the rail falls from 1.25 V at the edge to 1.20 V before the cycle ends
+    assert figures["halfsel_rail_drop_mv"] == pytest.approx(50.0, abs=0.5)
+    schedule, waves = half_selected_waves(0.2, 1.25, 1.35)
+    assert macro_check.access_figures(schedule, waves)["halfsel_rail_drop_mv"] < 0
+
+
+def test_decks_without_bitlines_print_no_bitline_figure():
+    schedule, waves = access_waves((2.0, 3.0))
+    assert "halfsel_bitline_min_v" not in macro_check.access_figures(schedule, waves)
+
+
+def test_idle_cycles_are_skipped():
+    schedule, waves = access_waves((2.0, 3.0))
+    schedule["cycles"].insert(1, dict(kind="idle", word=0, data=0, edge_ns=-10.0))
+    figures = macro_check.access_figures(schedule, waves)
+    assert figures["restore_violations"] == 0
+
+
+def energy_case(falls):
+    """A first access at 10 ns with half-selected rails that fall by falls (V)."""
+    time = np.linspace(0, 50 * NS, 5001)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD),
+             "i(vdd)": np.full_like(time, -1e-4)}
+    waves["v(x1.xarr.xcol0.vcell)"] = np.full_like(time, VDD)
+    for column, fall in enumerate(falls, start=1):
+        waves[f"v(x1.xarr.xcol{column}.vcell)"] = np.interp(time, [10 * NS, 30 * NS], [1.3, 1.3 - fall])
+    cycle = dict(kind="read", word=0, data=0, edge_ns=10.0, row=0, columns=[0])
+    schedule = dict(columns=1 + len(falls), rail_capacitance_f=200e-15, rail_tolerance_v=0.005)
+    return schedule, waves, cycle
+
+
+@pytest.mark.parametrize("falls", [(0.050, 0.002), (0.002, 0.050)])
+def test_rail_deficit_charges_the_fall_beyond_the_tolerance(falls):
+    schedule, waves, cycle = energy_case(falls)
+    largest, joules = macro_check.rail_deficit(schedule, waves, cycle, 10 * NS, 30 * NS)
+    assert largest == pytest.approx(0.050)
+    # only the 50 mV fall is charged, 200 fF x 50 mV x 1.8 V
+    assert joules == pytest.approx(200e-15 * 0.050 * VDD)
+
+
+def test_rails_that_rise_cost_nothing():
+    schedule, waves, cycle = energy_case((-0.05, -0.02))
+    largest, joules = macro_check.rail_deficit(schedule, waves, cycle, 10 * NS, 30 * NS)
+    assert largest == pytest.approx(-0.02)
+    assert joules == 0
+
+
+def test_energy_without_rail_waves_fails(tmp_path):
+    schedule = dict(bench="energy", period_ns=20.0, columns=2, rail_capacitance_f=2e-13,
+                    rail_tolerance_v=0.005,
+                    cases={"r0": [dict(kind="read", word=0, data=0, edge_ns=10.0, columns=[0]),
+                                  dict(kind="read", word=0, data=0, edge_ns=30.0, columns=[0])]})
+    time = np.linspace(0, 50 * NS, 11)
+    np.savetxt(tmp_path / "waves_r0.txt", np.column_stack([time, np.full_like(time, VDD), -1e-4 + 0 * time]),
+               header="time v(vdd) i(vdd)", comments="")
+    with pytest.raises(CheckError):
+        macro_check.energy_figures(schedule, tmp_path)
