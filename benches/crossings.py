@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import csv
+import os
 import pathlib
 import re
 import resource
@@ -17,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nunas.toml"
 LIMITS = ROOT / "signoff/nunas.limits.toml"
 OUT = ROOT / "build/crossings"
-CORES = 2
+CORES = int(os.environ.get("CROSSINGS_CORES", "2"))
 
 # process, vdd (V), temp (C)
 CROSSINGS = [
@@ -45,6 +46,17 @@ BENCHES = [
     ("sense",     2, ["errors", "split_mv", "wl_to_sae_ns", "rail_v"], {"errors": "sense_mismatch"}),
     ("access",    0, ["tacc_ns", "restore_margin_ns", "errors", "wordline_delay_ns"],
      {"tacc_ns": "access_time"}),
+]
+
+# Writes at fs and 1.62 V, where the slow nfet access and write driver meet
+# the fast pfet pull-up while the delay cells run near typical: the write
+# window over 30 mismatch samples, and the write-then-read pattern.
+WRITE_CROSSINGS = [("fs", 1.62, 0), ("fs", 1.62, 70)]
+BENCHES += [
+    ("write_time", 30, ["errors", "write_margin_ns", "flip_ns", "window_ns"], {},
+     WRITE_CROSSINGS),
+    ("function", 0, ["errors", "checked_bits", "halfsel_sag_mv", "halfsel_bitline_min_v",
+                     "restore_violations"], {"errors": "write_read"}, WRITE_CROSSINGS),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -159,7 +171,7 @@ def number(value):
 def write_table(records, rows, commit, total_wall, total_cpu):
     lines = [f"# Crossings on commit {commit}", "",
              "Schematic netlists. Figures as printed by each run; a failed run shows its message.", ""]
-    for bench, samples, wanted, limited in BENCHES:
+    for bench, samples, wanted, limited, *_ in BENCHES:
         heading = ["process", "vdd (V)", "temp (C)", "seed"] + wanted
         heading += ["limit"] * len(limited) + ["run"]
         lines += [f"## {bench}", "", "| " + " | ".join(heading) + " |",
@@ -217,8 +229,8 @@ def main():
     records, failures = [], 0
     start = time.monotonic()
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for bench, samples, wanted, _ in BENCHES:
-        for process, vdd, temp in CROSSINGS:
+    for bench, samples, wanted, _, *where in BENCHES:
+        for process, vdd, temp in (where[0] if where else CROSSINGS):
             out, result, wall, cpu = simulate(bench, samples, process, vdd, temp)
             folders = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
             report = result.stdout + result.stderr
