@@ -259,7 +259,16 @@ fs      1.98     528        4158       12.7       1.578
 The specification's row (29.1 % at tt) is met, and the stretch goal is
 not. The share is above 40 % at ss and sf, both at 1.62 V, as it was at
 the crossings of those processes at 1.62 V and 70 C (NUNAS Corner
-Crossings, section 3). Its cause was not analysed. The retention current
+Crossings, section 3). In this kit's corner files sf makes the nfet fast
+and the pfet slow, so the cell's leakage at sf is carried by the off
+pull-down and the 0-side access device. These keep zero gate voltage and
+no body bias when the rail drops, and fall only through drain-induced
+barrier lowering. With a 1.6 V cell rail at sf, 1.62 V and 70 C one cell
+leaks 2.12 pA in its pull-down, 1.05 pA in its access device, 0.05 pA in
+its pull-up and 1.00 pA in its junctions (schematic cell, the split
+testbench at that condition on commit 622bbaf). The pull-up, which the
+drop does cut by decades, carries too little to matter (NUNAS Leakage
+Split and Cell Sizing, section 4). The retention current
 is highest at ff, 673 pA. No retention figure is given at 0 C, because
 there the column's leakage falls to the order of the simulator's gmin
 currents and the testbench stops on its own check (NUNAS Corner

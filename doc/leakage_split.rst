@@ -112,3 +112,39 @@ half-selected read margin, sf 1.62 V 0 C 100.0 mV mean, 12.9 mV sigma
 
 The retention attempts and their figures are in the retention record of
 this folder.
+
+4. Share at the skewed corner sf
+================================
+
+In this kit's corner files ``sf`` makes nfet_01v8 fast and pfet_01v8 slow.
+Its parameters shift the nfet's vth0 by -27 mV and u0 by +5 %, and the
+pfet's vth0 by -37 mV (a larger threshold magnitude) and u0 by -10 %. The
+cell's leakage at sf is therefore carried by its NMOS paths. The table
+gives the split of one cell at sf, 1.62 V and 70 C. Run: ``signoff sim
+signoff/nunas.toml split --corner sf --at vdd=1.62 --at temp=70
+--schematic`` on commit 622bbaf, schematic cell.
+
+======  =========  =======  =========  =========  =======  =======
+vcell   pull-down  pull-up  access 0   remainder  total    share
+(V)     (pA)       (pA)     (pA)       (pA)       (pA)     (%)
+======  =========  =======  =========  =========  =======  =======
+1.8     2.42       0.36     1.20       2.02       5.99     100
+1.6     2.12       0.05     1.05       1.00       4.22     70.4
+1.3     1.70       0.004    0.85       0.55       3.11     51.9
+1.0     1.33       0.0005   0.67       0.51       2.51     41.9
+======  =========  =======  =========  =========  =======  =======
+
+The off pull-down and the 0-side access device keep zero gate voltage and
+no body bias when the rail drops, so they fall only through drain-induced
+barrier lowering, by about a third over a 0.6 V drop. The pull-up, which
+the drop does cut by decades, carries under a tenth of the total at sf.
+This is why the array's retention share is 59 % at sf, 1.62 V and 70 C
+(NUNAS Datasheet, section 4.2), while it is 29 % at tt.
+
+Two changes of the pull-up were tried on copies of the netlists at tt,
+1.8 V and 70 C, and neither helps. Pull-up n-wells on ``vcell`` raised the
+share from 29.1 % to 41.6 %, because the pull-ups lose their reverse body
+bias. High-threshold pull-ups left the retention current unchanged (307 pA
+against 317 pA). Within a design that only lowers the cell's rail, the
+NMOS paths set the floor of the share at sf.
+
