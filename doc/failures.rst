@@ -233,3 +233,50 @@ In the sense testbench at tt, ss and sf it put sense enable within 13 ps
 of a run with 5 ps steps, against 47 ps at the default (sf). In CI run G
 (commit cb9f069) the function testbench read all 216 checked bits
 correctly at every corner on the extracted column, sf included.
+
+13. Lift devices leaking past the header
+========================================
+
+The lift was first written with pfet_01v8 0.42/0.15 devices from vdd to
+each bitline. In retention the precharge ties the bitlines to ``vcell``,
+so the lift's off current reached the rail past the diode header. At tt
+and 27 C the energy testbench's settled rails sat at 1.79 V instead of
+1.33 V, and a design review trial of the retention testbench at tt, 1.8 V
+and 70 C gave a share of 94.3 % with a 1.786 V rail. The cause is the same
+as for the mux leg's PMOS, whose high threshold was chosen for this path.
+
+The lift devices are pfet_01v8_hvt. The retention testbench then gave
+28.99 % on the column with the lift added by hand, and 29.12 % on the drawn
+column (``signoff sim signoff/nunas.toml retention --corner tt --at
+temp=70`` on commit 622bbaf, extracted column).
+
+14. Lift too weak at the slow corner
+====================================
+
+With 0.42/0.15 um high-threshold lift devices the function testbench at ss,
+1.62 V and 0 C read every bit, but an emptied half-selected bitline
+reached only 1.22 V at the end of the lift, 44 mV below its rail, which an
+earlier access had lifted. Reconnected through the precharge, it took
+charge back from the rail. The rail stayed above its settled level, so no
+row failed, but the lift did not return what the access had taken.
+
+The lift devices are 0.84 um, which take 20 fF from 0 V to 50 mV below vdd
+in 0.9 ns at ss, 1.62 V, 0 C, inside the 1.2 ns of the two delay cells
+that time the lift. The larger gate load and the full lift cost 0.16 pJ
+of energy per access (attempt 15 of the energy record).
+
+15. Restore margin lost to a faster wordline enable
+===================================================
+
+When the wordline enable was rebuilt as a nand3 and an inv_2, so that the
+wordline would fall sooner after sense enable, its rise also came sooner.
+The access testbench's restore margin at ss, 1.62 V, 0 C fell from
+0.13 ns to 0.05 ns, and at ss, 1.98 V, 0 C, the restore_crossing row's
+condition, to 7 ps. The column select had become an and2_1 at the same
+time, which delayed the restore.
+
+The wordline enable went back to the and3 and buf_2 of the first macros
+and the column select became an and2_2. The margins were then 0.168 ns
+and 0.086 ns. The half-selected bitlines empty within about 0.3 ns of the
+wordline's rise at tt whatever the wordline's width, so the faster fall
+had saved nothing (energy record, section 4).
