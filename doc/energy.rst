@@ -5,17 +5,22 @@ NUNAS Energy per Access
 1. Result
 =========
 
-Every figure in this record comes from the schematic netlists, with
-junction areas and estimated wire loads. None comes from an extracted
-layout or from the model.
-
 The average energy of W0, W1, R0 and R1, each the first access after a
-sleep, is 6.21 pJ at tt, 1.8 V and 27 C, against the specification's 4 pJ
-(run E10). Inside a burst the same accesses take 3.81 pJ. The row is
-printed as unmet and stays on the pending list. The half-size replica
-of attempt 7 was later taken out again (failure note 12), and CI on
-commit 6704e71, with the full replica and the extracted column, gave
-7.23 pJ. The runs are listed below.
+sleep, is 5.06 pJ at tt, 1.8 V and 27 C on the extracted column, against
+the specification's 4 pJ (run E17, attempt 17). Inside a burst the same
+accesses take 5.12 pJ. The row is printed as unmet and stays on the pending
+list. The close-phase refill that lifted all sixteen rails is gone: each
+half-selected column's bitlines are now lifted from VDD after the wordline
+has fallen and only then reconnected to their rail, and only the four
+selected rails are restored. No half-selected rail ends the first access
+lower than it started (the largest change is a rise of 70 mV), so the
+testbench's rail check charges nothing.
+
+Sections 2 to 4 of this record describe the design with the refill, whose
+best figure was 6.21 pJ on the schematic column (7.19 pJ on the extracted
+column in CI run G). Sections 5 to 7 describe the lift.
+
+The runs are listed below.
 
 ===  ====================================================  =================
 Run  Command                                               Commit
@@ -27,15 +32,20 @@ E7   as E6, ``--out build/en7``                            4026ece
 E8   as E6, ``--out build/en8``                            copy of 482f04f
 E9   as E6, ``--out build/en9``                            copy of f241441
 E10  as E6, ``--out build/en10``                           dc4ef38
+E11  ``signoff sim signoff/nunas.toml energy --corner tt   440433e
+     --out build/en1``
+E12  as E11, ``--out build/en2``                           copy of 440433e
+E13  as E11, ``--out build/en3``                           66f7df9
+E14  as E11, ``--out build/en4``                           8178383
+E15  as E11, ``--out build/en_m1``                         622bbaf
+E16  as E11, ``--out build/en_m2``                         copy of 1ff1e08
+E17  as E11, ``--out build/en_m3``                         17aefc1
 ===  ====================================================  =================
 
-The burst window ends at 50 ns, between two time points of the simulator,
-while the supply current carries the alternating ringing of the
-trapezoidal rule (about 0.2 mA each way in the idle part of the cycle).
-The interpolated end point moves the burst figure by up to about 0.2 pJ
-from run to run, so burst figures are only compared to 0.3 pJ. The first
-window starts and ends on breakpoints of the clock source and is not
-affected.
+Runs E11 to E14 simulated the extraction of the earlier drawn column with
+the lift devices and the ``lift_b`` port typed into it, because the column
+had not been drawn again yet. Runs E15 to E17 simulated the drawn column
+with its lift.
 
 2. Energy by block
 ==================
@@ -129,3 +139,102 @@ the charge their bitlines took, which no design may do. It shows what is
 left when the refill no longer lifts the rails. Repaying the lost charge
 of the twelve half-selected columns from VDD adds at least 0.52 pJ to it,
 and the refill through the multiplexer legs about 1.2 pJ.
+
+5. The lift by block
+====================
+
+The testbench of run E17 was split by supply on a scratch copy of its deck,
+each block on a source of its own, and the header switches of every column
+on one more. The table gives pJ for the first access after a sleep,
+averaged over the four cases, beside a budget that sums to 3.8 pJ.
+
+=================================  =========  ==========
+Block                              E17        Budget
+=================================  =========  ==========
+clock buffer and input registers   0.31       0.31
+control, of which                  1.52       1.10
+  precharge enable (``pre_b``)     0.33
+  lift, its timer and latch        0.53
+  replica row and bitline          0.16
+  delay cells                      0.11
+  flops                            0.12
+  wordline, sense, write and       0.27
+  column enables
+row decoders and wordlines         0.40       0.40
+wordline detector (``wl_sense``)   0.04       0.04
+column decoder                     0.41       0.41
+array, of which                    2.04       1.29
+  header switches (four rails)     0.83       0.66
+  lift, bitlines and wells         1.21       0.63
+sense amplifiers and data lines    0.35       0.25
+total                              5.06       3.80
+=================================  =========  ==========
+
+The budget's array figures are the least that this architecture can spend.
+The four selected rails must be restored from the retention rail, which
+costs 197 fF x 0.47 V x 1.8 V = 0.17 pJ each, 0.66 pJ in all. The lift to
+VDD lifts both bitlines of every half-selected column above their rail, 12
+x 2 x 20 fF x 0.47 V x 1.8 V = 0.41 pJ, and the budget adds 0.22 pJ for a
+0.5 V swing of the twelve bitlines on the 0 side. The array takes more,
+because a half-selected cell empties its bitline within about 0.3 ns of the
+wordline's rise at tt (section 7), and the lift then refills the whole
+1.33 V from VDD: 12 x 20 fF x 1.33 V x 1.8 V = 0.57 pJ, with 0.26 pJ for
+the selected bitlines of a write beside it.
+
+6. Attempts with the lift
+=========================
+
+The table lists every design of the lift run through the energy testbench
+at tt.
+
+=====  =======================================================  =====  =====  ===
+No.    Design                                                   First  Burst  Run
+                                                                (pJ)   (pJ)
+=====  =======================================================  =====  =====  ===
+11     lift of pfet_01v8 0.42/0.15, refill removed, wordline    4.36   4.58   E11
+       closed at sense enable, one ``hdr_b`` line per access
+12     as 11, lift of pfet_01v8_hvt                             5.05   5.14   E12
+13     as 12, precharge and data-line precharge at 0.42 um,     4.86   4.95   E13
+       ``pre_b`` on buf_4, mux legs open at sense enable, four
+       replica cells on 10 fF
+14     as 13, sense enable through nand3 and inv_4              4.84   4.92   E14
+15     as 14, on the drawn column                               4.98   5.07   E15
+16     as 15, replica row at half width and load                4.90   4.98   E16
+17     as 16, lift devices at 0.84 um                           5.06   5.12   E17
+=====  =======================================================  =====  =====  ===
+
+Attempt 11 is not a design. Its standard-threshold lift devices leaked past
+the header, so every rail settled at 1.79 V and nothing was restored
+(failure notes, entry 13). Attempt 17 is the design. Its lift devices are
+twice as wide as in attempt 16 because a 0.42 um device left an emptied
+bitline 44 mV below its rail at ss (failure notes, entry 14). The figures
+of attempts 16 and 17 differ mainly because the stronger lift now reaches
+VDD on every bitline.
+
+7. Why the row stays out of reach
+=================================
+
+Three attempts of the lift architecture (14, 16 and 17) miss the row by
+0.8 to 1.1 pJ, and the analysis below shows why no variant of it can meet
+4 pJ.
+
+- The half-selected bitlines empty within about 0.3 ns of the wordline's
+  rise at tt (1.40 V to 0.23 V between 2.0 and 2.3 ns after the clock in
+  a rerun of run E13's deck that saved the bitlines). The replica trips about 20 ps after the wordline, but
+  sense enable and the wordline's fall through the predecoders and the
+  wordline drivers take another 0.7 ns. A wordline closed early enough to
+  save half of that charge would have to fall within 0.15 ns of its rise.
+- A lift from VDD cannot stop at the rail's level, because no reference of
+  that level exists outside the rail. It therefore lifts both bitlines of
+  every half-selected column to VDD, 0.41 pJ above what their rails need.
+  A lift that stops below VDD (a diode or a timed pulse) leaves some corner
+  short, as the design review's cases E2 and E3 and failure note 14 show.
+- The restore of the four selected rails (0.66 pJ at least) and the
+  periphery (clock, registers, decoders and sense amplifiers, 1.5 pJ) leave
+  1.8 pJ for the control path and the half-selected columns together.
+  The half-selected columns alone need at least 0.8 pJ with a full swing.
+
+The best figure of this architecture is 5.06 pJ with a lift that reaches
+VDD at every corner (attempt 17), and 4.84 pJ with the weaker lift of
+attempt 14, which fell short at ss.
+
