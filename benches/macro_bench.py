@@ -235,7 +235,8 @@ def saved_waves():
     return ([f"v(q{b})" for b in range(BITS)] + ["v(vdd)", "i(vdd)", "v(clk)"]
             + [f"v(x1.wl{r})" for r in range(ROWS)]
             + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)]
-            + [f"v({bitline_node(c, s)})" for c in range(SELECTS * BITS) for s in ("bl", "blb")])
+            + [f"v({bitline_node(c, s)})" for c in range(SELECTS * BITS) for s in ("bl", "blb")]
+            + ["v(x1.sae)"] + [f"v(x1.{line}{b})" for b in range(BITS) for line in ("dl", "dlb")])
 
 
 def settled_check():
@@ -496,9 +497,10 @@ def energy_deck():
     # A half-selected rail that ends an access more than the tolerance below
     # its start is charged C x dV x VDD. The capacitance is the charge that
     # vdd gives one extracted column whose rail is restored from 1.33 V at
-    # tt with its bitlines floating (92.3 fC), which counts the high storage
-    # nodes and the wells.
-    record = record_fields(bench="energy", rail_capacitance_f=197e-15, rail_tolerance_v=0.005,
+    # tt with its precharge on, as the diode must refill it in idle
+    # (106.5 fC over 0.468 V). It counts the high storage nodes, both
+    # bitlines and the wells.
+    record = record_fields(bench="energy", rail_capacitance_f=228e-15, rail_tolerance_v=0.005,
                            cases={case: schedule_record(schedules[case])["cycles"]
                                   for case in ENERGY_CASES})
     return lines + control, record

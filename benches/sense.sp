@@ -107,7 +107,10 @@ cdlb  dlb    0 8f
 * amplifiers and write drivers, and three more wordline drivers on each
 * used predecoder output. They are lumped here by their gate charge at tt,
 * with the extracted wire of the two columns that selects 0 and 3 leave out.
-cxwl9  wl9    0 19f
+* The wordline carries fourteen columns' gates and extracted wire
+* (3.55 fF each). With the gates alone the slice's split at sense enable
+* was 1.4 to 2.5 times the whole macro's.
+cxwl9  wl9    0 50f
 cxpa1  pa1    0 6f
 cxpb2  pb2    0 6f
 cxhdr0 hdr_b0 0 19f

@@ -102,8 +102,9 @@ cdlb  dlb    0 8f
 * gates of the other three bits
 * The shared lines also drive twelve more columns, three more sense
 * amplifiers and write drivers, and three more wordline drivers on each
-* used predecoder output. They are lumped here by their gate charge at tt.
-cxwl9  wl9    0 12f
+* used predecoder output. They are lumped here by their gate charge at tt,
+* and the wordline also by twelve columns' extracted wire (2.55 fF each).
+cxwl9  wl9    0 43f
 cxpa1  pa1    0 6f
 cxpb2  pb2    0 6f
 cxhdr0 hdr_b0 0 12f

@@ -5,8 +5,9 @@
 .subckt sense_amp dl dlb sae pre_b q qb vdd vss
 
 * data-line precharge and equalise
-* 1.0 um returns about 30 fF of data line from a full swing within the
-* close interval.
+* Minimum width is enough, because a write's data line is restored by the
+* lift through the still-closed mux leg, and a read's keeps the split it
+* had at sense enable.
 xpl  dl  pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr  dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpe  dl  pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

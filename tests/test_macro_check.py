@@ -140,6 +140,11 @@ def access_waves(delays_ns):
     waves["v(x1.wl0)"] = np.interp(time, [11 * NS, 11.1 * NS], [0, VDD])
     for column in range(2):
         waves[f"v(x1.xarr.xcol{column}.vcell)"] = np.interp(time, [10 * NS, 10.5 * NS], [1.25, VDD])
+    # sense enable at 11.5 ns; bit 0 reads 0 from dl, bit 1 reads 1 from dlb
+    waves["v(x1.sae)"] = np.interp(time, [11.45 * NS, 11.55 * NS], [0, VDD])
+    split = dict(dl0=0.3, dlb0=0.0, dl1=0.0, dlb1=0.2)
+    for line, drop in split.items():
+        waves[f"v(x1.{line})"] = np.interp(time, [11 * NS, 11.5 * NS], [VDD, VDD - drop])
     schedule = dict(bench="access", period_ns=20.0, sample_ns=15.0, bits=2, columns=2,
                     cycles=[dict(kind="sleep", edge_ns=5.0),
                             dict(kind="read", word=0, data=0b10, edge_ns=10.0, checked=True,
@@ -316,3 +321,31 @@ def test_energy_without_rail_waves_fails(tmp_path):
                header="time v(vdd) i(vdd)", comments="")
     with pytest.raises(CheckError):
         macro_check.energy_figures(schedule, tmp_path)
+
+
+def test_split_at_sense_enable_is_the_smaller_towards_the_data():
+    schedule, waves = access_waves((2.0, 3.0))
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    assert figures["split_mv"] == pytest.approx(200.0, abs=1.0)
+    # the other order of the two bits' splits
+    time = waves["time"]
+    waves["v(x1.dl0)"] = np.interp(time, [11 * NS, 11.5 * NS], [VDD, VDD - 0.1])
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    assert figures["split_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_split_the_wrong_way_is_negative():
+    schedule, waves = access_waves((2.0, 3.0))
+    time = waves["time"]
+    waves["v(x1.dlb1)"] = np.full_like(time, VDD)
+    waves["v(x1.dl1)"] = np.interp(time, [11 * NS, 11.5 * NS], [VDD, VDD - 0.05])
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    assert figures["split_mv"] == pytest.approx(-50.0, abs=1.0)
+
+
+def test_read_without_sense_enable_fails():
+    schedule, waves = access_waves((2.0, 3.0))
+    waves["v(x1.sae)"] = np.zeros_like(waves["time"])
+    with pytest.raises(CheckError):
+        macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+
