@@ -152,7 +152,7 @@ averaged over the four cases, beside a budget that sums to 3.8 pJ.
 Block                              E17        Budget
 =================================  =========  ==========
 clock buffer and input registers   0.31       0.31
-control, of which                  1.52       1.10
+control, of which                  1.52       0.99
   precharge enable (``pre_b``)     0.33
   lift, its timer and latch        0.53
   replica row and bitline          0.16
@@ -163,8 +163,8 @@ control, of which                  1.52       1.10
 row decoders and wordlines         0.40       0.40
 wordline detector (``wl_sense``)   0.04       0.04
 column decoder                     0.41       0.41
-array, of which                    2.04       1.29
-  header switches (four rails)     0.83       0.66
+array, of which                    2.04       1.40
+  header switches (four rails)     0.83       0.77
   lift, bitlines and wells         1.21       0.63
 sense amplifiers and data lines    0.35       0.25
 total                              5.06       3.80
@@ -172,7 +172,9 @@ total                              5.06       3.80
 
 The budget's array figures are the least that this architecture can spend.
 The four selected rails must be restored from the retention rail, which
-costs 197 fF x 0.47 V x 1.8 V = 0.17 pJ each, 0.66 pJ in all. The lift to
+costs 228 fF x 0.47 V x 1.8 V = 0.19 pJ each, 0.77 pJ in all (228 fF is
+the charge that vdd gives an extracted column restored from 1.33 V with
+its precharge on). The lift to
 VDD lifts both bitlines of every half-selected column above their rail, 12
 x 2 x 20 fF x 0.47 V x 1.8 V = 0.41 pJ, and the budget adds 0.22 pJ for a
 0.5 V swing of the twelve bitlines on the 0 side. The array takes more,
@@ -229,9 +231,9 @@ Three attempts of the lift architecture (14, 16 and 17) miss the row by
   every half-selected column to VDD, 0.41 pJ above what their rails need.
   A lift that stops below VDD (a diode or a timed pulse) leaves some corner
   short, as the design review's cases E2 and E3 and failure note 14 show.
-- The restore of the four selected rails (0.66 pJ at least) and the
+- The restore of the four selected rails (0.77 pJ at least) and the
   periphery (clock, registers, decoders and sense amplifiers, 1.5 pJ) leave
-  1.8 pJ for the control path and the half-selected columns together.
+  1.7 pJ for the control path and the half-selected columns together.
   The half-selected columns alone need at least 0.8 pJ with a full swing.
 
 The best figure of this architecture is 5.06 pJ with a lift that reaches
