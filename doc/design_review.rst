@@ -328,3 +328,163 @@ unless the row says extracted.
        reads, which costs about a third more. The rest is listed with the
        figures of the CI run (the simulation cost record).
      - the wall and CPU time that .ci/run prints.
+
+6. Review of the lift redesign
+==============================
+
+The close-phase refill, which lifted all sixteen rails after every access,
+was replaced by a lift of the half-selected bitlines from VDD, and sense
+enable and the wordline's fall were moved to the replica's trip. The cases
+below were found by a review of the built macro before the change. Each
+row gives what the lift design does with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A budget that counts the refill below its real cost, and a window
+       that credits a rail that has not recovered.
+     - serious
+     - The energy testbench checks that each half-selected rail ends the
+       first access no lower than it started, within 5 mV, and charges
+       any larger fall at 228 fF x dV x VDD. The budget counts the
+       restore and the lift at their computed cost (energy record,
+       section 5).
+     - energy testbench (``halfsel_rail_fall_mv``, ``rail_deficit_pj``);
+       tests/test_macro_check.py (``test_rail_deficit_*``).
+   * - E2
+     - A refill on every Nth access lets the second access meet a rail
+       near 0.82 V at sf, 1.62 V.
+     - serious
+     - Not used. Every access lifts every column's bitlines.
+     - function testbench, row halfsel_sag at every corner; ``make
+       cases`` (burst, every other cycle, 64 cycles apart).
+   * - E3
+     - A fixed refill pulse delivers what a PMOS allows, not what was
+       lost.
+     - serious
+     - The lift drives the bitlines to VDD, which no corner can overshoot,
+       for two delay cells, and the 0.84 um devices reach 50 mV below VDD
+       from 0 V within 0.9 ns at ss, 1.62 V, 0 C (failure notes, entry
+       14).
+     - function testbench (``halfsel_bitline_min_v``, row halfsel_sag);
+       ``make cases`` at ss, sf and fs.
+   * - E4
+     - A split sized on the amplifier's offset alone ignores the cell's
+       and the replica's spread and the neighbours' coupling.
+     - serious
+     - Rows on the split at sense enable (mean and sigma over 30 samples
+       at every corner and at fs, 1.62 V) and on the amplifier's offset
+       (a testbench of its own), and a goal that the mean split less four
+       sigmas of each beats the coupling from an extraction of two
+       abutted columns (at most 100 mV, a row of the column's own
+       configuration) plus 10 mV of mean offset.
+     - sense and offset testbenches, goals sense_margin_4sigma_mv and
+       sense_margin_4sigma_fs_low_mv; the column configuration's row
+       neighbour_coupling.
+   * - E5
+     - A timed write window is shortest where writes are slowest, fs at
+       1.62 V.
+     - serious
+     - The write wordline falls one delay cell after the replica trips,
+       and the replica's nfet cells slow down with the write at fs. The
+       window was checked over 30 mismatch samples at fs, 1.62 V, 0 and
+       70 C, and a write-then-read at the same conditions was added to
+       the crossings.
+     - ``make crossings`` (write_time and function at fs, 1.62 V).
+
+The changed plan was then reviewed twice by a reviewer who had only the
+specification and the plan, first as planned and then with the changes
+made after the first review. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The planned lift of pfet_01v8 leaks past the header in retention.
+       Trial at tt, 1.8 V, 70 C: rail 1.786 V and a share of 94.3 %.
+     - serious
+     - The lift devices are pfet_01v8_hvt (29.12 % on the drawn column).
+     - retention testbench, row retention_ratio; failure notes, entry 13.
+   * - F2
+     - The read wordline falls 0.66 ns after the replica trips, and the
+       half-selected bitlines are empty 0.4 ns after the wordline's rise.
+       The plan's own formula then gives 4.30 pJ, and the trial 4.99 pJ.
+     - serious
+     - None that meets the row. The energy row stays on the pending list
+       with its attempts and the analysis (energy record, sections 6
+       and 7).
+     - energy testbench, row energy_per_access.
+   * - F3
+     - At ff, 1.98 V, 0 C pre_b passed VDD - 0.45 V 50 ps before lift_b,
+       so the lift and the precharge overlapped.
+     - minor
+     - The precharge release is interlocked with the lift:
+       pre_i = go & d1 | !lift_b.
+     - function testbench at every corner (``halfsel_sag_mv``).
+   * - F4
+     - The five access spacings as separate runs would add 65 to 75
+       CPU-minutes to CI.
+     - minor
+     - One pattern (benches/cases.sp) run by ``make cases`` at ss, sf and
+       fs, outside CI.
+     - ``make cases``, recorded in the README.
+   * - G1
+     - The split and offset rows had samples but no corners, so signoff
+       ran them at tt alone and the goal held at tt only.
+     - serious
+     - Every such row names the five corners.
+     - sense and offset testbenches in CI.
+   * - G2
+     - The slice's wordline carried only the other columns' gates, so its
+       split at sense enable was 1.4 to 2.5 times the whole macro's (ss:
+       408 to 578 mV against 208 to 277 mV).
+     - serious
+     - The slice's wordline carries fourteen columns' gates and extracted
+       wire (50 fF). The access testbench prints the macro's split at
+       sense enable (``split_mv``) beside it.
+     - sense testbench; access testbench at ss.
+   * - G3
+     - The budget took the half-selected swing as small, but every
+       half-selected bitline falls to 0 V at every corner.
+     - serious
+     - Budget rewritten with the full swing (energy record, section 5).
+     - energy testbench.
+   * - G4
+     - At ss, 1.98 V, 0 C a 0.42 um lift left an emptied bitline at
+       1.434 V against a 1.483 V rail. Only the equaliser's pair average
+       kept the rail rising.
+     - minor
+     - Lift devices at 0.84 um (failure notes, entry 14).
+     - function testbench at ss; ``make cases`` at ss.
+   * - G5
+     - The rail check's 197 fF was measured with floating bitlines, but
+       the diode refills the bitlines too.
+     - minor
+     - 228 fF, measured with the precharge on.
+     - energy testbench.
+   * - G6
+     - Comments in spice/sense_amp.sp and spice/ctrl.sp gave the old
+       device sizes.
+     - minor
+     - Mended.
+     - none.
+
+The second review found no failing read, write or sequence. It checked by
+trial that opening the mux legs and the selected headers at sense enable
+leaves the floating rail with no discharge path, that the offset
+testbench's 10 kohm pull gives the same offset within 2 mV as a floating
+source, a 30 fF load or another common mode, and that the write window at
+fs, 1.62 V, 0 and 70 C leaves at least 0.786 ns over 30 samples.
