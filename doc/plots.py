@@ -88,6 +88,8 @@ def first_read(run_dir, run_name):
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for name, label in (("v(clk)", "CLK"), ("v(x1.xarr.xcol0.vcell)", "vcell, selected column"),
                         ("v(x1.xarr.xcol1.vcell)", "vcell, half-selected column"),
+                        ("v(x1.xarr.xcol1.bl)", "bl, half-selected column"),
+                        ("v(x1.xarr.xcol1.blb)", "blb, half-selected column"),
                         ("v(x1.wl0)", "wordline 0"), ("v(q0)", "Q0 (reads 1)"),
                         ("v(q1)", "Q1 (reads 0)")):
         ax.plot(time[keep], wave[name][keep], label=label)

@@ -1,22 +1,24 @@
 # NUNAS 256-bit always-on SRAM macro
 
-NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's sequencer and trim registers through sleep. It is organised as 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1 column multiplexer. Each column's cells and precharge draw from their own virtual rail (`vcell`), fed by a header of a diode-connected PMOS and a PMOS switch. An idle column settles about one subthreshold diode drop below VDD, which cuts the cells' leakage, and the four columns of an access are restored to VDD before the wordline rises.
+NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's sequencer and trim registers through sleep. It is organised as 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1 column multiplexer. Each column's cells and precharge draw from their own virtual rail (`vcell`), fed by a header of a diode-connected PMOS and a PMOS switch. An idle column settles about one subthreshold diode drop below VDD, which cuts the cells' leakage. The four columns of an access are restored to VDD before the wordline rises. After the wordline has fallen, every column's bitlines are lifted from VDD and only then reconnected to their rail, so the twelve half-selected columns never repay from their own rails the charge that their cells took.
 
 ## 1. Block diagram
 
 ```
- CLK ─► clkbuf ─► A, D registers ─┬─► predecoder x2 ─► wl_driver x16 ─► WL[15:0]
+ CLK ─► clkbuf ─► A, D registers ─┬─► predecoder x2 ─► wl_driver x16 ─► WL[15:0] ─► wl_sense ─► wlany
                                   └─► col_decoder ─► hdr_b, sel, sel_b (4 each)
- CE WE ─► ctrl (self-timed, replica row and bitline) ─► pre_b wlen csen refill sae wen
+ CE WE wlany ─► ctrl (self-timed, replica row and bitline) ─► pre_b lift_b wlen csen sae wen
 
-   column x16: header, precharge, 16 bitcells, mux leg   (array)
+   column x16: header, precharge and lift, 16 bitcells, mux leg   (array)
         │ dl/dlb per bit (4 pairs)
  D ─► write_driver x4 ─► dl/dlb ─► sense_amp x4 ─► out_latch x4 ─► Q[3:0]
 ```
 
-Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `array` and `nunas_macro` are typed out by spice/make_levels.py.
+Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py.
 
-One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 51.14 um; doc/column_layout.rst gives the details.
+An access runs from the rising edge of CLK. The selected headers restore their rails while the precharge keeps the bitlines on them, and the wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and the selected headers, and ends the wordline. A write's wordline ends one delay cell later. Once every wordline is low again (`wlany` from `wl_sense`), `lift_b` drives every bitline to VDD for two delay cells, and then the precharge reconnects the bitlines to their rails and the access ends.
+
+One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 51.22 um. Two abutted columns are drawn as well, for DRC and LVS across the shared edge and for the coupling between facing bitlines. doc/column_layout.rst gives the details.
 
 ![Drawn column, row 0 and the periphery on the right](doc/figures/column_layout.png)
 
