@@ -21,11 +21,22 @@ from macro_check import CheckError, read_waves  # noqa: E402
 ROWS = 16
 COLUMNS = 16
 BITS = 4
-REPLICA_CELLS = 2
 
 
 class BlockError(Exception):
     pass
+
+
+def replica_cells(netlist):
+    """Replica cells of ctrl in a netlist: access devices from rbl, gated by rwl."""
+    text = pathlib.Path(netlist).read_text()
+    body = re.search(r"^\.subckt ctrl\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise BlockError(f"{netlist} has no ctrl")
+    cells = len(re.findall(r"^x\w+\s+rbl\s+rwl\s", body.group(0), re.MULTILINE | re.IGNORECASE))
+    if cells == 0:
+        raise BlockError(f"{netlist}: ctrl has no replica cell on rbl")
+    return cells
 
 
 # --------------------------------------------------------------------------

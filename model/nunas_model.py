@@ -22,7 +22,7 @@ def finite(name, *values):
 # --------------------------------------------------------------------------
 # t_access = t_wordline + t_bitline + t_enable + t_sense + t_output
 #
-# The sense amplifiers fire when the replica bitline (two cells on C_replica)
+# The sense amplifiers fire when the replica bitline (its cells on C_replica)
 # falls to the detector's trip, so the bitline stage is the time that the
 # replica takes, from its wordline to the trip:
 #

@@ -385,3 +385,25 @@ def test_yield_script_with_a_sample_lacking_its_lobes_fails(tmp_path):
                              str(sample)], capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# --------------------------------------------------------------------------
+# Replica cells from the netlist
+# --------------------------------------------------------------------------
+
+def test_replica_cells_are_counted_in_ctrl_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a\nxc9a rbl rwl n vss nfet\n.ends other\n"
+                       ".subckt ctrl clk\nxc1a rbl rwl rc1 vss nfet\nxc1b rc1 vdd vss vss nfet\n"
+                       "xc2a  rbl  rwl rc2 vss nfet\nxrbp rbl pre_b vdd vdd pfet\n.ends ctrl\n")
+    assert blocks.replica_cells(netlist) == 2
+
+
+def test_ctrl_without_replica_cells_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctrl clk\nxrbp rbl pre_b vdd vdd pfet\n.ends ctrl\n")
+    with pytest.raises(BlockError):
+        blocks.replica_cells(netlist)
+    netlist.write_text(".subckt nothing a\n.ends nothing\n")
+    with pytest.raises(BlockError):
+        blocks.replica_cells(netlist)
