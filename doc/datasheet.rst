@@ -416,26 +416,29 @@ the access testbench at ss.
 =========
 
 One column is drawn in Magic from the kit's device generators: sixteen
-cells, the header, the precharge and equaliser, and one leg of the
-multiplexer. Its sizes are given below. The periphery and the macro's
-floorplan are not drawn.
+cells, the header, the precharge, equaliser and lift, and one leg of the
+multiplexer. The sizes of the layout of commit 3c39efe, with its
+0.84/0.15 um lift devices, are given below (``make all``). The periphery
+and the macro's floorplan are not drawn.
 
 =============  =================  =====================================
 Item           Size (um)          Note
 =============  =================  =====================================
 cell           9.51 x 2.50        23.8 um2
-column         9.51 x 51.14       cells 40.00, periphery 11.14
-bounding box   489.6 um2          taps and wells past both ends
+column         9.51 x 51.22       cells 40.00, periphery 11.22
+bounding box   490.4 um2          taps and wells past both ends
 =============  =================  =====================================
 
-The column's own configuration passed in CI run G with no DRC marker, an
-LVS match, 179.7 fF of extracted wiring and no pull-down finger off its
-1.0/0.18 um bin. A wordline of the farthest row gives a 100 mV split on
-the data lines within 57 ps (ff) to 120 ps (ss), against 500 ps allowed.
-The drawing is shown below, row 0 and the periphery on the right. It was
-drawn again by ``make figure`` from the layout of commit d42e2d1, so it
-shows the lift devices, which the figures above predate. The layers and
-ports are given in NUNAS Column Layout.
+The column's own configuration passed in CI run G, before the lift, with
+no DRC marker, an LVS match, 179.7 fF of extracted wiring and no
+pull-down finger off its 1.0/0.18 um bin. A wordline of the farthest row
+gave a 100 mV split on the data lines within 57 ps (ff) to 120 ps (ss),
+against 500 ps allowed. The figures of the present layout are given in
+NUNAS Column Layout, section 5. The drawing is shown below, row 0 and the
+periphery on the right. It was drawn again by ``make figure`` from the
+layout of commit 3c39efe, so it shows the lift devices at 0.84 um, which
+the run G figures predate. The layers and ports are given in NUNAS Column
+Layout.
 
 .. image:: figures/column_layout.png
 
@@ -573,7 +576,7 @@ model access time and error                 M1     model, extracted column
 model retention current and share           M2     model
 model hold and read margins                 M4     model
 self-test slack, violations and area        T      flow
-column picture                              none   layout, made earlier
+column sizes and picture                    none   layout of commit 3c39efe
 ==========================================  =====  ==========================
 
 Run P4 took 40.5 minutes of wall time and 77 CPU-minutes. Runs P4 and P5
