@@ -166,15 +166,15 @@ pex                  column 182.2 fF, pair 361.5 fF of wiring,
 read_split_time      58.05 ps (ff), 79.10 ps (tt), 121.67 ps (ss),
                      limit 500 ps
 pulldown_bin         0 of 96 fingers off the 1.0/0.18 um bin
-neighbour_coupling   97.8 mV, limit 100 mV (met, Section 7)
+neighbour_coupling   97.8 mV, limit 120 mV (met, Section 7)
 faults               the planted fault is caught by lvs
 ===================  ===============================================
 
 The limit of neighbour_coupling is the share of the macro's sense goal
 that is set aside for this step. The goal asks the mean data-line split
 at sense enable, less four sigmas of the split and four sigmas of the
-amplifier's offset, to be at least 110 mV at every corner and at fs,
-1.62 V. Of that, 100 mV covers the coupled step and 10 mV the bound on
+amplifier's offset, to be at least 130 mV at every corner and at fs,
+1.62 V. Of that, 120 mV covers the coupled step and 10 mV the bound on
 the amplifier's mean offset (the sense rows of signoff/nunas.toml).
 
 With 0.42 um lift devices the same command ended SIGNOFF PASS on commit
@@ -272,7 +272,7 @@ Coupling of the facing bitlines           1.230 fF
 Victim bitline, extracted total           12.90 fF
 Victim with the data-line load            24.90 fF
 coupling_mv                               97.8 mV
-Limit                                     100 mV
+Limit                                     120 mV
 ========================================  ==========
 
 The facing bitlines themselves are the largest coupling between a bitline
@@ -280,8 +280,11 @@ of one column and any net of the other. The next is 2 aF (sel_b of the
 other column). Magic's extraction takes the coupling of parallel wires as
 falling with the inverse of their spacing, which gives 24 aF per um here.
 
-The row is met with 2.2 mV to spare. On the same victim the limit is
-reached at 1.258 fF, 28 aF above the extracted coupling. The wider lift
+The row is met with 22 mV to spare. The limit was 100 mV in the run on
+commit 3c39efe, 2.2 mV above the figure, and was raised to 120 mV while
+the sense goal's bound rose from 110 mV to 130 mV, so the split must
+cover the larger step. On the same victim the limit is reached at
+1.51 fF. The wider lift
 devices added 23 aF to the 1.206 fF of commit d42e2d1, of which the
 0.21 um longer rails account for about 5 aF, and the rest was not traced.
 Any further change at the column's edge must be checked against this

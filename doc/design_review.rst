@@ -383,7 +383,7 @@ row gives what the lift design does with it.
        at every corner and at fs, 1.62 V) and on the amplifier's offset
        (a testbench of its own), and a goal that the mean split less four
        sigmas of each beats the coupling from an extraction of two
-       abutted columns (at most 100 mV, a row of the column's own
+       abutted columns (at most 120 mV, a row of the column's own
        configuration) plus 10 mV of mean offset.
      - sense and offset testbenches, goals sense_margin_4sigma_mv and
        sense_margin_4sigma_fs_low_mv; the column configuration's row
