@@ -84,7 +84,7 @@ def first_read(run_dir, run_name):
     wave = {name: data[:, i] for i, name in enumerate(names)}
     time = wave["time"] * 1e9
     vdd = wave["v(vdd)"][0] if "v(vdd)" in wave else max(wave["v(clk)"])
-    keep = (time > 9.5) & (time < 17)
+    keep = (time > 9.5) & (time < 19)
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for name, label in (("v(clk)", "CLK"), ("v(x1.xarr.xcol0.vcell)", "vcell, selected column"),
                         ("v(x1.xarr.xcol1.vcell)", "vcell, half-selected column"),
