@@ -17,22 +17,27 @@ PMOS switch feeds that rail from VDD. While a column is idle its switch is
 open, and the rail settles about one subthreshold diode drop below VDD,
 which cuts the leakage of its sixteen cells. An access closes the switches
 of its four columns, and the wordline rises only after their rails are
-back at VDD. When the access closes, a short refill closes all sixteen
-switches and lifts every rail to VDD, after which the idle rails decay
-again over milliseconds.
+back at VDD. After the wordline has fallen, every column's bitlines are
+driven to VDD by a lift of their own and only then reconnected to their
+rails, so the twelve half-selected columns never repay from their rails
+the charge that their cells took. The four restored rails decay again over
+milliseconds.
 
 Every access is timed from the rising edge of CLK by the control block.
-The sense amplifiers are fired by a replica row and a replica bitline,
-which trip when the data lines have split by about 0.2 V, so the read
-timing tracks the array at every corner. The blocks are shown below.
+A replica row and a replica bitline of four cells trip about 20 ps after
+the wordline. On a read they fire the sense amplifiers, open the mux legs
+and end the wordline, so the read timing tracks the array at every corner.
+A write's wordline ends one delay cell later. A detector of the sixteen
+wordlines at the array's far end (``wl_sense``) starts the lift once every
+wordline is low again. The blocks are shown below.
 
 ::
 
-   CLK -> clkbuf -> A, D registers --+--> predecoder x2 --> wl_driver x16 --> WL[15:0]
+   CLK -> clkbuf -> A, D registers --+--> predecoder x2 --> wl_driver x16 --> WL[15:0] --> wl_sense
                                      +--> col_decoder --> hdr_b, sel, sel_b (4 each)
-   CE, WE -> ctrl (self-timed, replica row and bitline) --> pre_b wlen csen refill sae wen
+   CE, WE, wlany -> ctrl (self-timed, replica row and bitline) --> pre_b lift_b wlen csen sae wen
 
-     column x16: header, precharge, 16 bitcells, mux leg   (array)
+     column x16: header, precharge and lift, 16 bitcells, mux leg   (array)
           | dl/dlb per bit (4 pairs)
    D -> write_driver x4 -> dl/dlb -> sense_amp x4 -> out_latch x4 -> Q[3:0]
 
@@ -91,41 +96,41 @@ restored first. Each pin is driven through a kit buf_2, and each Q drives
 1.62 V and 0 C. The table gives the access testbench's figure at each
 corner at the slow end (1.62 V, 0 C), at nominal (1.80 V, 27 C) and at the
 fast end (1.98 V, 0 C) of the range. The fast end is taken cold, because
-at 1.98 V the macro is faster cold than hot. At 1.98 V and 70 C clock to Q
-was 1.91 ns at ff and 2.18 ns at tt, against 1.83 ns and 2.06 ns at 0 C.
-Source: extracted column.
+at 1.98 V the macro is faster cold than hot at every corner. At 1.98 V and
+27 C clock to Q was 1.82 ns at ff and 2.14 ns at tt, against 1.81 ns and
+2.08 ns at 0 C. Source: extracted column, run D1.
 
 ======  ============  ============  ============
 Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
         (ns)          (ns)          (ns)
 ======  ============  ============  ============
-tt      3.26          2.56          2.06
-ss      3.33          2.69          2.20
-ff      2.57          2.12          1.83
-sf      3.39          2.55          2.19
-fs      3.14          2.55          2.09
+tt      3.26          2.52          2.08
+ss      3.38          2.69          2.21
+ff      2.66          2.15          1.81
+sf      3.44          2.61          2.13
+fs      3.22          2.52          2.07
 ======  ============  ============  ============
 
-The longest clock to Q is 3.39 ns at sf, 1.62 V and 0 C, and the figure
-of the specification's condition is 3.33 ns at ss. Every read in these
+The longest clock to Q is 3.44 ns at sf, 1.62 V and 0 C, and the figure
+of the specification's condition is 3.38 ns at ss. Every read in these
 runs returned the right word.
 
 The selected rail must be within 50 mV of VDD before the wordline rises.
 The time between the two, the restore margin, is given below for the same
-runs. Source: extracted column.
+runs. Source: extracted column, run D1.
 
 ======  ============  ============  ============
 Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
         (ns)          (ns)          (ns)
 ======  ============  ============  ============
-tt      0.68          0.45          0.26
-ss      0.13          0.18          0.06
-ff      0.36          0.29          0.23
-sf      0.52          0.30          0.25
-fs      0.66          0.55          0.36
+tt      0.66          0.40          0.28
+ss      0.17          0.16          0.08
+ff      0.44          0.31          0.23
+sf      0.55          0.34          0.18
+fs      0.70          0.51          0.33
 ======  ============  ============  ============
 
-The smallest restore margin is 0.06 ns at ss, 1.98 V and 0 C, where the
+The smallest restore margin is 0.08 ns at ss, 1.98 V and 0 C, where the
 delay cells run fast while the slow header still lifts the rail by about
 0.5 V. That condition is a row of the specification (restore_crossing).
 Note that the starting rail at 0 C is partly set by the simulator's gmin
@@ -138,8 +143,8 @@ below. The specification allows at most 15 % of error.
 ================================  ===============================  ======
 Figure                            Value                            Source
 ================================  ===============================  ======
-access time, tt, 1.80 V, 27 C     2.482 ns (run M1)                model
-error against the extracted       3.0 % against 2.559 ns (M1)      model
+access time, tt, 1.80 V, 27 C     2.473 ns (run M6)                model
+error against the extracted       1.7 % against 2.516 ns (M6)      model
 column, tt
 ================================  ===============================  ======
 
@@ -243,17 +248,17 @@ headers and precharge, and of the data lines, with every column in
 retention. It is compared with the same array held at full VDD. The
 specification limits the share to 40 % at tt, 1.8 V and 70 C, with a
 stretch goal of 25 %. The table gives the retention testbench at each
-process at 70 C and the corner's supply. Source: extracted column.
+process at 70 C and the corner's supply. Source: extracted column, run D2.
 
 ======  =======  =========  =========  =========  ========
 Corner  VDD (V)  Retention  Full rail  Share (%)  Rail (V)
                  (pA)       (pA)
 ======  =======  =========  =========  =========  ========
-tt      1.80     317        1087       29.1       1.307
-ss      1.62     215        486        44.3       1.117
-ff      1.98     673        2626       25.6       1.489
+tt      1.80     316        1085       29.1       1.308
+ss      1.62     214        486        44.0       1.117
+ff      1.98     678        2626       25.8       1.495
 sf      1.62     665        1123       59.2       1.026
-fs      1.98     528        4158       12.7       1.578
+fs      1.98     594        4156       14.3       1.606
 ======  =======  =========  =========  =========  ========
 
 The specification's row (29.1 % at tt) is met, and the stretch goal is
@@ -269,7 +274,7 @@ its pull-up and 1.00 pA in its junctions (schematic cell, the split
 testbench at that condition on commit 622bbaf). The pull-up, which the
 drop does cut by decades, carries too little to matter (NUNAS Leakage
 Split and Cell Sizing, section 4). The retention current
-is highest at ff, 673 pA. No retention figure is given at 0 C, because
+is highest at ff, 678 pA. No retention figure is given at 0 C, because
 there the column's leakage falls to the order of the simulator's gmin
 currents and the testbench stops on its own check (NUNAS Corner
 Crossings, section 4.1).
@@ -290,8 +295,8 @@ The model's retention figures at tt, 1.8 V and 70 C are given below.
 ================================  =====================================  ======
 Figure                            Value                                  Source
 ================================  =====================================  ======
-retention current, tt, 70 C       310.5 pA, rail 1.312 V (run M2)        model
-retention share, tt, 70 C         28.7 % of 1081 pA (run M2)             model
+retention current, tt, 70 C       311.8 pA, rail 1.313 V (run M7)        model
+retention share, tt, 70 C         28.8 % of 1081 pA (run M7)             model
 ================================  =====================================  ======
 
 4.3 Energy per access
@@ -302,22 +307,27 @@ averaged over a write of 0, a write of 1, a read of 0 and a read of 1.
 The first access after a sleep includes the restore of its rails. Inside
 a burst of accesses the rails have not decayed yet. The specification
 limits the average to 4 pJ at tt, 1.8 V and 27 C. The table gives both
-figures at three corners. Source: extracted column.
+figures at three corners. Source: extracted column, run D3.
 
 ======  =======  ========  ==================  ==============
 Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)
 ======  =======  ========  ==================  ==============
-tt      1.80     27        7.19                5.14
-ss      1.62     0         5.71                3.86
-ff      1.98     70        8.83                6.21
+tt      1.80     27        5.06                5.12
+ss      1.62     0         4.13                3.80
+ff      1.98     70        6.36                6.05
 ======  =======  ========  ==================  ==============
 
-The row is not met and is on the pending list. The close-phase refill
-lifts all sixteen rails from the retention rail to VDD, and with the
-bitlines and the ``hdr_b`` lines this takes about 3.7 pJ (NUNAS Energy per
-Access, section 2). Energy was not run at sf and fs. Note that the burst
-window ends between two time points of the simulator, so the burst figure
-is good to about 0.3 pJ.
+The row is not met and is on the pending list. The four selected rails
+are restored from the retention rail, and after every access the lift
+drives the bitlines of all sixteen columns to VDD, both those that a
+half-selected cell emptied and those that stayed at their rail. These
+take about 2.0 pJ of the 5.06 pJ, and the half-selected bitlines are
+empty within 0.3 ns of the wordline's rise, before any replica can close
+the wordline (NUNAS Energy per Access, sections 5 and 7). No half-selected
+rail ends the first access lower than it started, so the testbench's rail
+check charges nothing. Energy was not run at sf and fs. Note that the
+burst window ends between two time points of the simulator, so the burst
+figure is good to about 0.3 pJ.
 
 4.4 Cell margins
 ----------------
@@ -406,9 +416,10 @@ Source: extracted column.
 The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
 the restore level and the access limit as lines. The selected rail
 reaches VDD before the wordline rises, Q0 rises and Q1 falls from the
-previous word 3.33 ns after CLK, and the refill at close lifts the
-half-selected rail. Source: extracted column, CI run G (commit cb9f069),
-the access testbench at ss.
+previous word 3.38 ns after CLK, and once the wordline has fallen the lift
+drives both bitlines of a half-selected column to VDD before the
+precharge reconnects them to their rail. Source: extracted column, run D1
+(commit bd444bc), the access testbench at ss.
 
 .. image:: figures/first_read_ss.png
 
