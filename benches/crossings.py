@@ -170,7 +170,8 @@ def number(value):
 
 def write_table(records, rows, commit, total_wall, total_cpu):
     lines = [f"# Crossings on commit {commit}", "",
-             "Schematic netlists. Figures as printed by each run; a failed run shows its message.", ""]
+             "The drawn column's extraction where a testbench holds the column, the other "
+             "blocks' schematics. Figures as printed by each run; a failed run shows its message.", ""]
     for bench, samples, wanted, limited, *_ in BENCHES:
         heading = ["process", "vdd (V)", "temp (C)", "seed"] + wanted
         heading += ["limit"] * len(limited) + ["run"]
