@@ -83,6 +83,18 @@ class Schedule:
         self.q = expected
         return cycle
 
+    def burst(self, word, accesses):
+        """Writes and reads of one word back to back, each write the
+        complement of Q, then a read of every other word of its row."""
+        value = complement(self.q)
+        for _ in range(accesses // 2):
+            self.write(word, value)
+            self.read(word)
+            value = complement(value)
+        for other in range(row_of(word) * SELECTS, (row_of(word) + 1) * SELECTS):
+            if other != word:
+                self.read(other)
+
     def spacer(self, value, avoid):
         for word in range(WORDS):
             if row_of(word) != avoid and self.memory[word] == value:
@@ -320,15 +332,7 @@ def function_schedule():
         schedule.read(coverage[r])
 
     # 50 back-to-back accesses to word 37, then the rest of its row
-    burst = 37
-    value = complement(schedule.q)
-    for _ in range(25):
-        schedule.write(burst, value)
-        schedule.read(burst)
-        value = complement(value)
-    for word in range(row_of(burst) * SELECTS, (row_of(burst) + 1) * SELECTS):
-        if word != burst:
-            schedule.read(word)
+    schedule.burst(37, 50)
 
     # written column held 1 us in sleep
     held = 22
@@ -354,15 +358,7 @@ def cases_schedule():
         schedule.read(word)
 
     # 50 back-to-back accesses to word 37, then the rest of its row
-    burst = 37
-    value = complement(schedule.q)
-    for _ in range(25):
-        schedule.write(burst, value)
-        schedule.read(burst)
-        value = complement(value)
-    for word in range(row_of(burst) * SELECTS, (row_of(burst) + 1) * SELECTS):
-        if word != burst:
-            schedule.read(word)
+    schedule.burst(37, 50)
 
     # an access every other cycle for 40 cycles, to word 21
     spaced = 21

@@ -47,13 +47,17 @@ def test_every_row_select_and_bit_value_is_written_and_read(schedule):
     assert {mb.row_of(c["word"]) for c in read} == set(range(mb.ROWS))
 
 
-def test_fifty_back_to_back_accesses_to_one_row(schedule):
+def longest_run_in_one_row(schedule):
     rows = [mb.row_of(c["word"]) for c in accesses(schedule)]
     longest = run = 1
     for previous, row in zip(rows, rows[1:]):
         run = run + 1 if row == previous else 1
         longest = max(longest, run)
-    assert longest >= 50
+    return longest
+
+
+def test_fifty_back_to_back_accesses_to_one_row(schedule):
+    assert longest_run_in_one_row(schedule) >= 50
 
 
 def test_half_selected_words_are_read_before_any_write():
@@ -118,12 +122,7 @@ def test_cases_start_with_a_read_after_a_sleep(cases):
 
 
 def test_cases_hold_a_burst_of_fifty(cases):
-    rows = [mb.row_of(c["word"]) for c in accesses(cases)]
-    longest = run = 1
-    for previous, row in zip(rows, rows[1:]):
-        run = run + 1 if row == previous else 1
-        longest = max(longest, run)
-    assert longest >= 50
+    assert longest_run_in_one_row(cases) >= 50
 
 
 def test_cases_access_every_other_cycle_for_forty_cycles(cases):
