@@ -295,8 +295,8 @@ The model's retention figures at tt, 1.8 V and 70 C are given below.
 ================================  =====================================  ======
 Figure                            Value                                  Source
 ================================  =====================================  ======
-retention current, tt, 70 C       311.8 pA, rail 1.313 V (run M7)        model
-retention share, tt, 70 C         28.8 % of 1081 pA (run M7)             model
+retention current, tt, 70 C       311.8 pA, rail 1.313 V (run M6)        model
+retention share, tt, 70 C         28.8 % of 1081 pA (run M6)             model
 ================================  =====================================  ======
 
 4.3 Energy per access

@@ -32,12 +32,16 @@ and not by the array's wordline. The wordline stage therefore ends at the
 replica wordline, which is driven through copies of the predecoder and
 wordline driver. It contains the clock buffer, the access flop, the
 restore delay, the wordline enable and the row path. The bitline stage is
-the fall of the replica bitline, two cells discharging its capacitance
+the fall of the replica bitline, its N cells discharging its capacitance
 from VDD to the detector's trip:
 
 .. math::
 
-   t_{bitline} = \frac{C_{replica}}{2} \int_{V_{trip}}^{VDD} \frac{dV}{I_{read}(V)}
+   t_{bitline} = \frac{C_{replica}}{N} \int_{V_{trip}}^{VDD} \frac{dV}{I_{read}(V)}
+
+N is counted in the control block's netlist that the run simulates (four
+cells), as the access devices between the replica bitline and the replica
+wordline.
 
 The enable stage runs from the trip through the detector and the enable
 gates to ``sae``. The sense stage runs from ``sae`` to the sense
@@ -144,8 +148,10 @@ wordline passes VDD/2.
 3. Figures against the transistor testbenches
 =============================================
 
-All model runs were made on the working tree of commit cb9f069 with the
-model's files added. The runs are listed below.
+Runs M1 to M5 were made on the working tree of commit cb9f069 with the
+model's files added, before the refill was replaced by the lift. Runs M6
+to M9 were made on commit d801238, whose netlists are those of the lift
+design (commit bd444bc). The runs are listed below.
 
 ====  ================================================================  ===========================
 Run   Command                                                           Run folder
@@ -158,6 +164,14 @@ M4    ``signoff sim signoff/nunas.toml model --corner C --at            build/mo
       vdd=1.62 --at temp=0,70 -j 2``, for C in tt ss ff sf fs
 M5    as M2, on a copy of the tree with the planted fault               build/model_b/faultcopy/
                                                                         build/fault
+M6    ``signoff sim signoff/nunas.toml model --corner tt``, both of     build/datasheet_d/model_tt
+      its conditions (27 C and 70 C)
+M8    ``signoff sim signoff/nunas.toml model --corner ss``              build/datasheet_d/model_ss
+M9    as M4                                                             build/datasheet_d/model_hold_C
+D1    ``signoff sim signoff/nunas.toml access --corner C --at           build/datasheet_d/access_C
+      vdd=1.62,1.80,1.98 --at temp=0,27 -j 3`` on commit bd444bc
+D2    ``signoff sim signoff/nunas.toml retention --corner               build/datasheet_d/retention
+      tt,ss,ff,sf,fs --at temp=70 -j 3`` on commit bd444bc
 G     CI run G (commit cb9f069)                                         build/signoff/nunas of
                                                                         that run
 ====  ================================================================  ===========================
@@ -165,71 +179,70 @@ G     CI run G (commit cb9f069)                                         build/si
 3.1 Access time
 ---------------
 
-The model's stages at tt, 1.8 V and 27 C (run M1) are given below with
+The model's stages at tt, 1.8 V and 27 C (run M6) are given below with
 the whole-macro access testbench on the extracted column, run by the same
 command.
 
 =====================================================  =========
 Stage                                                  Time (ns)
 =====================================================  =========
-wordline, clock pin to replica wordline                1.785
-  clock buffer and access flop (clock to ``go``)       0.374
-  restore delay and wordline enable (``go`` to         1.175
+wordline, clock pin to replica wordline                1.824
+  clock buffer and access flop (clock to ``go``)       0.392
+  restore delay and wordline enable (``go`` to         1.177
   ``wlen``)
-  replica row (``wlen`` to replica wordline)           0.236
-bitline, replica bitline to the detector's trip        0.074
-enable, trip to ``sae``                                0.296
-sense, ``sae`` to the sense amplifier's output         0.111
-output, output latch to Q                              0.217
-model access time                                      2.482
-whole-macro access testbench, extracted column         2.559
-error                                                  3.0 %
+  replica row (``wlen`` to replica wordline)           0.255
+bitline, replica bitline to the detector's trip        0.024
+enable, trip to ``sae``                                0.284
+sense, ``sae`` to the sense amplifier's output         0.125
+output, output latch to Q                              0.216
+model access time                                      2.473
+whole-macro access testbench, extracted column         2.516
+error                                                  1.7 %
 =====================================================  =========
 
-The row is met (at most 15 %). The model is low by 77 ps, and most of it
-is in the bitline stage. The equation takes the full read current from the
-moment the replica wordline passes VDD/2, while the replica's cells
-conduct fully only near the top of the wordline's swing. The path deck,
-which simulates the replica inside the control block, gives 0.124 ns for
-the same fall and 2.532 ns from clock to Q. The array's wordline rises
-89 ps after the replica wordline, 1.874 ns after the clock.
+The row is met (at most 15 %). The model is low by 43 ps. The bitline
+stage is short, because four replica cells discharge 13.8 fF to the
+detector's trip of 0.792 V, and the equation takes their full read
+current from the moment the replica wordline passes VDD/2. The path deck,
+which simulates the replica inside the control block, gives 0.064 ns for
+the same fall and 2.513 ns from clock to Q. The half-size replica row
+drives its wordline 61 ps ahead of the array's wordline.
 
 The parameters at tt were a read current of 152.4 uA at a bitline at VDD,
-a detector trip of 0.792 V, C_replica 21.2 fF, C_bitline 32.6 fF for the
-bitline and data line of one side, and 66.6 fF per wordline. The split at
-sense enable comes out as 1.41 V, against 0.65 to 0.95 V over the 30
-samples of the sense testbench at tt (run G). The lumped data line has no
-mux leg between bitline and data line and takes the read current as a
-step, so it overstates the split. The split is printed for comparison and
-does not enter the access time.
+a detector trip of 0.792 V, C_replica 13.8 fF, C_bitline 33.3 fF for the
+bitline and data line of one side, and 61.0 fF per wordline. The split at
+sense enable comes out as 1.23 V, against 0.31 to 0.33 V in the sense
+testbench at tt and 0.30 V in the whole-macro access testbench. The lumped
+data line has no mux leg between bitline and data line and takes the read
+current as a step, so it overstates the split. The split is printed for
+comparison and does not enter the access time.
 
-At ss, 1.62 V and 0 C the model gives 3.271 ns (run M3: wordline 2.199,
-bitline 0.102, enable 0.468, sense 0.186, output 0.316 ns) against
-3.333 ns of the access testbench in run G, 1.9 % low. No row judges the
-model at ss.
+At ss, 1.62 V and 0 C the model gives 3.316 ns (run M8: wordline 2.325,
+bitline 0.033, enable 0.437, sense 0.206, output 0.314 ns) against
+3.375 ns of the access testbench in run D1, 1.8 % low. No row judges the
+model at ss. Runs M1 to M3 gave 2.482 ns against 2.559 ns at tt and
+3.271 ns against 3.333 ns at ss on the design with the refill.
 
 3.2 Retention current
 ---------------------
 
-The model's retention figures at tt, 1.8 V and 70 C (run M2, and the same
-in run M1) are compared below with the retention testbench on the
-extracted column in run G.
+The model's retention figures at tt, 1.8 V and 70 C (run M6) are compared
+below with the retention testbench on the extracted column in run D2.
 
 =========================  =====  =================
 Figure                     Model  Retention testbench
 =========================  =====  =================
-idle rail (V)              1.312  1.307
-retention current (pA)     310.5  316.6
-full-VDD current (pA)      1081   1087
-retention share (%)        28.7   29.1
+idle rail (V)              1.313  1.308
+retention current (pA)     311.8  315.6
+full-VDD current (pA)      1081   1085
+retention share (%)        28.8   29.1
 =========================  =====  =================
 
-Of the model's retention current, 204.0 pA flows through the headers,
-98.1 pA through the n-wells and 8.4 pA through the data lines. The
-testbench counts 8.5 pA through the data lines, so the difference of
-6 pA lies in the array supply. At 27 C the model gives a rail of 1.333 V,
-31.8 pA against 541.9 pA and a share of 5.9 % (run M1). No row judges the
-share at 27 C.
+The model's column now carries the lift devices in its precharge block,
+and its retention current rose by 1.3 pA against run M2 on the design
+with the refill (310.5 pA). At 27 C the model gives a rail of 1.333 V,
+32.0 pA against 541.9 pA and a share of 5.9 % (run M6). No row judges
+the share at 27 C.
 
 3.3 Margins
 -----------
@@ -238,7 +251,10 @@ The hold margin at the retention rail is compared below with the hold
 testbench's 30 mismatch samples at each of its conditions (run G, all at
 1.62 V). The model's rail is its own rail solution, and the testbench's
 rail is the mean of its samples' rails. The model's columns come from run
-M4.
+M4, on the design with the refill. Run M9 on the lift design gave the same
+hold and read figures at four sigma to the digits given here (for example
+276.4 mV of hold margin at sf, 70 C and 69.3 mV of read margin at sf,
+0 C), and the samples of CI run G are from the design with the refill.
 
 =========  ========  ========  ============  ============  ===========  ===========
 Condition  Rail (V)  Rail (V)  Mean (mV)     Mean (mV)     Sigma (mV)   Sigma (mV)
