@@ -254,16 +254,18 @@ def access_time_figures(schedule, waves, cells):
     if not delays[0] or not delays[1]:
         raise CheckError("the read must hold both values")
 
-    # data-line split at sense enable, towards the data, as in the sense bench
+    # Data-line split at sense enable, towards the data, as in the sense
+    # bench. A read whose sense enable never fires has no split, and its Q
+    # has already been charged the whole window.
     sense = rising_crossing(time, waves["v(x1.sae)"], vdd / 2, edge, edge + schedule["sample_ns"] * ns)
-    if sense is None:
-        raise CheckError("sense enable never rose in the read")
     splits = [(2 * ((read["data"] >> bit) & 1) - 1)
               * (value_at(time, waves[f"v(x1.dl{bit})"], sense) - value_at(time, waves[f"v(x1.dlb{bit})"], sense))
-              for bit in range(schedule["bits"])]
+              for bit in range(schedule["bits"])] if sense is not None else []
     figures = dict(tacc_ns=max(delays[0] + delays[1]), tacc_read0_ns=max(delays[0]),
-                   tacc_read1_ns=max(delays[1]), split_mv=1000 * min(splits), errors=errors,
+                   tacc_read1_ns=max(delays[1]), sense_fired=int(sense is not None), errors=errors,
                    resolved_min=cells["rmin"], unresolved_cells=int(cells["unresolved"]))
+    if splits:
+        figures["split_mv"] = 1000 * min(splits)
     access = access_figures(schedule, waves)
     figures.update(restore_margin_ns=access["restore_margin_ns"],
                    restore_violations=access["restore_violations"],

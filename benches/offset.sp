@@ -9,6 +9,8 @@
 vdd vdd 0 {vdd}
 
 * data-line precharge released at 1 ns, sense enable at 2 ns
+* The amplifier has 2 ns to decide. With 1 ns a slow decision near the
+* offset counted as a 0, which shifted the mean offset by about 7 mV at ss.
 vpre pre_s 0 pwl(0 0 1n 0 1.1n {vdd})
 vsae sae_s 0 pwl(0 0 2n 0 2.1n {vdd})
 xbpre pre_s 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_8
@@ -52,7 +54,7 @@ while steps < 9
   set middle = "$&middle"
   alterparam split = $middle
   reset
-  tran 20p 3n
+  tran 20p 4n
   let out = v(q)
   if out[length(out) - 1] gt v(vdd)[0] / 2
     set high = $middle
@@ -67,13 +69,13 @@ end
 * the ends must decide both ways, else the offset lies outside the range
 alterparam split = 0.08
 reset
-tran 20p 3n
+tran 20p 4n
 let out = v(q)
 let wrong = out[length(out) - 1] lt v(vdd)[0] / 2
 set wrong = "$&wrong"
 alterparam split = -0.08
 reset
-tran 20p 3n
+tran 20p 4n
 let out = v(q)
 let wrong = $wrong + (out[length(out) - 1] gt v(vdd)[0] / 2)
 if wrong gt 0

@@ -172,8 +172,8 @@ faults               the planted fault is caught by lvs
 
 The limit of neighbour_coupling is the share of the macro's sense goal
 that is set aside for this step. The goal asks the mean data-line split
-at sense enable, less four sigmas of the split and four sigmas of the
-amplifier's offset, to be at least 130 mV at every corner and at fs,
+at sense enable, less four sigmas of the combined spread of the split and
+the amplifier's offset, to be at least 130 mV at every corner and at fs,
 1.62 V. Of that, 120 mV covers the coupled step and 10 mV the bound on
 the amplifier's mean offset (the sense rows of signoff/nunas.toml).
 

@@ -382,7 +382,7 @@ row gives what the lift design does with it.
      - Rows on the split at sense enable (mean and sigma over 30 samples
        at every corner and at fs, 1.62 V) and on the amplifier's offset
        (a testbench of its own), and a goal that the mean split less four
-       sigmas of each beats the coupling from an extraction of two
+       sigmas of their combined spread beats the coupling from an extraction of two
        abutted columns (at most 120 mV, a row of the column's own
        configuration) plus 10 mV of mean offset.
      - sense and offset testbenches, goals sense_margin_4sigma_mv and
@@ -481,6 +481,43 @@ made after the first review. The findings are below.
      - minor
      - Mended.
      - none.
+   * - J1
+     - The first CI run of the lift design (run J1) gave the sense goal
+       105.7 mV against its 130 mV: a worst mean split of 265.5 mV (ss),
+       less four times the largest split sigma (29.1 mV, sf) and four
+       times the largest offset sigma (10.8 mV, fs), added in line.
+     - serious
+     - The replica wordline carries 4 fF more, so the split is about
+       315 mV at ss, and the goal takes four sigmas of the combined
+       spread, the root of the sum of the two variances, since the
+       split's and the amplifier's mismatch are independent.
+     - goals sense_margin_4sigma_mv and sense_margin_4sigma_fs_low_mv.
+   * - J2
+     - In the same run the offset testbench's mean was 7.2 mV at ss,
+       against its 10 mV bound. A decision that came later than 1 ns
+       after sense enable counted as a 0.
+     - minor
+     - The amplifier has 2 ns to decide (mean -1.3 mV against 7.3 mV on
+       the same 10 samples at ss).
+     - row sense_offset_mean.
+   * - J3
+     - In the same run the planted sense-enable fault gave no access
+       figure, because the access testbench's new split measure stopped
+       when sense enable never rose, so the fault was not caught.
+     - serious
+     - A read without sense enable prints ``sense_fired = 0`` and no
+       split, and is still charged the whole window.
+     - the planted fault tests/faults/sense_enable_pins.patch;
+       tests/test_macro_check.py.
+   * - J4
+     - In the same run the read row's worst mean less four largest
+       sigmas fell to 37.7 mV (16.9 mV sigma at fs, 1.62 V, 70 C), so
+       the half-selected rail may fall only 17.6 mV before that row is
+       lost, not the 50.8 mV first derived.
+     - minor
+     - Row halfsel_sag at 17 mV. The function testbench gave at most
+       2.5 mV.
+     - row halfsel_sag at every corner.
 
 The second review found no failing read, write or sequence. It checked by
 trial that opening the mux legs and the selected headers at sense enable

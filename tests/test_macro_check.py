@@ -343,9 +343,19 @@ def test_split_the_wrong_way_is_negative():
     assert figures["split_mv"] == pytest.approx(-50.0, abs=1.0)
 
 
-def test_read_without_sense_enable_fails():
+def test_read_without_sense_enable_has_no_split_and_is_charged_the_window():
     schedule, waves = access_waves((2.0, 3.0))
     waves["v(x1.sae)"] = np.zeros_like(waves["time"])
-    with pytest.raises(CheckError):
+    waves["v(q0)"] = np.full_like(waves["time"], VDD)
+    figures = macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
+    assert figures["sense_fired"] == 0 and "split_mv" not in figures
+    assert figures["tacc_ns"] == pytest.approx(25.0 - 10.05, abs=0.01)
+    assert figures["errors"] == 1
+
+
+def test_access_without_the_sense_enable_wave_fails():
+    schedule, waves = access_waves((2.0, 3.0))
+    del waves["v(x1.sae)"]
+    with pytest.raises(KeyError):
         macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
 
