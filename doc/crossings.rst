@@ -33,7 +33,11 @@ corner (high for ss, low for ff). The netlists contain no resistor or
 capacitor of the PDK, only fixed wire-load capacitors, so that setting
 changes no figure in this record.
 
-Every block was run with its shortest testbench, as listed below.
+Every block was run with its shortest testbench, as listed below. The
+writes at fs and 1.62 V, where this kit's slow nfet access device and
+write driver meet its fast pfet pull-up while the delay cells run near
+typical, also ran the write window over 30 mismatch samples and the
+whole function pattern, at 0 and 70 C.
 
 ============================================================  ===========  ===============================
 Block                                                         Testbench    Figures taken
@@ -41,22 +45,28 @@ Block                                                         Testbench    Figur
 Cell                                                          hold         hold margin, rail
 Cell                                                          read         half-selected read margin, rail
 Cell                                                          write        write margin
-Column (header, precharge, mux leg)                           retention    retention share, rail
+Column (header, precharge and lift, mux leg)                  retention    retention share, rail
 Read path (control, decoders, sense amplifier, output latch)  sense        read errors, data-line split
                                                                            at sense enable
 Whole macro                                                   access       clock to Q of the first read
                                                                            after a sleep, restore margin
+Write path (control, decoders, write driver, mux leg)         write_time   write window against the
+                                                                           cell's flip, fs at 1.62 V
+Whole macro                                                   function     write-then-read errors, fs at
+                                                                           1.62 V
 ============================================================  ===========  ===============================
 
 2. Run
 ======
 
-Every figure in this record comes from the schematic netlists, with
-junction areas and estimated wire loads. None comes from an extracted
-layout or from the model. All of them come from one run of
-``make crossings`` on commit b7a4a31 of the ``crossings`` branch, made
-outside CI on two cores. The target calls benches/crossings.py, which
-runs one ``signoff sim`` for each testbench and crossing, for example::
+Every figure in this record comes from the drawn column's extraction
+where a testbench holds the column (retention, sense, access, write_time,
+function, and the column's rail in hold and read), and from the
+schematic netlists of the other blocks. None comes from the model. All of
+them come from one run of ``make crossings`` with ``CROSSINGS_CORES=2``
+on commit bd444bc, made outside CI. The target calls benches/crossings.py,
+which runs one ``signoff sim`` for each testbench and crossing, for
+example::
 
     signoff sim signoff/nunas.toml hold --corner ss --at vdd=1.98 --at temp=0 \
         -j 2 --out build/crossings/hold/ss_1.98V_0C --samples 2
@@ -65,25 +75,37 @@ The script collects the figures that each run prints into
 build/crossings/table.md, with the specification's limit beside them. A
 run that misses a limit is recorded as a result. A run that gives none
 of its figures is recorded with its log's message, and the script then
-exits non-zero. The target is not part of ``make test``.
+exits non-zero. The target is not part of ``make test``. The script of
+this run still headed its table "Schematic netlists", which it no longer
+is; the heading was mended after the run.
 
 ``signoff sim`` refuses ``--samples 1``, so the hold, read, write and
 sense testbenches ran with ``--samples 2``, which draws the mismatch
-samples of seeds 1 and 2. The table in section 3 gives seed 1. Seed 2 moved the hold
-and write margins by at most 26 mV, the read margins by at most 16 mV
-and the sense split by at most 68 mV, and it changed no conclusion. The
-retention and access testbenches have no mismatch rows and ran once with
-mismatch off.
+samples of seeds 1 and 2. The table in section 3 gives seed 1. The
+write-window testbench ran 30 samples at each of its two crossings. The
+retention, access and function testbenches have no mismatch there and
+ran once with mismatch off.
 
-Without ``--at``, the hold and read testbenches take their supply and
-temperature from their rows. The title line of every run's deck
-(``* run at ...``) was compared with the crossing by the script, and
-every run used the crossing's process, supply and temperature.
+The design changed twice after this run, in ways that touch two
+testbenches of this record. The replica wordline carries 4 fF more, which
+delays sense enable by about 40 ps and raises the split at sense enable
+by about 50 mV (split rows of the CI run), and the access time by about
+25 ps at ss. The offset testbench's window was lengthened, which no
+testbench of this record runs. The sense and access figures below are
+therefore those of the replica before the change. They were not run
+again at the crossings.
 
-The run took 1116 s of wall time and 1269 s of CPU time, summed over
-``signoff`` and its ngspice runs. An access run took 52 to 85 s, a
-retention run 19 to 55 s, a sense run with two samples 12 to 23 s, and
-each hold, read and write run less than 5 s.
+The run took 4364 s of wall time and 4778 s of CPU time, summed over
+``signoff`` and its ngspice runs. An access run took 52 to 107 s, a
+retention run 23 to 74 s, a sense run with two samples 12 to 21 s, a
+write-window run of 30 samples about 220 s on two cores, a function run
+1051 to 1384 s, and each hold, read and write run less than 7 s.
+
+Four sense runs and one function run ended with exit code 1 although
+every figure was printed. ``signoff sim`` there judged rows on two
+samples, and read a split sigma below 1 mV or a sag below 1 mV as a
+figure without its unit's prefix. The rows now take those figures as
+printed.
 
 3. Results
 ==========
@@ -100,17 +122,17 @@ works with room to spare.
 Crossing          Hold     Read     Write    Share    Rail     Errors   Split    Access   Restore
                   (mV)     (mV)     (mV)     (%)      (V)      (bits)   (mV)     (ns)     (ns)
 ================  =======  =======  =======  =======  =======  =======  =======  =======  ========
-Limit             ≥ 50     ≥ 30     ≥ 100                      0                 ≤ 6.0
-ss, 1.98 V, 0 C   499.9    331.6    692.5    failed   --       0        1365     2.18     0.019
-ss, 1.62 V, 70 C  379.1    167.8    491.1    44.0     1.125    0        1016     3.54     0.267
-ff, 1.62 V, 70 C  368.9    163.9    582.0    37.7     1.145    0        1079     2.57     0.423
-ff, 1.98 V, 0 C   484.0    314.8    787.6    failed   --       0        1440     1.85     0.222
-sf, 1.62 V, 70 C  268.9    115.2    654.5    59.4     1.028    0        1251     3.23     0.500
-sf, 1.98 V, 0 C   389.4    258.5    847.9    failed   --       0        1594     2.17     0.249
-sf, 1.98 V, 70 C  385.5    251.8    799.6    31.6     1.376    0        1410     2.14     0.188
-fs, 1.62 V, 0 C   469.4    233.2    434.5    failed   --       0        881      3.21     0.733
-fs, 1.62 V, 70 C  480.9    274.0    420.2    13.1     1.236    0        777      3.14     0.635
-fs, 1.98 V, 70 C  592.0    412.4    592.9    13.0     1.585    0        987      2.22     0.392
+Limit             >= 50    >= 30    >= 100                     0                 <= 6.0
+ss, 1.98 V, 0 C   537.6    375.6    699.6    failed   --       0        350.9    2.21     0.085
+ss, 1.62 V, 70 C  411.5    208.5    499.1    44.0     1.117    0        302.9    3.38     0.187
+ff, 1.62 V, 70 C  413.2    222.8    589.0    38.0     1.150    0        279.8    2.62     0.414
+ff, 1.98 V, 0 C   528.7    367.2    796.9    failed   --       0        330.1    1.81     0.230
+sf, 1.62 V, 70 C  310.7    119.5    660.7    59.3     1.026    0        281.7    3.16     0.395
+sf, 1.98 V, 0 C   433.6    279.1    847.9    failed   --       0        341.6    2.14     0.184
+sf, 1.98 V, 70 C  429.8    263.8    800.3    31.7     1.375    0        346.4    2.20     0.217
+fs, 1.62 V, 0 C   505.5    279.6    440.5    failed   --       0        312.8    3.23     0.702
+fs, 1.62 V, 70 C  525.6    332.6    426.8    14.3     1.261    0        325.1    3.22     0.736
+fs, 1.98 V, 70 C  623.2    456.3    602.4    14.3     1.606    0        361.3    2.19     0.397
 ================  =======  =======  =======  =======  =======  =======  =======  =======  ========
 
 The columns are the hold margin, the half-selected read margin and the
@@ -122,10 +144,30 @@ access testbench. The restore margin is the time from the selected rail
 reaching VDD - 50 mV to the rise of the wordline.
 
 Every figure that has a limit meets it. The smallest margins are a hold
-margin of 268.9 mV and a read margin of 115.2 mV at sf, 1.62 V and 70 C,
-and a write margin of 420.2 mV at fs, 1.62 V and 70 C. The longest access
-time is 3.54 ns at ss, 1.62 V and 70 C. The sense testbench read both
-values without error at every crossing, with at least 777 mV of split.
+margin of 310.7 mV and a read margin of 119.5 mV at sf, 1.62 V and 70 C,
+and a write margin of 426.8 mV at fs, 1.62 V and 70 C. The longest access
+time is 3.38 ns at ss, 1.62 V and 70 C. The sense testbench read both
+values without error at every crossing, with at least 279.8 mV of split.
+
+The writes at fs and 1.62 V are given below. The write margin here is the
+time from the cell's flip to the fall of the wordline, which ends the
+write, over the 30 samples of the write-window testbench. The function
+testbench ran its whole pattern once at each temperature.
+
+=========  =======  ==========  ==========  ========  ==========  =========  ===========
+Crossing   Errors   Margin      Margin      Smallest  Mean less   Longest    Function
+           (of 60)  mean (ns)   sigma (ns)  (ns)      4 sigma     flip (ns)  errors
+                                                      (ns)
+=========  =======  ==========  ==========  ========  ==========  =========  ===========
+fs, 0 C    0        0.871       0.029       0.798     0.756       0.499      0 of 216
+fs, 70 C   0        0.833       0.035       0.767     0.693       0.576      0 of 216
+=========  =======  ==========  ==========  ========  ==========  =========  ===========
+
+The wordline stays up for at least 1.26 ns after its rise, and the
+slowest of the 60 cells flips within 0.58 ns of it, so the write ends at
+least 0.69 ns after the flip at four sigma. The function pattern at both
+temperatures read all 216 checked bits right, and its half-selected
+rails fell at most 1.7 mV below their settled level.
 
 The specification's rows on hold margin already run at 1.62 V and both
 temperatures at every process, and its rows on read margin at both
@@ -136,8 +178,10 @@ complete.
 The retention share row of the specification (at most 40 %) is set at
 tt, 1.8 V and 70 C, so no limit is shown beside the crossings. Note that
 the share is above 40 % at two of them, with 44.0 % at ss, 1.62 V and
-70 C (212 pA against 481 pA at full rail) and 59.4 % at sf, 1.62 V and
-70 C (664 pA against 1119 pA).
+70 C (214 pA against 486 pA at full rail) and 59.3 % at sf, 1.62 V and
+70 C (665 pA against 1123 pA). At sf the nfet's leakage, which the rail's
+drop hardly cuts, carries the cell's current (NUNAS Leakage Split and
+Cell Sizing, section 4).
 
 4. Failures and near misses
 ===========================
@@ -155,10 +199,10 @@ the run, and are given below as they were printed.
 =================  =============  ============
 Crossing           Rail (V)       Shift (mV)
 =================  =============  ============
-ss, 1.98 V, 0 C    1.477          70.2
-ff, 1.98 V, 0 C    1.495          45.0
-sf, 1.98 V, 0 C    1.398          32.5
-fs, 1.62 V, 0 C    1.216          68.6
+ss, 1.98 V, 0 C    1.477          69.9
+ff, 1.98 V, 0 C    1.496          44.9
+sf, 1.98 V, 0 C    1.398          32.3
+fs, 1.62 V, 0 C    1.219          70.6
 =================  =============  ============
 
 The shift shows that at 0 C the column's leakage falls to the order of
@@ -173,32 +217,17 @@ retention testbench is not run.
 4.2 Restore margin at ss, 1.98 V and 0 C
 ----------------------------------------
 
-At ss, 1.98 V and 0 C the selected rail, starting from 1.477 V, reaches
-VDD - 50 mV only 19 ps before the wordline rises. The access testbench
-counts no restore violation, and the read is correct with an access time
-of 2.18 ns. The margin is the smallest of the run. At the high supply the
-wordline rises 1.48 ns after the clock, against 2.41 ns at ss, 1.62 V and
-70 C, while the header still has to lift the rail by 0.50 V. The
-specification has no row on the restore margin. The starting rail is the
-0 C rail of section 4.1, so this margin carries the same uncertainty.
+The restore margin is smallest at ss, 1.98 V and 0 C, 85 ps in this run,
+where the delay cells run fast while the slow header still lifts the rail
+by about 0.5 V. The condition is the row restore_crossing of
+signoff/nunas.toml. A faster wordline enable tried during the lift work
+cut it to 7 ps (failure notes, entry 15), and was not kept.
 
-The same access testbench was run again at this crossing once the drawn
-column's extraction and the half-size replica path were in the macro
-(``signoff sim signoff/nunas.toml access --corner ss --at vdd=1.98 --at
-temp=0`` on commit 959259e). The extracted rail carries 17 fF of wiring
-against the 10 fF estimate, and the margin became -78 ps, with four
-restore violations. The read was still correct (2.21 ns). A third, short
-delay cell in the restore delay gave +136 ps at this crossing, but made the
-function testbench fail at tt and sf (the failure notes of this folder,
-entry 11), and was taken out again.
-
-Those reads were lost to the simulator's default truncation tolerance
-(failure note 12). With ``trtol=3`` in the whole-macro decks the two-cell
-delay gave -81 ps at this crossing, and the third cell +60 ps with a
-correct read in 2.20 ns (``signoff sim signoff/nunas.toml access --corner
-ss --at vdd=1.98 --at temp=0`` on copies of the working tree after commit
-49b6c78). The third cell is back in the restore delay, and the crossing
-is the row restore_crossing of signoff/nunas.toml.
+In the first run of this record, on the schematic column of commit
+b7a4a31, the margin was 19 ps. On the extracted column with two restore
+delay cells it became -78 ps at first and -81 ps with ``trtol=3``, with
+restore violations, and a third, short delay cell gave +60 ps (failure
+notes, entries 11 and 12). The third cell is in the restore delay since.
 
 5. Not run
 ==========
@@ -208,11 +237,12 @@ The following were not run:
 * ss at 1.98 V and 70 C, ff at 1.62 V and 0 C, and tt at any end of
   supply or temperature.
 * Crossings of passives against transistors. The netlists hold no
-  passive device of the PDK, so these become meaningful only with the
-  extracted column.
-* The function, energy and split testbenches.
-* Mismatch beyond the two samples drawn at each crossing, and any
-  mismatch in the retention and access testbenches.
-* Extracted netlists and the model, which do not exist yet.
+  passive device of the PDK, and the drawn column's extraction holds only
+  capacitance, so such a crossing has nothing to act on.
+* The energy, split, offset and cases testbenches at the crossings.
+* Mismatch beyond the two samples drawn at each crossing, but for the
+  write window, and any mismatch in the retention, access and function
+  testbenches.
+* The model at the crossings.
 * Retention current at 0 C, which the testbench cannot resolve
   (section 4.1).
