@@ -133,6 +133,9 @@ def access_figures(schedule, waves):
                    restore_margin_ns=None, wordline_delay_max_ns=0.0)
     if bitlines:
         figures.update(halfsel_bitline_min_v=vdd, halfsel_rail_drop_mv=-1000.0)
+    sense = waves.get("v(x1.sae)")
+    if bitlines and sense is not None:
+        figures["neighbour_drop_mv"] = 0.0
     after_sleep = True
     for cycle in schedule["cycles"]:
         if cycle["kind"] == "sleep":
@@ -164,6 +167,9 @@ def access_figures(schedule, waves):
                             figures["halfsel_bitline_min_v"], float(np.min(line[cycle_time])))
                     drop = value_at(time, rail, edge) - value_at(time, rail, min(edge + period, time[-1]))
                     figures["halfsel_rail_drop_mv"] = max(figures["halfsel_rail_drop_mv"], 1000 * drop)
+        if "neighbour_drop_mv" in figures and cycle["kind"] == "read":
+            drop = neighbour_drop(schedule, cycle, time, sense, bitlines, vdd, edge, period)
+            figures["neighbour_drop_mv"] = max(figures["neighbour_drop_mv"], drop)
         if after_sleep:
             for column in cycle["columns"]:
                 if value_at(time, rails[column], edge) >= restored:
@@ -176,6 +182,27 @@ def access_figures(schedule, waves):
                     figures["restore_margin_ns"] = margin
         after_sleep = False
     return figures
+
+
+def neighbour_drop(schedule, cycle, time, sense, bitlines, vdd, edge, period):
+    """Largest fall, from the cycle's edge to sense enable, of a bitline
+    that faces a selected column across the column edge (mV).
+
+    Columns sit in index order, bl on the left and blb on the right, so a
+    selected column faces its left neighbour's blb and its right
+    neighbour's bl. A read whose sense enable never rises has no figure.
+    """
+    fired = rising_crossing(time, sense, vdd / 2, edge, edge + period)
+    if fired is None:
+        return 0.0
+    largest = 0.0
+    for column in cycle["columns"]:
+        for neighbour, side in ((column - 1, 1), (column + 1, 0)):
+            if neighbour in cycle["columns"] or neighbour not in bitlines:
+                continue
+            line = bitlines[neighbour][side]
+            largest = max(largest, value_at(time, line, edge) - value_at(time, line, fired))
+    return 1000 * largest
 
 
 def read_errors(schedule, waves):

@@ -170,12 +170,14 @@ neighbour_coupling   97.8 mV, limit 120 mV (met, Section 7)
 faults               the planted fault is caught by lvs
 ===================  ===============================================
 
-The limit of neighbour_coupling is the share of the macro's sense goal
-that is set aside for this step. The goal asks the mean data-line split
-at sense enable, less four sigmas of the combined spread of the split and
-the amplifier's offset, to be at least 130 mV at every corner and at fs,
-1.62 V. Of that, 120 mV covers the coupled step and 10 mV the bound on
-the amplifier's mean offset (the sense rows of signoff/nunas.toml).
+The limit of neighbour_coupling is the coupling ratio that the macro's
+sense goals take, 120 mV for a 1.98 V fall or 0.0606. The goals ask the
+mean data-line split at sense enable, less four sigmas of the combined
+spread of the split and the amplifier's offset, less this ratio times
+the largest fall of a facing neighbour bitline before sense enable in the
+function testbench, to leave at least 10 mV for the amplifier's mean
+offset, at every corner and at fs, 1.62 V (the sense rows of
+signoff/nunas.toml).
 
 With 0.42 um lift devices the same command ended SIGNOFF PASS on commit
 788430e, before the pair, and SIGNOFF FAIL on commit d42e2d1, where
@@ -281,10 +283,9 @@ other column). Magic's extraction takes the coupling of parallel wires as
 falling with the inverse of their spacing, which gives 24 aF per um here.
 
 The row is met with 22 mV to spare. The limit was 100 mV in the run on
-commit 3c39efe, 2.2 mV above the figure, and was raised to 120 mV while
-the sense goal's bound rose from 110 mV to 130 mV, so the split must
-cover the larger step. On the same victim the limit is reached at
-1.51 fF. The wider lift
+commit 3c39efe, 2.2 mV above the figure, and was raised to 120 mV with
+the ratio that the sense goals take, so that the split must cover the
+larger step. On the same victim the limit is reached at 1.51 fF. The wider lift
 devices added 23 aF to the 1.206 fF of commit d42e2d1, of which the
 0.21 um longer rails account for about 5 aF, and the rest was not traced.
 Any further change at the column's edge must be checked against this

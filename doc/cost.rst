@@ -60,7 +60,19 @@ No.  Change                           Effect                              Kept
 8    Gear integration, sense bench    450 time points and 13 ps against    no
      at sf                            437 and 8 ps for trapezoidal at
                                       ``trtol=3``
+9    sense bench: selects 0 and 3 by  one sample at tt 16.0 s to 9.6 s,   yes
+     their mux legs alone, the        of which netlist expansion 9.6 s
+     columns' loads lumped            to 5.7 s
 ===  ===============================  ==================================  ========
+
+Attempt 9 was measured with ``rusage all`` on one sample's deck at tt,
+run alone by ``ngspice -b``, once before and once after the change, with
+other work on the machine both times. With mismatch on, ngspice spends
+more of a sense run on expanding the kit's device subcircuits than on the
+transient (9.6 s against 6.0 s), and that time grows with the number of
+devices. Two of the slice's four columns take part in neither read, so
+only their mux legs stay, with their wordline, precharge, lift and header
+loads lumped as capacitors.
 
 Attempt 7 adds cost. At the default truncation tolerance the function
 bench at sf lost a read, and its wordline timing was 0.25 ns off (failure

@@ -86,14 +86,9 @@ write-window testbench ran 30 samples at each of its two crossings. The
 retention, access and function testbenches have no mismatch there and
 ran once with mismatch off.
 
-The design changed twice after this run, in ways that touch two
-testbenches of this record. The replica wordline carries 4 fF more, which
-delays sense enable by about 40 ps and raises the split at sense enable
-by about 50 mV (split rows of the CI run), and the access time by about
-25 ps at ss. The offset testbench's window was lengthened, which no
-testbench of this record runs. The sense and access figures below are
-therefore those of the replica before the change. They were not run
-again at the crossings.
+The offset testbench's window was lengthened after this run, which no
+testbench of this record runs. Every other netlist and testbench of the
+run is that of the design as it stands.
 
 The run took 4364 s of wall time and 4778 s of CPU time, summed over
 ``signoff`` and its ngspice runs. An access run took 52 to 107 s, a

@@ -382,12 +382,14 @@ row gives what the lift design does with it.
      - Rows on the split at sense enable (mean and sigma over 30 samples
        at every corner and at fs, 1.62 V) and on the amplifier's offset
        (a testbench of its own), and a goal that the mean split less four
-       sigmas of their combined spread beats the coupling from an extraction of two
-       abutted columns (at most 120 mV, a row of the column's own
-       configuration) plus 10 mV of mean offset.
-     - sense and offset testbenches, goals sense_margin_4sigma_mv and
-       sense_margin_4sigma_fs_low_mv; the column configuration's row
-       neighbour_coupling.
+       sigmas of their combined spread, less the step that a falling
+       neighbour couples in, leaves 10 mV for the mean offset. The step
+       is the coupling ratio of an extraction of two abutted columns (at
+       most 0.0606, a row of the column's own configuration) times the
+       neighbour's fall before sense enable (function testbench).
+     - sense, offset and function testbenches, goals
+       sense_margin_4sigma_mv and sense_margin_4sigma_fs_low_mv; the
+       column configuration's row neighbour_coupling.
    * - E5
      - A timed write window is shortest where writes are slowest, fs at
        1.62 V.
@@ -485,13 +487,23 @@ made after the first review. The findings are below.
      - The first CI run of the lift design (run J1) gave the sense goal
        105.7 mV against its 130 mV: a worst mean split of 265.5 mV (ss),
        less four times the largest split sigma (29.1 mV, sf) and four
-       times the largest offset sigma (10.8 mV, fs), added in line.
+       times the largest offset sigma (10.8 mV, fs), added in line, with
+       120 mV set aside for the coupling of a neighbour that falls by
+       the whole supply. A second run (J2) with 4 fF more on the replica
+       wordline raised the mean to 315.6 mV but the sf sigma to 49.1 mV,
+       and the goal stayed short (114.5 mV). At 20 and 24 fF the sigma
+       grew faster still.
      - serious
-     - The replica wordline carries 4 fF more, so the split is about
-       315 mV at ss, and the goal takes four sigmas of the combined
-       spread, the root of the sum of the two variances, since the
-       split's and the amplifier's mismatch are independent.
-     - goals sense_margin_4sigma_mv and sense_margin_4sigma_fs_low_mv.
+     - The replica wordline is back at 11 fF. The goal takes four sigmas
+       of the combined spread, the root of the sum of the two variances,
+       since the split's and the amplifier's mismatch are independent,
+       and the coupling as the coupling ratio of the drawn pair (at most
+       0.0606) times the largest fall of a facing neighbour bitline
+       before sense enable, which the function testbench now prints
+       (1.25 to 1.39 V in run J2).
+     - goals sense_margin_4sigma_mv and sense_margin_4sigma_fs_low_mv;
+       row neighbour_drop; tests/test_macro_check.py
+       (``test_neighbour_drop_*``).
    * - J2
      - In the same run the offset testbench's mean was 7.2 mV at ss,
        against its 10 mV bound. A decision that came later than 1 ns

@@ -359,3 +359,43 @@ def test_access_without_the_sense_enable_wave_fails():
     with pytest.raises(KeyError):
         macro_check.access_time_figures(schedule, waves, dict(rmin=1.0, unresolved=0))
 
+
+
+def neighbour_waves(drops):
+    """A read at 10 ns of column 1 alone, sense enable at 11.5 ns, and the
+    bitlines of columns 0 and 2 falling by drops (V) by then."""
+    time = np.linspace(0, 30 * NS, 30001)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    waves["v(x1.wl0)"] = np.interp(time, [11 * NS, 11.1 * NS, 13 * NS, 13.1 * NS], [0, VDD, VDD, 0])
+    waves["v(x1.sae)"] = np.interp(time, [11.45 * NS, 11.55 * NS], [0, VDD])
+    for column in range(4):
+        waves[f"v(x1.xarr.xcol{column}.vcell)"] = np.full_like(time, 1.3)
+        for side in ("bl", "blb"):
+            drop = drops.get((column, side), 0.0)
+            waves[f"v(x1.xarr.xcol{column}.{side})"] = np.interp(time, [11 * NS, 11.5 * NS], [1.3, 1.3 - drop])
+    schedule = dict(bench="function", period_ns=20.0, sample_ns=15.0, bits=1, columns=4,
+                    cycles=[dict(kind="read", word=1, data=0, edge_ns=10.0, checked=True,
+                                 row=0, columns=[1])])
+    return schedule, waves
+
+
+@pytest.mark.parametrize("left, right, worst", [(0.3, 0.5, 500.0), (0.6, 0.2, 600.0)])
+def test_neighbour_drop_takes_the_facing_bitlines_in_either_order(left, right, worst):
+    # the far bitlines of both neighbours and column 3 fall further and must not count
+    drops = {(0, "blb"): left, (0, "bl"): 0.9, (2, "bl"): right, (2, "blb"): 0.9, (3, "bl"): 1.0}
+    schedule, waves = neighbour_waves(drops)
+    figures = macro_check.access_figures(schedule, waves)
+    assert figures["neighbour_drop_mv"] == pytest.approx(worst, abs=2.0)
+
+
+def test_a_selected_neighbour_is_not_an_aggressor():
+    schedule, waves = neighbour_waves({(0, "blb"): 0.3, (2, "bl"): 0.8})
+    schedule["cycles"][0]["columns"] = [1, 2]
+    figures = macro_check.access_figures(schedule, waves)
+    assert figures["neighbour_drop_mv"] == pytest.approx(300.0, abs=2.0)
+
+
+def test_no_neighbour_drop_without_sense_enable():
+    schedule, waves = neighbour_waves({(0, "blb"): 0.3})
+    waves["v(x1.sae)"] = np.zeros_like(waves["time"])
+    assert macro_check.access_figures(schedule, waves)["neighbour_drop_mv"] == 0.0
