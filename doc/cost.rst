@@ -109,3 +109,27 @@ CI run H (commit 5883710) added the model's testbench, the self-test's
 testbench and its flow, and the two planted faults that go with them. It
 took 1423 s of wall time and 10259 CPU-seconds (170 CPU-minutes). The flow
 takes about 2.2 CPU-minutes and the model about 1.3.
+
+CI run J3 (commit 49a8aed, the lift design) took 1324 s of wall time and
+9093 CPU-seconds (151 CPU-minutes) on a clean clone with an empty HOME on
+8 cores. It adds the offset testbench (180 samples), 30 sense samples at
+fs, 1.62 V and the abutted pair of columns, and it gained attempt 9. The
+table gives the share of each bench, from its run folders' times.
+
+=========  =====  =============  ===============
+Bench      Runs   Each           Total (CPU-min)
+=========  =====  =============  ===============
+function   5      about 19 min   97
+sense      180    about 6 s      19
+read       600    1.2 s          12
+hold       300    1.5 s          8
+offset     180    1.7 s          6
+others     about  1 to 3 min     about 9
+           10
+=========  =====  =============  ===============
+
+The CPU time still misses the 75 CPU-minutes and stays on the pending
+list. The two CI runs before J3 on this design, J1 and J2, took 164 and
+166 CPU-minutes, with the crossings and other runs sharing the machine,
+so their times are not compared here.
+
