@@ -342,16 +342,17 @@ judges the worst mean less four times the largest sigma. The limits are
 corner, the lowest mean less four sigma over the conditions that were run.
 Hold runs at 1.62 V, 0 and 70 C, read at 1.62 and 1.98 V, 0 and 70 C,
 and write at ss, 1.62 V and 0 C only. Source: schematic cell at the
-extracted column's rail (hold and read), extracted column (write).
+extracted column's rail (hold and read), extracted column (write), CI run
+J3.
 
 ======  ==================  ==================  ==================
 Corner  Hold (mV)           Read (mV)           Write (mV)
 ======  ==================  ==================  ==================
-tt      365.5 (70 C)        133.7 (1.62 V 0 C)  not run
-ss      367.6 (70 C)        124.3 (1.62 V 0 C)  370.8
-ff      356.7 (70 C)        124.3 (1.62 V 0 C)  not run
-sf      257.3 (70 C)        58.9 (1.62 V 0 C)   not run
-fs      458.8 (0 C)         200.9 (1.62 V 0 C)  not run
+tt      369.5 (70 C)        140.6 (1.62 V 0 C)  not run
+ss      371.3 (70 C)        133.3 (1.62 V 0 C)  366.1
+ff      361.7 (0 C)         125.7 (1.62 V 0 C)  not run
+sf      261.6 (70 C)        53.0 (1.62 V 0 C)   not run
+fs      462.8 (0 C)         210.9 (1.62 V 0 C)  not run
 ======  ==================  ==================  ==================
 
 The specification's figures, the worst mean less four times the largest
@@ -361,28 +362,33 @@ sigma over every condition, are given below.
 Margin        Worst mean  Largest sigma              4 sigma    Limit
               (mV)        (mV)                       (mV)       (mV)
 ============  ==========  =========================  =========  ========
-hold          290.7       9.41 (sf, 1.62 V, 0 C)     253.0      50
-read          101.7       12.37 (fs, 1.62 V, 70 C)   52.2       30
-write         498.8       32.00 (ss, 1.62 V, 0 C)    370.8      100
+hold          295.7       9.45 (sf, 1.62 V, 0 C)     257.9      50
+read          105.3       16.89 (fs, 1.62 V, 70 C)   37.7       30
+write         495.4       32.32 (ss, 1.62 V, 0 C)    366.1      100
 ============  ==========  =========================  =========  ========
 
 Every margin meets its limit. The read margin is smallest at sf, 1.62 V
-and 0 C, the corner with the lowest retention rail (section 4.5). The figure below draws the 30 samples of each margin at the
+and 0 C, the corner with the lowest retention rail (section 4.5). Its
+largest sigma, at fs, 1.62 V and 70 C, grew from 12.4 mV (CI run G, before
+the lift) to 16.9 mV, and its figure fell from 52.2 mV to 37.7 mV. The lift
+devices leak from VDD into each idle column's bitlines and rail, with
+their own mismatch. The half-selected rail's allowed sag (row halfsel_sag,
+17 mV) is derived from this figure. The figure below draws the 30 samples of each margin at the
 condition with the lowest mean less four sigma, on a normal probability
 scale, with the fitted normal line carried to four sigma and the limit
-as a dashed line. Source: as in the table, CI run G (commit cb9f069).
+as a dashed line. Source: as in the table, CI run J3 (commit 49a8aed).
 
 .. image:: figures/margins.png
 
 The model's margin figures are given below.
 
-================================  =====================================  ======
-Figure                            Value                                  Source
-================================  =====================================  ======
-hold margin, mean less 4 sigma    276.4 mV at sf, 1.62 V, 70 C (M4)      model
-read margin, mean less 4 sigma    69.3 mV at sf, 1.62 V, 0 C (M4)        model
-write margin, mean less 4 sigma   not modelled                           model
-================================  =====================================  ======
+================================  ======================================  ======
+Figure                            Value                                   Source
+================================  ======================================  ======
+hold margin, mean less 4 sigma    276.4 mV at sf, 1.62 V, 70 C (M4, M9)   model
+read margin, mean less 4 sigma    69.3 mV at sf, 1.62 V, 0 C (M4, M9)     model
+write margin, mean less 4 sigma   not modelled                            model
+================================  ======================================  ======
 
 4.5 Function and read path
 --------------------------
@@ -393,25 +399,39 @@ column first, reads the rest of its row, writes and reads a word in every
 row, makes 50 back-to-back accesses to word 37, and reads a written word
 after a second 1 us sleep. The table gives its figures at each corner,
 with the smallest restore margin of the reads after a sleep and the
-longest delay from CLK to a wordline. Source: extracted column.
+longest delay from CLK to a wordline. Source: extracted column, CI run J3.
 
 ======  ======  =======  ==========  ================  ========  =========
 Corner  Errors  Checked  Retention   Lowest half-      Restore   Wordline
                 bits     rail (V)    selected rail     margin    delay
                                      (V)               (ns)      (ns)
 ======  ======  =======  ==========  ================  ========  =========
-tt      0       216      1.332       1.317             0.46      2.00
-ss      0       216      1.130       1.113             0.16      2.46
-ff      0       216      1.489       1.479             0.27      1.51
-sf      0       216      1.049       1.033             0.54      2.74
-fs      0       216      1.565       1.552             0.37      1.63
+tt      0       216      1.332       1.330             0.42      2.05
+ss      0       216      1.130       1.128             0.19      2.54
+ff      0       216      1.495       1.494             0.28      1.55
+sf      0       216      1.049       1.052             0.57      2.81
+fs      0       216      1.567       1.565             0.34      1.64
 ======  ======  =======  ==========  ================  ========  =========
 
-The sense testbench reads one column slice through the real timing path
-under mismatch, 30 samples at each corner. It returned no read error in
-150 samples. The smallest data-line split at sense enable was 616 mV (ss),
-against 649 mV at tt, 770 mV at ff, 910 mV at sf and 632 mV at fs.
-Source: extracted column.
+The half-selected rails never fall more than 2.5 mV below their settled
+level (ss), against the 17 mV that the read margin allows. The access
+spacings of the lift (a burst, accesses every other cycle and 64 cycles
+apart, a write after a run of reads) were run outside CI by ``make cases``
+at ss, sf and fs with no error in 256 checked bits at each (run C).
+
+The sense testbench reads one bit slice of the extracted column through
+the real timing path under mismatch, 30 samples at each corner and 30 more
+at fs, 1.62 V. It returned no read error in 180 samples. The smallest
+data-line split at sense enable was 227 mV (sf), against 281 mV at tt,
+239 mV at ss, 298 mV at ff, 316 mV at fs and 273 mV at fs, 1.62 V. The
+amplifier's input offset, from a testbench of its own, has a sigma of 9.5
+to 10.8 mV and a mean within 1.2 mV of zero. The facing bitline of a
+half-selected neighbour falls by up to 1.24 V before sense enable
+(function testbench, sf), and couples at most 0.0606 of that into the
+split (the drawn pair, section 5). The mean split less four sigmas of the
+split and the offset combined, less that step, is 65.9 mV at the worst
+corner and 134.4 mV at fs, 1.62 V, against 10 mV kept for the mean
+offset. Source: extracted column, CI run J3.
 
 The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
 the restore level and the access limit as lines. The selected rail
@@ -440,16 +460,17 @@ column         9.51 x 51.22       cells 40.00, periphery 11.22
 bounding box   490.4 um2          taps and wells past both ends
 =============  =================  =====================================
 
-The column's own configuration passed in CI run G, before the lift, with
-no DRC marker, an LVS match, 179.7 fF of extracted wiring and no
-pull-down finger off its 1.0/0.18 um bin. A wordline of the farthest row
-gave a 100 mV split on the data lines within 57 ps (ff) to 120 ps (ss),
-against 500 ps allowed. The figures of the present layout are given in
-NUNAS Column Layout, section 5. The drawing is shown below, row 0 and the
-periphery on the right. It was drawn again by ``make figure`` from the
-layout of commit 3c39efe, so it shows the lift devices at 0.84 um, which
-the run G figures predate. The layers and ports are given in NUNAS Column
-Layout.
+The column's own configuration passed in CI run J3 with no DRC marker and
+an LVS match in the column and in two abutted columns, 182.2 fF of
+extracted wiring in the column and no pull-down finger off its
+1.0/0.18 um bin. A wordline of the farthest row gave a 100 mV split on the
+data lines within 58 ps (ff) to 122 ps (ss), against 500 ps allowed. The
+facing bitlines of two abutted columns couple by 1.23 fF, a step of
+97.8 mV on the victim for a 1.98 V fall of its neighbour, against 120 mV
+allowed. NUNAS Column Layout gives the details. The drawing is shown
+below, row 0 and the periphery on the right. It was drawn by ``make
+figure`` from the layout of commit 3c39efe, which is the layout of run J3.
+The layers and ports are given in NUNAS Column Layout.
 
 .. image:: figures/column_layout.png
 
@@ -518,47 +539,47 @@ area                                  2989 um2 in 334 cells, core 82.80 by 81.60
 7. Conditions and runs
 ======================
 
-CI run G is ``.ci/run`` on a clean clone of commit cb9f069 with an empty
+CI run J3 is ``.ci/run`` on a clean clone of commit 49a8aed with an empty
 HOME, which runs ``signoff run`` on signoff/nunas.toml and on
-signoff/column.toml. It ended SIGNOFF OPEN for the macro and SIGNOFF PASS
-for the column, in 1433 s of wall time. Its rows are run at their own
-corners, so not every figure exists at every corner. The other runs were
-made on the working tree at commit cb9f069, whose netlists, decks and
-layout script were unchanged from it, with the same extracted column. Each
-``signoff sim`` ran with ``-j 1``, two at a time. Runs P4 and P5 were
-made later on commit d1df221, whose netlists are those of commit cb9f069,
-one at a time with two simulations in parallel.
+signoff/column.toml. It ended SIGNOFF OPEN for the macro, with only
+energy_per_access missed, and SIGNOFF PASS for the column, in 1324 s of
+wall time. Its rows are run at their own corners, so not every figure
+exists at every corner. Runs D1 to D3, M6, M8, M9 and C were made on
+commit bd444bc or its successors up to d801238, whose netlists, decks and
+layout script are those of run J3 but for the offset testbench's window
+and two of the sense goals' rows, which no figure of those runs reads.
+Runs P4, P5, S and T were made on the design with the refill
+(CI run G, commit cb9f069) and are kept only where the section says so.
 
-CI run H is the same on a clean clone of commit 5883710, which adds the
-model, the self-test and its flow to the netlists of commit cb9f069. It
-gave the same figures as run G for every row that both ran, and the same
-figures as runs M1, M2 and T for the model's and the self-test's rows.
-
-The runs are listed below. X stands for a corner, V for a supply and T
-for a temperature, as in the folder names.
+The runs are listed below. X stands for a corner.
 
 ===  ==================================================================
 Run  Command and run folder
 ===  ==================================================================
-G    ``.ci/run`` on a clean clone of commit cb9f069, as above
-A    ``signoff sim signoff/nunas.toml access --corner X --at vdd=V
-     --at temp=T --out build/datasheet_c/access_X_VV_TC``
+J3   ``.ci/run`` on a clean clone of commit 49a8aed, as above
+D1   ``signoff sim signoff/nunas.toml access --corner X --at
+     vdd=1.62,1.80,1.98 --at temp=0,27 -j 3 --out
+     build/datasheet_d/access_X``
+D2   ``signoff sim signoff/nunas.toml retention --corner tt,ss,ff,sf,fs
+     --at temp=70 -j 3 --out build/datasheet_d/retention``
+D3   ``signoff sim signoff/nunas.toml energy --corner tt,ss,ff -j 3
+     --out build/datasheet_d/energy``
+C    ``make cases``, run folder build/cases
+M6   ``signoff sim signoff/nunas.toml model --corner tt
+     --out build/datasheet_d/model_tt`` (model record, section 3)
+M9   ``signoff sim signoff/nunas.toml model --corner X --at vdd=1.62
+     --at temp=0,70 -j 2 --out build/datasheet_d/model_hold_X``
+S2   ``signoff sim signoff/nunas.toml split --corner sf --at vdd=1.62
+     --at temp=70 --schematic --out build/split_sf70`` on commit 622bbaf
 P4   ``make pin-timing``, run folders build/pin_timing/setup and
-     build/pin_timing/hold, table build/pin_timing/table.md
+     build/pin_timing/hold, table build/pin_timing/table.md, on commit
+     d1df221 (the design with the refill)
 P5   ``signoff sim signoff/nunas.toml pin_setup --corner tt --at vdd=1.98
-     --at temp=0 -j 1 --out build/pin_setup_tt``
-R    ``signoff sim signoff/nunas.toml retention --corner X --at temp=70
-     --out build/datasheet_c/retention_X_70C``
+     --at temp=0 -j 1 --out build/pin_setup_tt``, on commit d1df221
+P6   ``signoff sim signoff/nunas.toml pin_hold --corner ss --at vdd=1.62
+     --at temp=0 -j 1 --out build/pin_check`` on commit 1ff1e08
 S    ``signoff sim signoff/nunas.toml split --corner tt --at temp=70
-     --out build/datasheet_c/split_tt_70C``
-E    ``signoff sim signoff/nunas.toml energy --corner X
-     --out build/datasheet_c/energy_X``
-M1   ``signoff sim signoff/nunas.toml model --corner tt
-     --out build/model_b/tt`` (model record, section 3)
-M2   ``signoff sim signoff/nunas.toml model --corner tt --at temp=70
-     --out build/model_b/tt70``
-M4   ``signoff sim signoff/nunas.toml model --corner X --at vdd=1.62
-     --at temp=0,70 --out build/model_b/hold_X``
+     --out build/datasheet_c/split_tt_70C`` on commit cb9f069
 T    ``bash flow/run_flow.sh build/flow_a/run2`` (self-test flow
      record, section 3)
 ===  ==================================================================
@@ -568,54 +589,53 @@ The table gives the run behind each figure.
 ==========================================  =====  ==========================
 Figure                                      Run    Source
 ==========================================  =====  ==========================
-clock to Q, restore margin, ss at 1.62 V    G      extracted column
-and 1.98 V, 0 C
-clock to Q, restore margin, other cases     A      extracted column
+clock to Q, restore margin                  D1     extracted column
 setup and hold                              P4     schematic
 setup at 1.98 V, tt                         P5     schematic
-retention current, tt                       G      extracted column
-retention current, ss, ff, sf, fs           R      extracted column
+hold at ss, 1.62 V, 0 C on the lift         P6     schematic
+design's ctrl
+retention current, tt                       J3     extracted column
+retention current, every corner             D2     extracted column
 leakage split and its figure                S      schematic cell
-energy, tt                                  G      extracted column
-energy, ss and ff                           E      extracted column
-cell margins and their figure               G      schematic cell, extracted
+leakage split at sf                         S2     schematic cell
+energy                                      D3     extracted column
+cell margins and their figure               J3     schematic cell, extracted
                                                    column (section 4.4)
-function and sense testbenches              G      extracted column
-first read figure                           G      extracted column
-column checks                               G      extracted column
-model access time and error                 M1     model, extracted column
-model retention current and share           M2     model
-model hold and read margins                 M4     model
+function and sense testbenches              J3     extracted column
+access spacings                             C      extracted column
+first read figure                           D1     extracted column
+column checks                               J3     extracted column
+model access time and error                 M6     model, extracted column
+model retention current and share           M6     model
+model hold and read margins                 M4,    model
+                                            M9
 self-test slack, violations and area        T      flow
 column sizes and picture                    none   layout of commit 3c39efe
 ==========================================  =====  ==========================
 
-Run P4 took 40.5 minutes of wall time and 77 CPU-minutes. Runs P4 and P5
-gave every figure of section 3.2 to its last digit, as the earlier runs
-P, P2 and P3 had given them on commit cb9f069 with a form of
-benches/pin_timing.py that typed its own model header and kit cells into
-its decks. The testbenches' measures have their tests in
-tests/test_pin_timing.py.
+Runs P4 and P5 simulated the input path of the design with the refill,
+whose control block loaded ``go`` and ``wer`` with other gates. Run P6 ran
+the hold testbench of that path with the gates of the present control
+block at ss, 1.62 V and 0 C, and gave the same hold times to the last digit
+(0.134 ns for A, D and WE and 0.133 ns for CE on the rising edge). The
+other conditions of section 3.2 were not run again. The testbenches'
+measures have their tests in tests/test_pin_timing.py.
 
-In the access runs ``--at`` was left out where the corner's own supply
-and temperature were wanted. ``signoff sim`` then also runs the access
-testbench at the restore_crossing row's 1.98 V and 0 C, which gave the
-same figures as the runs with ``--at``. CI run G's access run at ss,
-1.98 V and 0 C and the run of the same condition in
-build/datasheet_c/access_ss_1.98V_0C gave the same figures.
+Run D1 ran the access testbench at the restore_crossing row's 1.98 V and
+0 C of ss as one of its conditions, and gave the same figures there as
+CI run J3.
 
 The plots are drawn by doc/plots.py, run by hand from the project's root
-as follows. The run folders of CI run G were copied to
-build/datasheet_c/ci_g before use.
+as follows. The leakage split figure is that of run S, drawn earlier from
+the same cell.
 
 ::
 
-   python3 doc/plots.py split build/datasheet_c/split_tt_70C/spec/split/tt_temp_70.0 \
-       "signoff sim split --corner tt --at temp=70, build/datasheet_c/split_tt_70C"
-   python3 doc/plots.py first-read build/datasheet_c/ci_g/spec/access/ss \
-       "CI run G (commit cb9f069), signoff run, access at ss"
-   python3 doc/plots.py margins build/datasheet_c/ci_g/spec "CI run G, commit cb9f069"
+   python3 doc/plots.py first-read build/datasheet_d/access_ss/spec/access/ss_temp_0.0_vdd_1.62 \
+       "run D1, commit bd444bc"
+   python3 doc/plots.py margins build/signoff/nunas/spec "CI run J3, commit 49a8aed"
 
 The following were not run: retention current at 0 C, energy at sf and
-fs, and the write margin away from ss, 1.62 V and 0 C. The setup and hold figures come from the input
-registers and their loads alone, not from the whole macro.
+fs, the write margin away from ss, 1.62 V and 0 C, and setup and hold on
+the present control block but for run P6. The setup and hold figures come
+from the input registers and their loads alone, not from the whole macro.

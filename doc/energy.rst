@@ -8,8 +8,8 @@ NUNAS Energy per Access
 The average energy of W0, W1, R0 and R1, each the first access after a
 sleep, is 5.06 pJ at tt, 1.8 V and 27 C on the extracted column, against
 the specification's 4 pJ (run E17, attempt 17). Inside a burst the same
-accesses take 5.12 pJ. The row is printed as unmet and stays on the pending
-list. The close-phase refill that lifted all sixteen rails is gone: each
+accesses take 5.12 pJ. CI run J3 (commit 49a8aed) gave the same 5.06 pJ
+and 5.12 pJ. The row is printed as unmet and stays on the pending list. The close-phase refill that lifted all sixteen rails is gone: each
 half-selected column's bitlines are now lifted from VDD after the wordline
 has fallen and only then reconnected to their rail, and only the four
 selected rails are restored. No half-selected rail ends the first access
