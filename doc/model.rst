@@ -211,8 +211,9 @@ drives its wordline 61 ps ahead of the array's wordline.
 The parameters at tt were a read current of 152.4 uA at a bitline at VDD,
 a detector trip of 0.792 V, C_replica 13.8 fF, C_bitline 33.3 fF for the
 bitline and data line of one side, and 61.0 fF per wordline. The split at
-sense enable comes out as 1.23 V, against 0.31 to 0.33 V in the sense
-testbench at tt and 0.30 V in the whole-macro access testbench. The lumped
+sense enable comes out as 1.23 V, against a mean of 0.32 V over the 30
+samples of the sense testbench at tt (CI run J3) and 0.33 V in the
+whole-macro access testbench (run D1). The lumped
 data line has no mux leg between bitline and data line and takes the read
 current as a step, so it overstates the split. The split is printed for
 comparison and does not enter the access time.
