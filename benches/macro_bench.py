@@ -390,26 +390,24 @@ def cases_schedule():
     return schedule
 
 
-def cases_deck():
-    schedule = cases_schedule()
+def pattern_deck(bench, title, schedule):
+    """A pattern from the settled state whose first read is the retention column."""
     first = next(c for c in schedule.cycles if c["kind"] == "read")
-    lines = header("cases.sp  access spacings of the whole macro")
+    lines = header(f"{bench}.sp  {title}")
     lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
     lines += control_block(schedule, first["edge_ns"])
-    record = schedule_record(schedule, bench="cases",
+    record = schedule_record(schedule, bench=bench,
                              retention_columns=[column_of(0, b) for b in range(BITS)])
     return lines, record
+
+
+def cases_deck():
+    return pattern_deck("cases", "access spacings of the whole macro", cases_schedule())
 
 
 def function_deck():
-    schedule = function_schedule()
-    first = next(c for c in schedule.cycles if c["kind"] == "read")
-    lines = header("function.sp  write-then-read pattern of the whole macro")
-    lines += stimulus(schedule) + [""] + initial_conditions(schedule) + [""]
-    lines += control_block(schedule, first["edge_ns"])
-    record = schedule_record(schedule, bench="function",
-                             retention_columns=[column_of(0, b) for b in range(BITS)])
-    return lines, record
+    return pattern_deck("function", "write-then-read pattern of the whole macro",
+                        function_schedule())
 
 
 def access_deck():

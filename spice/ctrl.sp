@@ -102,6 +102,10 @@ xsa   werb go rdet vss vss vdd vdd sae_b sky130_fd_sc_hd__nand3_1
 xsb   sae_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_4
 
 * end of the wordline: rdet on a read, rdet one delay cell later on a write
+* At fs, 1.62 V, where the slow nfet meets the fast pull-up, the write
+* wordline stays up at least 1.26 ns and the slowest of 60 mismatch
+* samples flips within 0.58 ns (0 and 70 C). The replica's nfet cells slow
+* down with the write there.
 xwd   rdet vss vss vdd vdd rdw sky130_fd_sc_hd__dlygate4sd3_1
 xwo   werb rdw rdet vss vss vdd vdd wend_b sky130_fd_sc_hd__o21ai_1
 
