@@ -26,8 +26,8 @@ all: $(LEVELS) $(DECKS) $(LAYOUT) $(PAIR) $(MERGED)
 $(LEVELS) &: spice/make_levels.py
 	$(PYTHON) spice/make_levels.py
 
-$(DECKS) $(SCHEDULES) &: benches/macro_bench.py
-	$(PYTHON) benches/macro_bench.py
+$(DECKS) $(SCHEDULES) &: harness/macro_bench.py
+	$(PYTHON) harness/macro_bench.py
 
 # drawn column, and two of them abutted
 layout: $(LAYOUT) $(PAIR)
@@ -72,7 +72,7 @@ test: generated pytest signoff
 
 # shortest benches at the corner crossings, run by hand and not in CI
 crossings: all
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) harness/crossings.py
 
 # access spacings at the slow and skewed corners, run by hand and not in CI
 cases: all
@@ -88,7 +88,7 @@ PIN_OUT     := build/pin_timing
 pin-timing:
 	signoff sim $(CONFIG) pin_setup --corner $(PIN_CORNERS) --at vdd=1.62 --at temp=0,70 -j 1 --out $(PIN_OUT)/setup
 	signoff sim $(CONFIG) pin_hold --corner $(PIN_CORNERS) --at vdd=1.62,1.98 --at temp=0,70 -j 1 --out $(PIN_OUT)/hold
-	$(PYTHON) benches/pin_timing.py table $(PIN_OUT)
+	$(PYTHON) harness/pin_timing.py table $(PIN_OUT)
 
 # self-test placed, routed and timed by the stock flow
 flow:

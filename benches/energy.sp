@@ -1,7 +1,7 @@
 * ==========================================================================
 * energy.sp  energy of W0, W1, R0 and R1 after a sleep
 * ==========================================================================
-* Typed out by benches/macro_bench.py.
+* Typed out by harness/macro_bench.py.
 
 .include spice/column.sp
 .include spice/array.sp

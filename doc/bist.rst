@@ -118,7 +118,7 @@ at one of its two words with all four bits wrong, because it is first seen
 in the 0000 background, where the two words differ in every bit after M1.
 
 The cases and their results are listed below. They come from
-``python3 benches/bist.py build/bist_check`` (Icarus Verilog 13), which
+``python3 harness/bist.py build/bist_check`` (Icarus Verilog 13), which
 printed ``failures = 0`` and ``unknown_outputs = 0``. CI runs the same
 command as the bist testbench of signoff/nunas.toml.
 

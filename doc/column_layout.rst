@@ -203,7 +203,7 @@ The extraction carries capacitance only. The column netlist lost its
 estimated 10 fF loads on bl, blb and vcell. The table sums each net's
 capacitance to every other net of the extracted column
 (build/signoff/column/netlists/column.spice of the run on commit 3c39efe).
-The sums were taken with the capacitor reader of benches/coupling.py, and
+The sums were taken with the capacitor reader of harness/coupling.py, and
 the same sums over the extraction of commit d42e2d1 give that commit's
 figures again (12.58 fF on each bitline).
 
@@ -264,7 +264,7 @@ its closed leg, so it carries the data line as well, taken as 12 fF: the
 8 fF of data-line wire of spice/array.sp and about 4 fF of diffusion of
 the four legs, the sense amplifier and the write driver. The bitline's
 own device diffusion is left out, which overstates the figure.
-benches/coupling.py reads the pair's extraction and gives the following
+harness/coupling.py reads the pair's extraction and gives the following
 at 1.98 V, the highest supply, in the run on commit 3c39efe.
 
 ========================================  ==========
@@ -300,7 +300,7 @@ The kit's off current of nfet_01v8 follows its width bin, so each
 pull-down finger must stay a 1.0/0.18 um device after extraction. The
 extraction of commit 3c39efe holds 96 pull-down fingers, six in each of
 the 16 cells, each with w=1 and l=0.18, and no merged device.
-benches/finger_check.py counts them and the row pulldown_bin of
+harness/finger_check.py counts them and the row pulldown_bin of
 signoff/column.toml holds the count of fingers off the bin at 0 in every
 run.
 

@@ -64,7 +64,7 @@ where a testbench holds the column (retention, sense, access, write_time,
 function, and the column's rail in hold and read), and from the
 schematic netlists of the other blocks. None comes from the model. All of
 them come from one run of ``make crossings`` with ``CROSSINGS_CORES=2``
-on commit bd444bc, made outside CI. The target calls benches/crossings.py,
+on commit bd444bc, made outside CI. The target calls harness/crossings.py,
 which runs one ``signoff sim`` for each testbench and crossing, for
 example::
 

@@ -161,7 +161,7 @@ after the edge at the pin, because the clock reaches the registers through
 the macro's clkbuf_4.
 
 The figures come from the input path alone, in the testbenches pin_setup
-and pin_hold of signoff/nunas.toml (benches/pin_timing.py). Each is run by
+and pin_hold of signoff/nunas.toml (harness/pin_timing.py). Each is run by
 signoff once for every corner and condition, and its decks include the
 model header and the cell netlist that signoff supplies for that run. The
 deck holds the pins' kit buffers as in the access testbench, the clkbuf_4

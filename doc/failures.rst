@@ -50,7 +50,7 @@ and the sign-off tool takes each such line as a figure of the bench. The
 first function bench printed over 700 of them.
 
 Fix: the whole-macro decks write their waves with ``wrdata`` and a checking
-script (benches/macro_check.py) measures them. The script has its own
+script (harness/macro_check.py) measures them. The script has its own
 tests.
 
 4. Half-selected read margin at sf, 1.62 V, 0 C
@@ -153,7 +153,7 @@ probed the header and precharge devices by name, which the extraction
 renumbers.
 
 Fix: the hold and read benches write each cell's node out, so they run on
-both netlists. The whole-macro decks (benches/macro_bench.py), the
+both netlists. The whole-macro decks (harness/macro_bench.py), the
 retention bench and the sense bench's loops name the extracted nets
 directly. The retention bench now prints the array supply's current
 (headers and n-wells) and the data-line current in place of the

@@ -11,7 +11,7 @@ and runs with ngspice at the corner and condition of the run. The
 testbench ``model`` (model/bench.py) runs these decks, evaluates the model
 and prints its figures. Where the agreement row is judged (tt, 1.8 V,
 27 C) it also runs the whole-macro access testbench, benches/access.sp
-with benches/macro_check.py, on the netlist with the extracted column, and
+with harness/macro_check.py, on the netlist with the extracted column, and
 prints the model's error against it. No parameter is typed in. The block
 decks instantiate the cells of spice/ by name, and the wire loads and the
 output load are read from spice/array.sp and benches/access.sp.
@@ -92,7 +92,7 @@ in the threshold shifts of the six devices, so each lobe is Gaussian with
 where each term is half the change of the lobe between threshold shifts of
 -sigma and +sigma of device i, all others nominal. The same terms give the
 correlation of the two lobes. The margin is the smaller lobe, as in
-benches/butterfly.py, and its mean and sigma follow Clark's moments of the
+harness/butterfly.py, and its mean and sigma follow Clark's moments of the
 minimum of two correlated Gaussians. The figure of the specification is
 the mean less four times the sigma. The hold margin is taken with the
 wordline low, the half-selected read margin with it at VDD.

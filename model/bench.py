@@ -13,7 +13,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "harness"))
 
 import blocks                                  # noqa: E402
 import nunas_model as model                    # noqa: E402
@@ -84,7 +84,7 @@ def macro_access(env):
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"the access deck exited with {status}, see {folder / 'run.log'}")
-    check = subprocess.run([sys.executable, str(root / "benches" / "macro_check.py"),
+    check = subprocess.run([sys.executable, str(root / "harness" / "macro_check.py"),
                             str(root / "benches" / "access.json"), str(folder)],
                            capture_output=True, text=True)
     (folder / "post.log").write_text(check.stdout + check.stderr)

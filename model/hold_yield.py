@@ -6,7 +6,7 @@
 
 MODEL_LOG is the output of the model testbench at one condition, and each
 SAMPLE_DIR a mismatch run of the hold testbench at the same condition,
-holding the post.log of benches/butterfly.py.
+holding the post.log of harness/butterfly.py.
 """
 
 import math

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "bist.py"
+SCRIPT = ROOT / "harness" / "bist.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import bist  # noqa: E402

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "benches" / "butterfly.py"
+SCRIPT = ROOT / "harness" / "butterfly.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import butterfly  # noqa: E402

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "coupling.py"
+SCRIPT = ROOT / "harness" / "coupling.py"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(SCRIPT.parent))
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "finger_check.py"
+SCRIPT = ROOT / "harness" / "finger_check.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import finger_check  # noqa: E402

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "macro_check.py"
+SCRIPT = ROOT / "harness" / "macro_check.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import macro_check  # noqa: E402

@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "harness"))
 
 import bench  # noqa: E402
 import blocks  # noqa: E402

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "harness"))
 
 import pin_timing  # noqa: E402
 from pin_timing import EDGE_NS, MeasureError  # noqa: E402

@@ -219,7 +219,7 @@ def main():
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "harness", "signoff"],
                            cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     if dirty:
         commit += " (with uncommitted changes)"

@@ -2,7 +2,7 @@
 # ==========================================================================
 # coupling.py  bitline coupling between two abutted columns
 # ==========================================================================
-"""Usage: python3 benches/coupling.py NETLIST VDD
+"""Usage: python3 harness/coupling.py NETLIST VDD
 
 Prints coupling_ff, victim_ff, load_ff, coupling_mv and worst_ff."""
 

@@ -15,6 +15,7 @@ import pathlib
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
+BENCHES = ROOT / "benches"
 
 ROWS = 16
 SELECTS = 4
@@ -208,7 +209,7 @@ def header(title):
         rule,
         f"* {title}",
         rule,
-        "* Typed out by benches/macro_bench.py.",
+        "* Typed out by harness/macro_bench.py.",
         "",
         ".include spice/column.sp",
         ".include spice/array.sp",
@@ -288,7 +289,7 @@ def control_block(schedule, resolved_ns):
 
 
 def record_fields(**extra):
-    return dict(generated_by="benches/macro_bench.py", period_ns=PERIOD_NS,
+    return dict(generated_by="harness/macro_bench.py", period_ns=PERIOD_NS,
                 sample_ns=SAMPLE_NS, bits=BITS, columns=SELECTS * BITS,
                 waves=saved_waves(), **extra)
 
@@ -509,8 +510,8 @@ def _level_at(points, at):
 
 
 def write_deck(name, lines, record):
-    (HERE / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    (HERE / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    (BENCHES / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    (BENCHES / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 def main():

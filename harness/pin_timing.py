@@ -149,7 +149,7 @@ def deck(run, ports, kind, edge, offsets, waves):
     tested = {pin for pin, _ in PINS}
     lines = [f"* pin_timing {kind} of A, D, CE and WE, data {edge}, "
              f"{run['corner']} {run['vdd']:g} V {run['temp']:g} C",
-             "* Typed out by benches/pin_timing.py.",
+             "* Typed out by harness/pin_timing.py.",
              f".include {run['header']}",
              f".include {run['netlist']}",
              "",
@@ -427,7 +427,7 @@ def gather(out):
 
 def write_table(out, rows):
     lines = ["# Setup and hold of the input pins", "",
-             "Typed out by benches/pin_timing.py. Times at the pins, 50 % of VDD, in ns. "
+             "Typed out by harness/pin_timing.py. Times at the pins, 50 % of VDD, in ns. "
              f"A capture passes with one transition of Q to the right value and clock to Q "
              f"at most {PUSHOUT:.2f} times that of a settled input.", "",
              "| kind | corner | vdd (V) | temp (C) | pin | data | constraint | "

@@ -2,7 +2,7 @@
 # ==========================================================================
 # finger_check.py  cell pull-down fingers of an extracted netlist
 # ==========================================================================
-"""Usage: python3 benches/finger_check.py NETLIST
+"""Usage: python3 harness/finger_check.py NETLIST
 
 Prints fingers, cells and off_bin (fingers that are not 1.0/0.18 um)."""
 

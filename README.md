@@ -14,7 +14,7 @@ NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's seq
  D ─► write_driver x4 ─► dl/dlb ─► sense_amp x4 ─► out_latch x4 ─► Q[3:0]
 ```
 
-Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py.
+Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py. The testbenches are ngspice decks under benches/; the Python that types out the whole-macro decks and measures the testbenches' waves is under harness/, the drawn column under layout/, the model under model/ and the logic under rtl/.
 
 An access runs from the rising edge of CLK. The selected headers restore their rails while the precharge keeps the bitlines on them, and the wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and the selected headers, and ends the wordline. A write's wordline ends one delay cell later. Once every wordline is low again (`wlany` from `wl_sense`), `lift_b` drives every bitline to VDD for two delay cells, and then the precharge reconnects the bitlines to their rails and the access ends.
 
