@@ -1,8 +1,8 @@
 * ==========================================================================
-* col_decoder.sp  column select, mux legs and header switches
+* col_decoder.sp  column select: header switches, ties and mux legs
 * ==========================================================================
 
-.subckt col_decoder a0 a1 en hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss
+.subckt col_decoder a0 a1 hen csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss
 
 * address complements
 xa0p  a0b      a0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -10,74 +10,130 @@ xa0n  a0b      a0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xa1p  a1b      a1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1n  a1b      a1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Each select k has n = !(en & a), sel = !n and sel_b = !sel for the four
-* mux legs, and hdr_b = !!n for the four header switches, so the selected
-* headers close for the whole access. sel and sel_b each see four legs (6.7 um of gate) and
-* about 16 fF of metal. hdr_b sees 16 um of switch gate and 16 fF of
-* metal, and its 2 um NMOS pulls it down in about 60 ps at tt.
+* Each select k has n = !(hen & a) and s = !n. hen holds the selected
+* switches closed through the precharge at close; csen gates only the mux
+* legs, which a read opens at sense enable and a write once its wordline
+* has fallen, so a write's switches outlast its legs.
+*
+* Break before make, in the circuit: tie_b = !(n & hdr_b) and
+* hdr_b = !(s & tie_b). A select rises tie_b (the tie opens) through the
+* first NAND, and only a high tie_b lets the second pull hdr_b low. At the
+* end hdr_b rises first (s falls), and only a high hdr_b lets tie_b fall.
+* Both NANDs have the stage count of the two inverters they replace, so
+* the restore path gains only the tie line's load.
+*
+* hdr_b sees 16 um of switch gate and 16 fF of metal: its stacked 4 um
+* NMOS pull it down as fast as the single 2 um inverter before it.
+* tie_b sees four 1 um tie gates, the hdr_b NAND and 16 fF of metal: 3 um
+* PMOS raise it in about 90 ps at ss. sel and sel_b each see four legs
+* (6.7 um of gate) and about 16 fF of metal.
 
 * select 0
-xn0a  n0       en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn0a  n0       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn0b  n0       a0b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn0c  n0       a1b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn0d  n0       en       s0a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn0d  n0       hen      s0a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn0e  s0a      a0b      s0b    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn0f  s0b      a1b      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs0p  sel0     n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs0n  sel0     n0       vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0p  sel_b0   sel0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt0n  sel_b0   sel0     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh0a  g0       n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh0c  g0       n0       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh0p  hdr_b0   g0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh0n  hdr_b0   g0       vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs0p  s0       n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs0n  s0       n0       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tie_b = !(n & hdr_b)
+xk0a  tie_b0   n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk0b  tie_b0   hdr_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk0c  tie_b0   n0       k0a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk0d  k0a      hdr_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hdr_b = !(s & tie_b)
+xh0a  hdr_b0   s0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh0b  hdr_b0   tie_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh0c  hdr_b0   s0       h0a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh0d  h0a      tie_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sel_b = !(s & csen), sel = !sel_b
+xt0a  sel_b0   s0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0b  sel_b0   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0c  sel_b0   s0       t0a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0d  t0a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu0p  sel0     sel_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu0n  sel0     sel_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * select 1
-xn1a  n1       en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1a  n1       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn1b  n1       a0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn1c  n1       a1b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn1d  n1       en       s1a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1d  n1       hen      s1a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn1e  s1a      a0       s1b    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn1f  s1b      a1b      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1p  sel1     n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n  sel1     n1       vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1p  sel_b1   sel1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1n  sel_b1   sel1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh1a  g1       n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh1c  g1       n1       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1p  hdr_b1   g1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh1n  hdr_b1   g1       vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1p  s1       n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1n  s1       n1       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tie_b = !(n & hdr_b)
+xk1a  tie_b1   n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk1b  tie_b1   hdr_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk1c  tie_b1   n1       k1a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk1d  k1a      hdr_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hdr_b = !(s & tie_b)
+xh1a  hdr_b1   s1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1b  hdr_b1   tie_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1c  hdr_b1   s1       h1a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh1d  h1a      tie_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sel_b = !(s & csen), sel = !sel_b
+xt1a  sel_b1   s1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1b  sel_b1   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1c  sel_b1   s1       t1a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1d  t1a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1p  sel1     sel_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1n  sel1     sel_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * select 2
-xn2a  n2       en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2a  n2       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2b  n2       a0b      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2c  n2       a1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2d  n2       en       s2a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2d  n2       hen      s2a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn2e  s2a      a0b      s2b    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn2f  s2b      a1       vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs2p  sel2     n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2n  sel2     n2       vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2p  sel_b2   sel2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2n  sel_b2   sel2     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh2a  g2       n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh2c  g2       n2       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh2p  hdr_b2   g2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2n  hdr_b2   g2       vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2p  s2       n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs2n  s2       n2       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tie_b = !(n & hdr_b)
+xk2a  tie_b2   n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk2b  tie_b2   hdr_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk2c  tie_b2   n2       k2a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2d  k2a      hdr_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hdr_b = !(s & tie_b)
+xh2a  hdr_b2   s2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2b  hdr_b2   tie_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2c  hdr_b2   s2       h2a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh2d  h2a      tie_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sel_b = !(s & csen), sel = !sel_b
+xt2a  sel_b2   s2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2b  sel_b2   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2c  sel_b2   s2       t2a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2d  t2a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2p  sel2     sel_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2n  sel2     sel_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * select 3
-xn3a  n3       en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3a  n3       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn3b  n3       a0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn3c  n3       a1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn3d  n3       en       s3a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn3d  n3       hen      s3a    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn3e  s3a      a0       s3b    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn3f  s3b      a1       vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs3p  sel3     n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3n  sel3     n3       vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3p  sel_b3   sel3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3n  sel_b3   sel3     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh3a  g3       n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh3c  g3       n3       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh3p  hdr_b3   g3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh3n  hdr_b3   g3       vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3p  s3       n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs3n  s3       n3       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tie_b = !(n & hdr_b)
+xk3a  tie_b3   n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk3b  tie_b3   hdr_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk3c  tie_b3   n3       k3a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk3d  k3a      hdr_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hdr_b = !(s & tie_b)
+xh3a  hdr_b3   s3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh3b  hdr_b3   tie_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh3c  hdr_b3   s3       h3a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh3d  h3a      tie_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sel_b = !(s & csen), sel = !sel_b
+xt3a  sel_b3   s3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3b  sel_b3   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3c  sel_b3   s3       t3a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3d  t3a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3p  sel3     sel_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3n  sel3     sel_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends col_decoder

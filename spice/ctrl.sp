@@ -2,11 +2,11 @@
 * ctrl.sp  self-timed access sequence from the clock edge
 * ==========================================================================
 
-.subckt ctrl clk ce we wlany pre_b wlen csen lift_b sae wen vdd vss
+.subckt ctrl clk ce we wlany pre_b wlen hen csen sae wen vdd vss
 
-* access flop, cleared once the lift has ended
+* access flop, cleared once the close has ended
 * The clear leaves no state beyond the cycle, so no reset pin is needed.
-xgo   clk ce lend_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
+xgo   clk ce end_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
 xwe   clk we vss vss vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1
 xgi   go vss vss vdd vdd go_b sky130_fd_sc_hd__inv_1
 
@@ -18,11 +18,15 @@ xd1a  go  vss vss vdd vdd t1  sky130_fd_sc_hd__dlygate4sd3_1
 xd1b  t1  vss vss vdd vdd t2  sky130_fd_sc_hd__dlygate4sd3_1
 xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 
-* column select, from the clock edge to sense enable
-* A read opens the mux legs and the selected headers at sense enable, so
-* the data lines keep the split they had and do not follow the bitlines
-* down. and2_2 keeps the restore as fast as the buf_2 it replaced.
-xcs   sae_b go vss vss vdd vdd csen sky130_fd_sc_hd__and2_2
+* column select
+* hen holds the selected header switches closed, and their ties open, from
+* the clock edge until go clears, after the close has restored their
+* bitlines from vdd. csen holds the mux legs: a read opens them at sense
+* enable, so the data lines keep the split they had and do not follow the
+* bitlines down, and a write once every wordline is low, before its
+* switches open.
+xhn   go vss vss vdd vdd hen sky130_fd_sc_hd__buf_2
+xcs   go sae_b cl_b vss vss vdd vdd csen sky130_fd_sc_hd__and3_2
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
@@ -34,10 +38,10 @@ xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
-* 25 um of PMOS gate and 20 fF of metal). It stays high from the wordline's
-* rise until go clears, and while lift_b is low, so the bitlines never
-* reach vdd and their rail at once.
-xpo   go d1 lift_b vss vss vdd vdd pre_i sky130_fd_sc_hd__a21bo_1
+* 25 um of PMOS gate and 20 fF of metal). It is high (precharge off) from
+* the wordline's rise until every wordline is low again at the array's far
+* end (cl_b), so no precharge fights a cell that is still connected.
+xpo   go d1 cl_b vss vss vdd vdd pre_i sky130_fd_sc_hd__and3_1
 xpr   pre_i vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
@@ -114,20 +118,21 @@ xwa   acc wer vss vss vdd vdd wen_i sky130_fd_sc_hd__and2_1
 xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 
 * --------------------------------------------------------------------------
-* lift and end of access
+* close and end of access
 * --------------------------------------------------------------------------
 
 * wordline seen high in this access, cleared while go is low
 xls1  go_b wlx vss vss vdd vdd wlseen sky130_fd_sc_hd__nor2_1
 xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 
-* lift_b falls once every wordline is low again after the window, and
-* rises two delay cells later. The same edge clears go, whose reset and
-* the pre_b buffer take longer than this gate, so the lift has ended
-* before the precharge reconnects the bitlines to their rails.
+* cl_b falls once every wordline is low again after the window, and turns
+* the precharge on. The selected switches stay closed for two delay cells
+* more, which take an emptied 20 fF bitline through its 0.42 um precharge
+* to within 50 mV of vdd at ss, 1.62 V, 0 C. end_b then clears go, hen
+* falls, each selected switch opens and only then does its tie close.
 xlw   wlany wend_b vss vss vdd vdd wlow sky130_fd_sc_hd__nor2_1
-xlf   wlow wlseen lend_b vss vss vdd vdd lift_b sky130_fd_sc_hd__nand3_2
-xl1   lift_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
-xl2   t4 vss vss vdd vdd lend_b sky130_fd_sc_hd__dlygate4sd3_1
+xlf   wlow wlseen end_b vss vss vdd vdd cl_b sky130_fd_sc_hd__nand3_1
+xl1   cl_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
+xl2   t4 vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
 
 .ends ctrl

@@ -1,8 +1,8 @@
 * ==========================================================================
-* header.sp  column supply header, diode and switch
+* header.sp  column supply header: diode, switch, tie and rail capacitor
 * ==========================================================================
 
-.subckt header vdd vcell hdr_b
+.subckt header vdd vcell hdr_b tie_b tie
 
 * retention diode
 * The column's own leakage (about 60 pA at tt 70 C) holds vcell near
@@ -14,5 +14,23 @@ xdiode vcell vcell vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00 ad=0.1218 a
 * High threshold so that its off current stays well under the diode's.
 * 4 um restores about 100 fF of column by 0.55 V inside the access budget.
 xswitch vcell hdr_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* tie to the other columns' rails, closed unless the column is selected
+* A half-selected cell empties its floating bitline within about 0.2 ns;
+* at close the four restored rails repay that charge through the tie line
+* with no charge from vdd. Standard threshold, since its gate sits at 0 V
+* against a rail as low as 1.05 V (sf, 1.62 V, 0 C), where the sixteen
+* rails must meet within 5 mV before the next clock edge. In retention it
+* joins rails at one level and carries no current.
+xtie   vcell tie_b tie vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rail capacitor, a MOS gate on the rail
+* A long burst to one select settles the tied rails at 4 Cr VDD / (4 Cr +
+* 12 Cb). At fs, 1.98 V, 0 C, where the retention drop is smallest, that
+* level meets the retention rail, and each fF of rail lifts it by about
+* 1.4 mV. About 30 fF here keeps that corner at least 10 mV inside the
+* half-selected sag budget for 0.1 pJ more restore energy. Source, drain
+* and body on vss, so it adds no junction to the rail.
+xcap   vss vcell vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=1.20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends header

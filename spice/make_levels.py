@@ -22,10 +22,10 @@ def column():
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     lines = banner("column.sp", "sixteen cells with header, precharge and mux leg")
     lines += [
-        f".subckt column {wls} hdr_b sel sel_b pre_b lift_b dl dlb vdd vss",
+        f".subckt column {wls} hdr_b tie_b tie sel sel_b pre_b dl dlb vdd vss",
         "",
-        "xheader vdd vcell hdr_b header",
-        "xpre    bl blb pre_b lift_b vcell vdd precharge",
+        "xheader vdd vcell hdr_b tie_b tie header",
+        "xpre    bl blb pre_b vcell vdd precharge",
         "xmux    bl blb dl dlb sel sel_b vdd vss colmux",
         "",
         "* cells, row 0 nearest the mux",
@@ -46,14 +46,14 @@ def column_instance(c):
     """Column c of the array, which holds bit c/4 at select c%4."""
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     k, b = c % SELECTS, c // SELECTS
-    return f"xcol{c:<2} {wls} hdr_b{k} sel{k} sel_b{k} pre_b lift_b dl{b} dlb{b} vdd vss column"
+    return f"xcol{c:<2} {wls} hdr_b{k} tie_b{k} tie sel{k} sel_b{k} pre_b dl{b} dlb{b} vdd vss column"
 
 
 def pair():
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     lines = banner("column_pair.sp", "columns 0 and 1 of the array, abutted")
     lines += [
-        f".subckt column_pair {wls} hdr_b0 sel0 sel_b0 hdr_b1 sel1 sel_b1 pre_b lift_b dl0 dlb0 vdd vss",
+        f".subckt column_pair {wls} hdr_b0 tie_b0 sel0 sel_b0 hdr_b1 tie_b1 sel1 sel_b1 tie pre_b dl0 dlb0 vdd vss",
         "",
         "* drawn by layout/column_pair.tcl, for the neighbour coupling",
         column_instance(0),
@@ -68,9 +68,10 @@ def array_ports():
     return (
         [f"wl{r}" for r in range(ROWS)]
         + [f"hdr_b{k}" for k in range(SELECTS)]
+        + [f"tie_b{k}" for k in range(SELECTS)]
         + [f"sel{k}" for k in range(SELECTS)]
         + [f"sel_b{k}" for k in range(SELECTS)]
-        + ["pre_b", "lift_b"]
+        + ["pre_b"]
         + [f"dl{b}" for b in range(BITS)]
         + [f"dlb{b}" for b in range(BITS)]
         + ["vdd", "vss"]
@@ -87,18 +88,20 @@ def array():
     lines += [
         "",
         "* wire loads",
-        "* Wordlines cross 16 columns (45 um of metal 1 strap). Select, header",
-        "* and precharge lines run the array's width plus the decoder's",
-        "* (about 80 um). Data lines pass four columns (40 um).",
+        "* Wordlines cross 16 columns (45 um of metal 1 strap). Select, header,",
+        "* tie gate and precharge lines run the array's width plus the decoder's",
+        "* (about 80 um). Data lines pass four columns (40 um). The tie line is",
+        "* drawn in each column, where it abuts the next column's, so its metal is",
+        "* in the extraction.",
     ]
     for r in range(ROWS):
         lines.append(f"cwl{r:<2} wl{r:<2} vss 9f")
     for k in range(SELECTS):
         lines.append(f"chdr{k}  hdr_b{k} vss 16f")
+        lines.append(f"ctie{k}  tie_b{k} vss 16f")
         lines.append(f"csel{k}  sel{k}   vss 16f")
         lines.append(f"cselb{k} sel_b{k} vss 16f")
     lines.append("cpre   pre_b   vss 20f")
-    lines.append("clift  lift_b  vss 20f")
     for b in range(BITS):
         lines.append(f"cdl{b}   dl{b}    vss 8f")
         lines.append(f"cdlb{b}  dlb{b}   vss 8f")
@@ -125,7 +128,7 @@ def macro():
     lines.append("")
 
     lines += ["* control",
-              "xctrl clk_i ce we wlany pre_b wlen csen lift_b sae wen vdd vss ctrl", ""]
+              "xctrl clk_i ce we wlany pre_b wlen hen csen sae wen vdd vss ctrl", ""]
 
     lines += ["* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder",
@@ -136,10 +139,11 @@ def macro():
     lines.append("")
 
     hdr = " ".join(f"hdr_b{k}" for k in range(SELECTS))
+    tie = " ".join(f"tie_b{k}" for k in range(SELECTS))
     sel = " ".join(f"sel{k}" for k in range(SELECTS))
     selb = " ".join(f"sel_b{k}" for k in range(SELECTS))
     lines += ["* column decode",
-              f"xcd ar0 ar1 csen {hdr} {sel} {selb} vdd vss col_decoder", ""]
+              f"xcd ar0 ar1 hen csen {hdr} {tie} {sel} {selb} vdd vss col_decoder", ""]
 
     lines += ["* array", f"xarr {' '.join(array_ports())} array", ""]
 

@@ -22,7 +22,7 @@ xrd2 clk_i d2 vss vss vdd vdd dr2 drb2 sky130_fd_sc_hd__dfxbp_1
 xrd3 clk_i d3 vss vss vdd vdd dr3 drb3 sky130_fd_sc_hd__dfxbp_1
 
 * control
-xctrl clk_i ce we wlany pre_b wlen csen lift_b sae wen vdd vss ctrl
+xctrl clk_i ce we wlany pre_b wlen hen csen sae wen vdd vss ctrl
 
 * row decode
 xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder
@@ -46,10 +46,10 @@ xwl15 pa3 pb3 wl15 vdd vss wl_driver
 xws wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlany vdd vss wl_sense
 
 * column decode
-xcd ar0 ar1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss col_decoder
+xcd ar0 ar1 hen csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd vss col_decoder
 
 * array
-xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 pre_b lift_b dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss array
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 pre_b dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss array
 
 * data path
 xwd0  dl0 dlb0 dr0 drb0 wen vss write_driver
