@@ -366,7 +366,7 @@ alterparam q1_start=1
 alterparam q2_start=1
 alterparam q3_start=1
 reset
-save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 tran 1n 52.0n 0 5n
 let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3
 let bad = bad + (v(x1.xarr.xcol0.vcell)[0] lt 0.5) + (v(x1.xarr.xcol0.vcell)[0] gt v(vdd)[0] + 0.05)
@@ -389,7 +389,7 @@ if bad gt 0
   echo "operating point not settled"
   quit 1
 end
-wrdata waves_w0.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+wrdata waves_w0.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 destroy all
 
 * case w1
@@ -428,7 +428,7 @@ alterparam q1_start=0
 alterparam q2_start=0
 alterparam q3_start=0
 reset
-save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 tran 1n 52.0n 0 5n
 let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3
 let bad = bad + (v(x1.xarr.xcol0.vcell)[0] lt 0.5) + (v(x1.xarr.xcol0.vcell)[0] gt v(vdd)[0] + 0.05)
@@ -451,7 +451,7 @@ if bad gt 0
   echo "operating point not settled"
   quit 1
 end
-wrdata waves_w1.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+wrdata waves_w1.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 destroy all
 
 * case r0
@@ -490,7 +490,7 @@ alterparam q1_start=0
 alterparam q2_start=0
 alterparam q3_start=0
 reset
-save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 tran 1n 52.0n 0 5n
 let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3
 let bad = bad + (v(x1.xarr.xcol0.vcell)[0] lt 0.5) + (v(x1.xarr.xcol0.vcell)[0] gt v(vdd)[0] + 0.05)
@@ -513,7 +513,7 @@ if bad gt 0
   echo "operating point not settled"
   quit 1
 end
-wrdata waves_r0.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+wrdata waves_r0.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 destroy all
 
 * case r1
@@ -552,7 +552,7 @@ alterparam q1_start=1
 alterparam q2_start=1
 alterparam q3_start=1
 reset
-save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+save v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 tran 1n 52.0n 0 5n
 let bad = abs(v(vdd)[0] - @vdd[dc]) gt 1e-3
 let bad = bad + (v(x1.xarr.xcol0.vcell)[0] lt 0.5) + (v(x1.xarr.xcol0.vcell)[0] gt v(vdd)[0] + 0.05)
@@ -575,7 +575,7 @@ if bad gt 0
   echo "operating point not settled"
   quit 1
 end
-wrdata waves_r1.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3)
+wrdata waves_r1.txt v(q0) v(q1) v(q2) v(q3) v(vdd) i(vdd) v(clk) v(x1.wl0) v(x1.wl1) v(x1.wl2) v(x1.wl3) v(x1.wl4) v(x1.wl5) v(x1.wl6) v(x1.wl7) v(x1.wl8) v(x1.wl9) v(x1.wl10) v(x1.wl11) v(x1.wl12) v(x1.wl13) v(x1.wl14) v(x1.wl15) v(x1.xarr.xcol0.vcell) v(x1.xarr.xcol1.vcell) v(x1.xarr.xcol2.vcell) v(x1.xarr.xcol3.vcell) v(x1.xarr.xcol4.vcell) v(x1.xarr.xcol5.vcell) v(x1.xarr.xcol6.vcell) v(x1.xarr.xcol7.vcell) v(x1.xarr.xcol8.vcell) v(x1.xarr.xcol9.vcell) v(x1.xarr.xcol10.vcell) v(x1.xarr.xcol11.vcell) v(x1.xarr.xcol12.vcell) v(x1.xarr.xcol13.vcell) v(x1.xarr.xcol14.vcell) v(x1.xarr.xcol15.vcell) v(x1.xarr.xcol0.bl) v(x1.xarr.xcol0.blb) v(x1.xarr.xcol1.bl) v(x1.xarr.xcol1.blb) v(x1.xarr.xcol2.bl) v(x1.xarr.xcol2.blb) v(x1.xarr.xcol3.bl) v(x1.xarr.xcol3.blb) v(x1.xarr.xcol4.bl) v(x1.xarr.xcol4.blb) v(x1.xarr.xcol5.bl) v(x1.xarr.xcol5.blb) v(x1.xarr.xcol6.bl) v(x1.xarr.xcol6.blb) v(x1.xarr.xcol7.bl) v(x1.xarr.xcol7.blb) v(x1.xarr.xcol8.bl) v(x1.xarr.xcol8.blb) v(x1.xarr.xcol9.bl) v(x1.xarr.xcol9.blb) v(x1.xarr.xcol10.bl) v(x1.xarr.xcol10.blb) v(x1.xarr.xcol11.bl) v(x1.xarr.xcol11.blb) v(x1.xarr.xcol12.bl) v(x1.xarr.xcol12.blb) v(x1.xarr.xcol13.bl) v(x1.xarr.xcol13.blb) v(x1.xarr.xcol14.bl) v(x1.xarr.xcol14.blb) v(x1.xarr.xcol15.bl) v(x1.xarr.xcol15.blb) v(x1.sae) v(x1.dl0) v(x1.dlb0) v(x1.dl1) v(x1.dlb1) v(x1.dl2) v(x1.dlb2) v(x1.dl3) v(x1.dlb3) v(x1.hdr_b0) v(x1.tie_b0) v(x1.hdr_b1) v(x1.tie_b1) v(x1.hdr_b2) v(x1.tie_b2) v(x1.hdr_b3) v(x1.tie_b3)
 destroy all
 
 .endc

@@ -8,7 +8,7 @@
 * Column in retention
 * --------------------------------------------------------------------------
 
-* header switch off, precharge on, mux leg off
+* header switch off, tie closed, precharge on, mux leg off
 vdd   vdd   0 {vdd}
 vss   vss   0 0
 vhdr  hdr_b 0 {vdd}
@@ -22,7 +22,7 @@ vdl   dl    0 {vdd}
 vdlb  dlb   0 {vdd}
 
 xcol wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ wloff wloff wloff wloff hdr_b sel sel_b pre_b vdd dl dlb vdd vss column
++ wloff wloff wloff wloff hdr_b vss tie sel sel_b pre_b dl dlb vdd vss column
 
 * data pattern and rail guess
 * Each cell's low node starts at 0, and its high node, the rail and the

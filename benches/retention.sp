@@ -22,8 +22,8 @@ vsense   sadd  0     {vdd}
 * Array and data lines
 * --------------------------------------------------------------------------
 
-* wordlines, sel, pre_b and sae low
-xarr  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  hdr hdr hdr hdr  0 0 0 0  selb selb selb selb  0 hdr
+* wordlines, sel, pre_b, tie_b and sae low
+xarr  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  hdr hdr hdr hdr  0 0 0 0  0 0 0 0  selb selb selb selb  0
 +     dl0 dl1 dl2 dl3  dlb0 dlb1 dlb2 dlb3  avdd 0  array
 
 xsense0  sdl0  sdlb0  0  0  sq0  sqb0  sadd  0  sense_amp

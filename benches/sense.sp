@@ -38,7 +38,7 @@ xblow  low_s  0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
 * --------------------------------------------------------------------------
 
 xclk  clk 0 0 vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
-xctrl clk_i ce low wlany pre_b wlen csen lift_b sae wen vdd 0 ctrl
+xctrl clk_i ce low wlany pre_b wlen hen csen sae wen vdd 0 ctrl
 
 * row path
 xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
@@ -54,15 +54,19 @@ cpb0 pb0 0 2f
 cpb1 pb1 0 2f
 cpb3 pb3 0 2f
 
-xcd a0 a1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
+xcd a0 a1 hen csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3
++ sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder
 
 * --------------------------------------------------------------------------
 * Bit slice
 * --------------------------------------------------------------------------
 
-xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b lift_b dl dlb vdd 0 column
-xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b lift_b dl dlb vdd 0 column
+xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 tie_b1 tie sel1 sel_b1 pre_b dl dlb vdd 0 column
+xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 tie_b2 tie sel2 sel_b2 pre_b dl dlb vdd 0 column
+
+* the other 14 columns' rails on the tie line, about 258 fF each
+crails tie 0 3.6p
 
 * selects 0 and 3 by their mux legs alone
 * Their columns take no part in either read but load the data lines with
@@ -98,7 +102,10 @@ cslb1 sel_b1 0 16f
 cslb2 sel_b2 0 16f
 cslb3 sel_b3 0 16f
 cpre  pre_b  0 20f
-clift lift_b 0 20f
+ctie0 tie_b0 0 16f
+ctie1 tie_b1 0 16f
+ctie2 tie_b2 0 16f
+ctie3 tie_b3 0 16f
 cdl   dl     0 8f
 cdlb  dlb    0 8f
 
@@ -126,7 +133,10 @@ cxslb1 sel_b1 0 5f
 cxslb2 sel_b2 0 5f
 cxslb3 sel_b3 0 5f
 cxpre  pre_b  0 37f
-cxlift lift_b 0 40f
+cxtie0 tie_b0 0 8f
+cxtie1 tie_b1 0 6f
+cxtie2 tie_b2 0 6f
+cxtie3 tie_b3 0 8f
 cxsae  sae    0 21f
 cxwen  wen    0 10f
 
@@ -151,7 +161,7 @@ cxwen  wen    0 10f
 * rail guess
 * A guess near the retention rail spares the operating point its gmin
 * stepping, about 3 s of the run, at every corner but ss.
-.nodeset v(xcol1.vcell)={vdd-0.55} v(xcol1.bl)={vdd-0.55} v(xcol1.blb)={vdd-0.55}
+.nodeset v(xcol1.vcell)={vdd-0.55} v(xcol1.bl)={vdd-0.55} v(xcol1.blb)={vdd-0.55} v(tie)={vdd-0.55}
 .nodeset v(xcol2.vcell)={vdd-0.55} v(xcol2.bl)={vdd-0.55} v(xcol2.blb)={vdd-0.55}
 .nodeset v(bl0)={vdd-0.55} v(blb0)={vdd-0.55} v(bl3)={vdd-0.55} v(blb3)={vdd-0.55}
 

@@ -8,7 +8,7 @@
 * Restored column
 * --------------------------------------------------------------------------
 
-* header switch on, precharge off, mux leg off, row 0 selected
+* header switch on, tie open, precharge off, mux leg off, row 0 selected
 vdd   vdd   0 {vdd}
 vss   vss   0 0
 vhdr  hdr_b 0 0
@@ -21,7 +21,7 @@ vwl   wl0   0 {vdd}
 vwlo  wloff 0 0
 
 xcol wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ wloff wloff wloff wloff hdr_b sel sel_b pre_b vdd dl dlb vdd vss column
++ wloff wloff wloff wloff hdr_b vdd tie sel sel_b pre_b dl dlb vdd vss column
 
 * data pattern, low node only, cell 0 holding q = 1
 .ic v(xcol.xcell0.qb)=0  v(xcol.xcell1.qb)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.qb)=0

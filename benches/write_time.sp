@@ -38,7 +38,7 @@ xblow  low_s  0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
 * --------------------------------------------------------------------------
 
 xclk  clk 0 0 vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
-xctrl clk_i ce high wlany pre_b wlen csen lift_b sae wen vdd 0 ctrl
+xctrl clk_i ce high wlany pre_b wlen hen csen sae wen vdd 0 ctrl
 
 * row path
 xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
@@ -54,17 +54,21 @@ cpb0 pb0 0 2f
 cpb1 pb1 0 2f
 cpb3 pb3 0 2f
 
-xcd a0 a1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3
+xcd a0 a1 hen csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3
++ sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder
 
 * --------------------------------------------------------------------------
 * Bit slice
 * --------------------------------------------------------------------------
 
-xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 sel0 sel_b0 pre_b lift_b dl dlb vdd 0 column
-xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 sel1 sel_b1 pre_b lift_b dl dlb vdd 0 column
-xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 sel2 sel_b2 pre_b lift_b dl dlb vdd 0 column
-xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 sel3 sel_b3 pre_b lift_b dl dlb vdd 0 column
+xcol0 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b0 tie_b0 tie sel0 sel_b0 pre_b dl dlb vdd 0 column
+xcol1 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b1 tie_b1 tie sel1 sel_b1 pre_b dl dlb vdd 0 column
+xcol2 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b2 tie_b2 tie sel2 sel_b2 pre_b dl dlb vdd 0 column
+xcol3 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 hdr_b3 tie_b3 tie sel3 sel_b3 pre_b dl dlb vdd 0 column
+
+* the other 12 columns' rails on the tie line, about 258 fF each
+crails tie 0 3.1p
 
 * write data 0 to select 1, then 1 to select 2, each the complement of
 * what the cell holds
@@ -95,7 +99,10 @@ cslb1 sel_b1 0 16f
 cslb2 sel_b2 0 16f
 cslb3 sel_b3 0 16f
 cpre  pre_b  0 20f
-clift lift_b 0 20f
+ctie0 tie_b0 0 16f
+ctie1 tie_b1 0 16f
+ctie2 tie_b2 0 16f
+ctie3 tie_b3 0 16f
 cdl   dl     0 8f
 cdlb  dlb    0 8f
 
@@ -120,7 +127,10 @@ cxslb1 sel_b1 0 5f
 cxslb2 sel_b2 0 5f
 cxslb3 sel_b3 0 5f
 cxpre  pre_b  0 27f
-cxlift lift_b 0 5f
+cxtie0 tie_b0 0 6f
+cxtie1 tie_b1 0 6f
+cxtie2 tie_b2 0 6f
+cxtie3 tie_b3 0 6f
 cxsae  sae    0 21f
 cxwen  wen    0 10f
 
@@ -153,7 +163,7 @@ cxwen  wen    0 10f
 * rail guess
 * A guess near the retention rail spares the operating point its gmin
 * stepping, about 3 s of the run, at every corner but ss.
-.nodeset v(xcol0.vcell)={vdd-0.55} v(xcol0.bl)={vdd-0.55} v(xcol0.blb)={vdd-0.55}
+.nodeset v(xcol0.vcell)={vdd-0.55} v(xcol0.bl)={vdd-0.55} v(xcol0.blb)={vdd-0.55} v(tie)={vdd-0.55}
 .nodeset v(xcol1.vcell)={vdd-0.55} v(xcol1.bl)={vdd-0.55} v(xcol1.blb)={vdd-0.55}
 .nodeset v(xcol2.vcell)={vdd-0.55} v(xcol2.bl)={vdd-0.55} v(xcol2.blb)={vdd-0.55}
 .nodeset v(xcol3.vcell)={vdd-0.55} v(xcol3.bl)={vdd-0.55} v(xcol3.blb)={vdd-0.55}

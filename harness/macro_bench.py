@@ -249,7 +249,8 @@ def saved_waves():
             + [f"v(x1.wl{r})" for r in range(ROWS)]
             + [f"v({rail_node(c)})" for c in range(SELECTS * BITS)]
             + [f"v({bitline_node(c, s)})" for c in range(SELECTS * BITS) for s in ("bl", "blb")]
-            + ["v(x1.sae)"] + [f"v(x1.{line}{b})" for b in range(BITS) for line in ("dl", "dlb")])
+            + ["v(x1.sae)"] + [f"v(x1.{line}{b})" for b in range(BITS) for line in ("dl", "dlb")]
+            + [f"v(x1.{line}{k})" for k in range(SELECTS) for line in ("hdr_b", "tie_b")])
 
 
 def settled_check():
@@ -346,7 +347,7 @@ def function_schedule():
 
 
 def cases_schedule():
-    """Access spacings that the lift must hold, from the settled state."""
+    """Access spacings that the tie must hold, from the settled state."""
     written = [0x5 if r % 2 == 0 else 0xA for r in range(ROWS)]
     initial = []
     for r in range(ROWS):
@@ -388,6 +389,14 @@ def cases_schedule():
     schedule.write(50, complement(schedule.q))
     schedule.read(50, spacer=False)
     schedule.read(51)
+
+    # 50 writes of alternating words at select 1, then a read of each
+    pair = (25, 29)
+    value = 0x5
+    for k in range(50):
+        schedule.write(pair[k % 2], value if k % 4 < 2 else complement(value))
+    for word in pair:
+        schedule.read(word)
     return schedule
 
 

@@ -136,6 +136,12 @@ def access_figures(schedule, waves):
     sense = waves.get("v(x1.sae)")
     if bitlines and sense is not None:
         figures["neighbour_drop_mv"] = 0.0
+    selects = [(waves.get(f"v(x1.hdr_b{k})"), waves.get(f"v(x1.tie_b{k})")) for k in range(4)]
+    ties = all(h is not None and g is not None for h, g in selects)
+    if ties:
+        figures.update(break_violations=0, tie_open_margin_ns=None, tie_close_margin_ns=None,
+                       tied_level_min_mv=None, tied_level_max_mv=None, rail_spread_max_mv=0.0)
+    settled = min(float(r[0]) for r in rails)
     after_sleep = True
     for cycle in schedule["cycles"]:
         if cycle["kind"] == "sleep":
@@ -160,13 +166,16 @@ def access_figures(schedule, waves):
                 lowest = min(value_at(time, rail, rise), float(np.min(rail[high], initial=vdd)))
                 figures["halfsel_rail_min_v"] = min(figures["halfsel_rail_min_v"], lowest)
                 if column in bitlines:
-                    # the lift must return every charge the access took
+                    # lowest half-selected bitline, and the rail's fall over the cycle
                     cycle_time = (time >= edge) & (time <= edge + period)
                     for line in bitlines[column]:
                         figures["halfsel_bitline_min_v"] = min(
                             figures["halfsel_bitline_min_v"], float(np.min(line[cycle_time])))
                     drop = value_at(time, rail, edge) - value_at(time, rail, min(edge + period, time[-1]))
                     figures["halfsel_rail_drop_mv"] = max(figures["halfsel_rail_drop_mv"], 1000 * drop)
+        if ties:
+            select_figures(figures, time, selects[cycle["columns"][0] % 4], half, edge, period)
+            tied_figures(figures, time, rails, settled, edge + period - 0.1 * ns)
         if "neighbour_drop_mv" in figures and cycle["kind"] == "read":
             drop = neighbour_drop(schedule, cycle, time, sense, bitlines, vdd, edge, period)
             figures["neighbour_drop_mv"] = max(figures["neighbour_drop_mv"], drop)
@@ -182,6 +191,49 @@ def access_figures(schedule, waves):
                     figures["restore_margin_ns"] = margin
         after_sleep = False
     return figures
+
+
+def keep_least(figures, name, value):
+    if figures[name] is None or value < figures[name]:
+        figures[name] = value
+
+
+def select_figures(figures, time, lines, half, edge, period):
+    """Break before make of one access's select, between 50 % points.
+
+    The tie must open (tie_b rises) before the switch closes (hdr_b falls),
+    and the switch must open before the tie closes. A missing edge or a
+    margin of zero or less is a violation.
+    """
+    ns = 1e-9
+    header, tie = lines
+    opened = rising_crossing(time, tie, half, edge, edge + period)
+    closed = crossing(time, header, half, edge, edge + period)
+    if opened is None or closed is None:
+        figures["break_violations"] += 1
+        return
+    released = rising_crossing(time, header, half, closed, edge + period)
+    rejoined = crossing(time, tie, half, opened, edge + period)
+    if released is None or rejoined is None:
+        figures["break_violations"] += 1
+        return
+    for name, margin in (("tie_open_margin_ns", (closed - opened) / ns),
+                         ("tie_close_margin_ns", (rejoined - released) / ns)):
+        keep_least(figures, name, margin)
+        figures["break_violations"] += int(margin <= 0)
+
+
+def tied_figures(figures, time, rails, settled, at):
+    """Mean of the sixteen rails against the settled retention rail, and
+    their spread, just before the next clock edge (mV)."""
+    if at > time[-1]:
+        return
+    levels = [value_at(time, rail, at) for rail in rails]
+    level = 1000 * (sum(levels) / len(levels) - settled)
+    keep_least(figures, "tied_level_min_mv", level)
+    if figures["tied_level_max_mv"] is None or level > figures["tied_level_max_mv"]:
+        figures["tied_level_max_mv"] = level
+    figures["rail_spread_max_mv"] = max(figures["rail_spread_max_mv"], 1000 * (max(levels) - min(levels)))
 
 
 def neighbour_drop(schedule, cycle, time, sense, bitlines, vdd, edge, period):
@@ -243,7 +295,8 @@ def function_figures(schedule, waves, cells):
     held, rise_errors = retention_figures(schedule, waves)
     access = access_figures(schedule, waves)
     unresolved = int(cells["unresolved"])
-    figures = dict(errors=errors + rise_errors + unresolved, checked_bits=checked,
+    figures = dict(errors=errors + rise_errors + unresolved + access.get("break_violations", 0),
+                   checked_bits=checked,
                    resolved_min=cells["rmin"], unresolved_cells=unresolved)
     figures.update(held)
     figures.update(access)

@@ -281,7 +281,8 @@ def butterflies(folder, header, netlist, rail, vdd, devices, sigmas):
 # Sixteen cells in a checkerboard, the precharge and the mux leg draw from a
 # swept rail, with the bitlines on the rail through the precharge and the
 # data lines at VDD. The header sees the same rail through a follower, with
-# its switch off.
+# its switch off and its tie closed onto its own rail, as every column's
+# tie joins rails at one level in retention.
 
 def leakage_sweep(folder, header, netlist, vdd):
     low, points = 0.3 * vdd, 70
@@ -297,7 +298,7 @@ def leakage_sweep(folder, header, netlist, vdd):
         "vsel  sel   0 0",
         "vwl   wl    0 0",
         "",
-        "xpre bl blb pre_b vdd rail vdd precharge",
+        "xpre bl blb pre_b rail vdd precharge",
         "xmux bl blb dl dlb sel vdd vdd 0 colmux",
     ]
     for row in range(ROWS):
@@ -315,7 +316,7 @@ def leakage_sweep(folder, header, netlist, vdd):
         "vddh  vddh  0 {vdd}",
         "ehdr  hsrc  0 rail 0 1",
         "vhm   hsrc  hrail 0",
-        "xhdr  vddh  hrail vddh header",
+        "xhdr  vddh  0 hrail vddh 0 hrail header",
         "",
     ]
     cells = " ".join(f"v(xcell{row}.q) v(xcell{row}.qb)" for row in range(ROWS))
@@ -394,7 +395,7 @@ def capacitances(folder, header, netlist, root):
         "vwlo  wloff 0 0",
         "vidle idle  0 {vdd}",
         "vwl   wl0   0 dc {vdd/2} ac 0",
-        f"xcol wl0 {wlo} hdr_b sel sel_b pre_b vdd dl dlb vdd 0 column",
+        f"xcol wl0 {wlo} hdr_b vdd vdd sel sel_b pre_b dl dlb vdd 0 column",
         "vbl   xcol.bl 0 dc {vdd} ac 0",
         "",
         "* the other three legs on the data lines, and their wire",
@@ -403,7 +404,7 @@ def capacitances(folder, header, netlist, root):
         lines.append(f"xleg{leg} idle idle dl dlb 0 vdd vdd 0 colmux")
     lines += [f"cdl  dl  0 {dataline:.4e}", f"cdlb dlb 0 {dataline:.4e}", "",
               "* control, idle",
-              "xctrl 0 0 0 0 cpre cwlen ccsen clift csae cwen vdd 0 ctrl",
+              "xctrl 0 0 0 0 cpre cwlen chen ccsen csae cwen vdd 0 ctrl",
               "vrbl  xctrl.rbl 0 dc {vdd} ac 0", ""]
     body = []
     for name, source in (("bitline", "vbl"), ("wordline", "vwl"), ("replica", "vrbl")):
@@ -462,7 +463,7 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
     lines += [f"xra{i} clk_i low 0 0 vdd vdd ar{i} sky130_fd_sc_hd__dfxtp_1" for i in range(6)]
     lines += [f"xrd{b} clk_i low 0 0 vdd vdd dr{b} drb{b} sky130_fd_sc_hd__dfxbp_1"
               for b in range(BITS)]
-    lines += ["", "xctrl clk_i ce low wlany pre_b wlen csen lift_b sae wen vdd 0 ctrl",
+    lines += ["", "xctrl clk_i ce low wlany pre_b wlen hen csen sae wen vdd 0 ctrl",
               f"xws {' '.join(f'wl{row}' for row in range(ROWS))} wlany vdd 0 wl_sense", "",
               "* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd 0 predecoder",
@@ -471,11 +472,10 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
         lines.append(f"xwl{row} pa{row % 4} pb{row // 4} wl{row} vdd 0 wl_driver")
         lines.append(f"cwl{row} wl{row} 0 {wordline:.4e}")
     lines += ["", "* column decode and precharge",
-              "xcd ar0 ar1 csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 sel0 sel1 sel2 sel3 "
-              "sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder"]
-    lines += [f"xpre{c} vdd vdd pre_b lift_b vdd vdd precharge" for c in range(COLUMNS)]
-    lines += [f"cpre pre_b 0 {wire_load(root, 'pre_b'):.4e}",
-              f"clift lift_b 0 {wire_load(root, 'lift_b'):.4e}", "", "* data path"]
+              "xcd ar0 ar1 hen csen hdr_b0 hdr_b1 hdr_b2 hdr_b3 tie_b0 tie_b1 tie_b2 tie_b3 "
+              "sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 vdd 0 col_decoder"]
+    lines += [f"xpre{c} vdd vdd pre_b vdd vdd precharge" for c in range(COLUMNS)]
+    lines += [f"cpre pre_b 0 {wire_load(root, 'pre_b'):.4e}", "", "* data path"]
     for bit in range(BITS):
         value = (cycle["data"] >> bit) & 1
         # a cell holding 1 pulls dlb, a cell holding 0 pulls dl

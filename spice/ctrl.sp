@@ -30,10 +30,9 @@ xcs   go sae_b cl_b vss vss vdd vdd csen sky130_fd_sc_hd__and3_2
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
-* a write. Its rise keeps the and3 and buf_2 of the first macros: a
-* faster nand3 and inv_2 cut the restore margin at ss, 1.98 V, 0 C to
-* 7 ps.
-xac   go d1 wend_b vss vss vdd vdd acc sky130_fd_sc_hd__and3_1
+* a write. cl_b keeps it from opening again once the precharge has reset
+* the replica while go is still high.
+xac   go d1 wend_b cl_b vss vss vdd vdd acc sky130_fd_sc_hd__and4_1
 xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
 
 * precharge release
@@ -125,13 +124,18 @@ xwb   wen_i vss vss vdd vdd wen sky130_fd_sc_hd__buf_4
 xls1  go_b wlx vss vss vdd vdd wlseen sky130_fd_sc_hd__nor2_1
 xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 
+* close, latched until go clears
 * cl_b falls once every wordline is low again after the window, and turns
-* the precharge on. The selected switches stay closed for two delay cells
-* more, which take an emptied 20 fF bitline through its 0.42 um precharge
-* to within 50 mV of vdd at ss, 1.62 V, 0 C. end_b then clears go, hen
-* falls, each selected switch opens and only then does its tie close.
+* the precharge on. The precharge resets the replica, so the close is held
+* by a latch and not by the window's own end. The selected switches stay
+* closed for two delay cells more, which take an emptied 20 fF bitline
+* through its 0.42 um precharge to within 50 mV of vdd at ss, 1.62 V, 0 C.
+* end_b then clears go, hen falls, each selected switch opens and only
+* then does its tie close.
 xlw   wlany wend_b vss vss vdd vdd wlow sky130_fd_sc_hd__nor2_1
-xlf   wlow wlseen end_b vss vss vdd vdd cl_b sky130_fd_sc_hd__nand3_1
+xdn   wlow wlseen vss vss vdd vdd done sky130_fd_sc_hd__and2_1
+xcl1  go_b cl_b vss vss vdd vdd cl sky130_fd_sc_hd__nor2_1
+xcl2  done cl vss vss vdd vdd cl_b sky130_fd_sc_hd__nor2_1
 xl1   cl_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
 xl2   t4 vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
 

@@ -235,7 +235,7 @@ def test_instance_follows_the_netlist_order():
 
 
 @pytest.mark.parametrize("ports", [
-    ["dl", "dlb", "d", "db", "wen", "lift_b", "vss"],
+    ["dl", "dlb", "d", "db", "wen", "spare", "vss"],
     ["dl", "dlb", "d", "db", "vss"],
     ["dl", "dlb", "d", "d", "wen", "vss"],
 ])
