@@ -5,7 +5,7 @@
 
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 hdr_b tie_b tie sel sel_b pre_b dl dlb vdd vss
 
-xheader vdd vcell hdr_b tie_b tie header
+xheader vdd vss vcell hdr_b tie_b tie header
 xpre    bl blb pre_b vcell vdd precharge
 xmux    bl blb dl dlb sel sel_b vdd vss colmux
 

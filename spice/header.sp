@@ -2,7 +2,7 @@
 * header.sp  column supply header: diode, switch, tie and rail capacitor
 * ==========================================================================
 
-.subckt header vdd vcell hdr_b tie_b tie
+.subckt header vdd vss vcell hdr_b tie_b tie
 
 * retention diode
 * The column's own leakage (about 60 pA at tt 70 C) holds vcell near

@@ -24,7 +24,7 @@ def column():
     lines += [
         f".subckt column {wls} hdr_b tie_b tie sel sel_b pre_b dl dlb vdd vss",
         "",
-        "xheader vdd vcell hdr_b tie_b tie header",
+        "xheader vdd vss vcell hdr_b tie_b tie header",
         "xpre    bl blb pre_b vcell vdd precharge",
         "xmux    bl blb dl dlb sel sel_b vdd vss colmux",
         "",
