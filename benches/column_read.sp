@@ -10,12 +10,15 @@
 * --------------------------------------------------------------------------
 * Supply and stimulus
 * --------------------------------------------------------------------------
-* The column is restored (hdr_b low) from the start, as after the restore
-* step of an access. Precharge releases and the leg closes at 1 ns, and the
-* row select reaches the wordline driver at 2 ns. The lift stays off
-* (lift_b high) throughout.
+* The column is selected and restored from the start, as after the
+* restore step of an access: its tie is open (tie_b high) and its switch
+* closed (hdr_b low). Precharge releases and the leg closes at 1 ns, and
+* the row select reaches the wordline driver at 2 ns. The tie line is held
+* at vdd, the level of this column's restored rail, so the open tie passes
+* no current.
 
 vdd vdd 0 {vdd}
+vtie tie 0 {vdd}
 
 vhdr  hdr_s  0 0
 vpre  pre_s  0 pwl(0 0 1n 0 1.05n {vdd})
@@ -27,7 +30,7 @@ vlow  low_s  0 0
 
 xbhdr  hdr_s  0 0 vdd vdd hdr_b sky130_fd_sc_hd__buf_4
 xbpre  pre_s  0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
-xblift high_s 0 0 vdd vdd lift_b sky130_fd_sc_hd__buf_4
+xbtie  high_s 0 0 vdd vdd tie_b sky130_fd_sc_hd__buf_4
 xbsel  sel_s  0 0 vdd vdd sel   sky130_fd_sc_hd__buf_4
 xbselb selb_s 0 0 vdd vdd sel_b sky130_fd_sc_hd__buf_4
 xbrow  row_s  0 0 vdd vdd pb    sky130_fd_sc_hd__buf_2
@@ -42,7 +45,7 @@ xblow  low_s  0 0 vdd vdd low   sky130_fd_sc_hd__buf_2
 
 xwl15 pa pb wl15 vdd 0 wl_driver
 
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 hdr_b sel sel_b pre_b lift_b dl dlb vdd 0 column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 hdr_b tie_b tie sel sel_b pre_b dl dlb vdd 0 column
 
 * cell 15 holds q = 0 and every other cell the opposite, so that the idle
 * cells' access devices leak against the split

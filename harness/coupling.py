@@ -17,7 +17,7 @@ LOAD_FF = 12.0
 
 FACING = (("xcol0_blb", "xcol1_bl"), ("xcol1_bl", "xcol0_blb"))
 BITLINE = re.compile(r"xcol(\d+)_blb?", re.I)
-OWNED = re.compile(r"xcol(\d+)_\w+|(?:hdr_b|sel_b|sel)(\d+)", re.I)
+OWNED = re.compile(r"xcol(\d+)_\w+|(?:hdr_b|tie_b|sel_b|sel)(\d+)", re.I)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?", re.I)
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 

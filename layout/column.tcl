@@ -25,8 +25,10 @@ set pre_w        0.42
 set pre_l        0.15
 set equal_w      0.42
 set equal_l      0.15
-set lift_w       0.84
-set lift_l       0.15
+set tie_w        1.00
+set tie_l        0.15
+set cap_w        3.00
+set cap_l        1.20
 set muxn_w       0.84
 set muxn_l       0.15
 set muxp_w       0.84
@@ -56,14 +58,18 @@ proc square {layer x y half {yhalf ""}} {
 }
 
 # a cell with its origin at (x, y), or a device with the middle of its
-# diffusion there
+# diffusion there; a device turns by 0, 90 (clockwise) or 180 degrees
 proc place {cell x y {orient 0}} {
     global middle
     if {[info exists middle($cell)]} {
         lassign $middle($cell) mx my
-        set turn [expr {$orient == 180 ? -1 : 1}]
-        set x [expr {$x - $turn * $mx}]
-        set y [expr {$y - $turn * $my}]
+        switch -- $orient {
+            90      {set dx $my;  set dy [expr {-$mx}]}
+            180     {set dx [expr {-$mx}]; set dy [expr {-$my}]}
+            default {set dx $mx;  set dy $my}
+        }
+        set x [expr {$x - $dx}]
+        set y [expr {$y - $dy}]
     }
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
@@ -118,8 +124,8 @@ proc shape {name} {
         well_bottom [expr {[lindex $well 1] - $my}]]
 }
 
-# One device in a cell of its own. Gate contacts that sit closer than the
-# poly spacing are joined by a bar of poly, li and metal 1.
+# One device in a cell of its own. Gate contacts in one row are joined by
+# a bar of poly, li and metal 1.
 proc device {name kind params} {
     file delete -force $name.mag
     load $name -quiet
@@ -131,7 +137,7 @@ proc device {name kind params} {
     set middle($name) [dict get $found middle]
     lassign $middle($name) mx my
     set pads [dict get $found pads]
-    if {[llength $pads] > 1} {
+    if {[llength $pads] > 1 && [lindex $pads 0 1] == [lindex $pads end 1]} {
         set x1 [expr {[lindex $pads 0 0] + $mx}]
         set x2 [expr {[lindex $pads end 0] + $mx}]
         set y [expr {[lindex $pads 0 1] + $my}]
@@ -147,11 +153,12 @@ proc cx {device index} {return [lindex [dict get $device contacts] $index 0]}
 proc pad {device} {return [lindex [dict get $device pads] 0]}
 proc diff {device index} {return [lindex [dict get $device diff] $index]}
 
-# stacks from li to metal 2
-proc via1 {x y} {
-    square metal1 $x $y 0.13 0.16
+# stacks from li to metal 2, the metal run out along y or along x
+proc via1 {x y {run y}} {
+    if {$run eq "x"} {set along 0.16; set across 0.13} else {set along 0.13; set across 0.16}
+    square metal1 $x $y $along $across
     square via1   $x $y 0.13
-    square metal2 $x $y 0.13 0.16
+    square metal2 $x $y $along $across
 }
 
 proc via2 {x y} {
@@ -188,9 +195,10 @@ set diode    [device nunas_diode    $hvt  [list w $diode_w l $diode_l topc 0 bot
 set switch   [device nunas_switch   $hvt  [list w $switch_w l $switch_l nf $switch_nf topc 0 botc 1 min_allc 0]]
 set pre      [device nunas_pre      $pfet [list w $pre_w l $pre_l nf 2 topc 1 botc 0 min_allc 0]]
 set equal    [device nunas_equal    $pfet [list w $equal_w l $equal_l topc 0 botc 0]]
-set lift     [device nunas_lift     $hvt  [list w $lift_w l $lift_l topc 1 botc 0]]
+set tie      [device nunas_tie      $pfet [list w $tie_w l $tie_l topc 1 botc 0]]
+set cap      [device nunas_cap      $nfet [list w $cap_w l $cap_l topc 1 botc 1]]
 set muxp     [device nunas_muxp     $hvt  [list w $muxp_w l $muxp_l topc 1 botc 0]]
-set muxn     [device nunas_muxn     $nfet [list w $muxn_w l $muxn_l topc 0 botc 1]]
+set muxn     [device nunas_muxn     $nfet [list w $muxn_w l $muxn_l topc 1 botc 0]]
 
 # --------------------------------------------------------------------------
 # Cell floor plan
@@ -299,20 +307,25 @@ set well_top -0.5
 set y_equal [grid [expr {$well_top - 0.23 - [diff $equal 3]}]]
 set y_pre_b [grid [expr {$y_equal + [diff $equal 1] - 0.415}]]
 set y_pre   [grid [expr {$y_pre_b - [lindex [pad $pre] 1]}]]
-# The precharge contacts' metal 1 spans their diffusion, so lift_b keeps
-# its spacing below the diffusion edge.
-set y_lift_b [grid [expr {$y_pre + [diff $pre 1] - 0.26}]]
-set y_ntap  [grid [expr {$y_lift_b - [lindex [pad $lift] 1]}]]
-set y_switch [grid [expr {$y_ntap - 0.5 - [diff $switch 3]}]]
+# The tie's gate contact sits under the corner of the precharge
+# diffusion, so tie_b runs 0.06 um lower than the metal 1 spacing needs.
+set y_tie_b [grid [expr {$y_pre + [diff $pre 1] - 0.32}]]
+set y_tie   [grid [expr {$y_tie_b - [lindex [pad $tie] 1]}]]
+set y_switch [grid [expr {$y_tie + [diff $tie 1] - 0.27 - [diff $switch 3]}]]
 set y_hdr_b [expr {$y_switch + [lindex [pad $switch] 1]}]
 set y_diode [grid [expr {$y_hdr_b - 0.55 - [diff $diode 3]}]]
 set y_diode_gate [expr {$y_diode + [lindex [pad $diode] 1]}]
 set y_sel_b [grid [expr {$y_diode_gate - 0.43}]]
 set y_muxp  [grid [expr {$y_sel_b - [lindex [pad $muxp] 1]}]]
 set well_bottom [grid [expr {$y_muxp + [dict get $muxp well_bottom]}]]
-set y_muxn  [grid [expr {$well_bottom - 0.39 - [diff $muxn 3]}]]
-set y_sel   [expr {$y_muxn + [lindex [pad $muxn] 1]}]
-set bottom  [grid [expr {$y_sel - 0.4}]]
+# sel clears the poly of the mux PMOS and keeps the mux NMOS out of the well
+set y_sel   [grid [expr {min($y_muxp + [diff $muxp 1] - 0.505,
+                             $well_bottom - 0.34 - [diff $muxn 3] + [lindex [pad $muxn] 1])}]]
+set y_muxn  [expr {$y_sel - [lindex [pad $muxn] 1]}]
+# The capacitor is turned a quarter, so its contact rows run across the
+# column under sel.
+set y_cap   [grid [expr {min($y_sel - 0.385 - [cx $cap end], $well_bottom - 0.34 - [diff $cap 2])}]]
+set bottom  [grid [expr {$y_cap - [diff $cap 2] - 0.2}]]
 
 # precharge and equaliser
 place nunas_equal 0 $y_equal
@@ -326,17 +339,18 @@ foreach sign {-1 1} {
 }
 via1 0 $y_pre
 
-# lift, drains under the bitline rails
-set x_lift [grid [expr {$x_bl - [cx $lift 0]}]]
-set x_source [expr {$x_lift + [cx $lift end]}]
-foreach sign {-1 1} {
-    place nunas_lift [expr {$sign * $x_lift}] $y_ntap
-    via1 [expr {$sign * $x_bl}] $y_ntap
-}
-
-# well taps, with both vdd rails and the lift sources joined
-foreach sign {-1 1} {tap n [expr {$sign * $x_vdd}] $y_ntap}
-rect metal1 [expr {$x_source - 0.115}] [expr {$y_ntap - 0.115}] [expr {-$x_source + 0.115}] [expr {$y_ntap + 0.115}]
+# tie: drain to the vcell rail, source up to the tie line
+# The source stack lands on metal 2 between the vdd and vss rails, the
+# only gap near the centre wide enough for it.
+set x_tie_source [grid [expr {($x_vdd + 0.13 - $x_vss2) / 2}]]
+set x_tie [expr {$x_tie_source - [cx $tie end]}]
+set x_tie_drain [expr {$x_tie + [cx $tie 0]}]
+place nunas_tie $x_tie $y_tie
+via1 $x_tie_source $y_tie
+via2 $x_tie_source $y_tie
+rect metal1 -0.13 [expr {$y_tie - 0.115}] [expr {$x_tie_drain + 0.115}] [expr {$y_tie + 0.115}]
+via1 0 $y_tie
+tap n [expr {-$x_vdd}] $y_tie
 
 # header: switch to vdd, diode beside it
 place nunas_switch 0 $y_switch
@@ -359,9 +373,22 @@ set x_gate [expr {$x_diode + [lindex [pad $diode] 0]}]
 rect metal1 $x_gate [expr {$y_diode_gate - 0.115}] [expr {$x_drain + 0.115}] [expr {$y_diode_gate + 0.115}]
 rect metal1 [expr {$x_drain - 0.115}] $y_diode_gate [expr {$x_drain + 0.115}] $y_diode
 
-# mux legs
+# rail capacitor: gate on the vcell rail, both contact rows on the vss rails
+place nunas_cap 0 $y_cap 90
+set x_cap_pad [expr {abs([lindex [pad $cap] 1])}]
+rect metal1 [expr {-$x_cap_pad}] [expr {$y_cap - 0.115}] $x_cap_pad [expr {$y_cap + 0.115}]
+via1 0 $y_cap
+set x_cap_vss [grid [expr {$x_cap_pad - 0.415}]]
+foreach sign {-1 1} {
+    foreach y [list [expr {$y_cap - [cx $cap end]}] [expr {$y_cap + [cx $cap end]}]] {
+        via1 [expr {$sign * $x_cap_vss}] $y x
+    }
+}
+
+# mux legs, substrate taps between them and the capacitor
 set x_mux [grid [expr {$x_bl - [cx $muxp 0]}]]
 set x_dl  [expr {$x_mux + [cx $muxp end]}]
+set x_ptap [grid [expr {($x_cap_pad + 0.165 - $x_mux - [diff $muxn 2]) / 2}]]
 foreach sign {-1 1} {
     place nunas_muxp [expr {$sign * $x_mux}] $y_muxp
     place nunas_muxn [expr {$sign * $x_mux}] $y_muxn
@@ -371,19 +398,21 @@ foreach sign {-1 1} {
     }
     rect metal2 [expr {$sign * ($x_dl - 0.13)}] $bottom [expr {$sign * ($x_dl + 0.13)}] [expr {$y_muxp + 0.16}]
     tap n [expr {$sign * $x_vdd}] $y_muxp
-    tap p [expr {$sign * $x_vss}] $y_muxn
+    tap p [expr {$sign * $x_ptap}] $y_muxn
+    rect metal2 [expr {-$sign * $x_vss}] [expr {$y_muxn - 0.16}] [expr {$sign * $x_ptap}] [expr {$y_muxn + 0.16}]
 }
-rect metal1 [expr {-$x_vss}] [expr {$y_muxn - 0.115}] $x_vss [expr {$y_muxn + 0.115}]
+# vdd rails joined, which no other metal of the column does
+rect metal1 [expr {-$x_vdd}] [expr {$y_muxp - 0.115}] $x_vdd [expr {$y_muxp + 0.115}]
 
-# control lines on metal 1
-# pre_b and lift_b are common to the array and run into the neighbours.
-# Each column has a header and select of its own, so those lines stop
-# short of the edges by half the metal 1 spacing.
-foreach y [list $y_pre_b $y_lift_b] {
-    rect metal1 [expr {-$half_width}] [expr {$y - 0.115}] $half_width [expr {$y + 0.115}]
-}
+# control lines
+# pre_b and the tie line are common to the array and run into the
+# neighbours, the tie line on metal 3 over the tie row. Each column has a
+# header, tie and select of its own, so those lines stop short of the
+# edges by half the metal 1 spacing.
+rect metal1 [expr {-$half_width}] [expr {$y_pre_b - 0.115}] $half_width [expr {$y_pre_b + 0.115}]
+rect metal3 [expr {-$half_width}] [expr {$y_tie - 0.2}] $half_width [expr {$y_tie + 0.2}]
 set own_end [expr {$half_width - 0.07}]
-foreach y [list $y_hdr_b $y_sel_b $y_sel] {
+foreach y [list $y_tie_b $y_hdr_b $y_sel_b $y_sel] {
     rect metal1 [expr {-$own_end}] [expr {$y - 0.115}] $own_end [expr {$y + 0.115}]
 }
 
@@ -393,13 +422,14 @@ foreach sign {-1 1} {
     rect metal2 [expr {$sign * $x_vss1}] $bottom [expr {$sign * $x_vss2}] 0
     rect metal2 [expr {$sign * ($x_vdd - 0.13)}] [expr {$y_muxp - 0.16}] [expr {$sign * ($x_vdd + 0.13)}] 0
 }
-rect metal2 -0.13 [expr {$y_diode - 0.16}] 0.13 0
+rect metal2 -0.13 [expr {$y_cap - 0.16}] 0.13 0
 rect nwell [expr {-$half_width}] $well_bottom $half_width $well_top
 rect nwell [expr {-$well}] $well_top $well 0
 
 # ports
 label_at pre_b metal1 [expr {-$half_width + 0.3}] $y_pre_b
-label_at lift_b metal1 [expr {-$half_width + 0.3}] $y_lift_b
+label_at tie_b metal1 [expr {-$half_width + 0.3}] $y_tie_b
+label_at tie   metal3 [expr {-$half_width + 0.3}] $y_tie
 label_at hdr_b metal1 [expr {-$half_width + 0.3}] $y_hdr_b
 label_at sel_b metal1 [expr {-$half_width + 0.3}] $y_sel_b
 label_at sel   metal1 [expr {-$half_width + 0.3}] $y_sel

@@ -12,8 +12,8 @@ proc um {value} {return [format %.3fum [expr {round($value * 200.0) / 200.0}]]}
 # --------------------------------------------------------------------------
 # Column and its port labels
 # --------------------------------------------------------------------------
-# The wordlines and the periphery's n-well run from edge to edge of the
-# column, so its bounding box is its pitch.
+# The wordlines, the tie line and the periphery's n-well run from edge to
+# edge of the column, so its bounding box is its pitch.
 
 load column -quiet
 select top cell
@@ -37,9 +37,9 @@ if {[llength $ports] == 0} {error "column.mag holds no port label"}
 # Pair
 # --------------------------------------------------------------------------
 # Columns 0 and 1 of the array, side by side and turned alike. Wordlines,
-# pre_b and lift_b run through both and are labelled once. Each column
-# keeps its own header and select lines. The data lines and rails are
-# labelled in both columns, as the level above joins them.
+# pre_b and the tie line run through both and are labelled once. Each
+# column keeps its own header, tie gate and select lines. The data lines
+# and rails are labelled in both columns, as the level above joins them.
 
 file delete -force column_pair.mag
 load column_pair -quiet
@@ -50,9 +50,9 @@ foreach index {0 1} {
     foreach port $ports {
         lassign $port name layer px py
         switch -regexp -- $name {
-            {^(wl\d+|pre_b|lift_b)$} {if {$index > 0} continue}
-            {^(hdr_b|sel|sel_b)$}    {append name $index}
-            {^(dl|dlb)$}             {append name 0}
+            {^(wl\d+|pre_b|tie)$}      {if {$index > 0} continue}
+            {^(hdr_b|tie_b|sel|sel_b)$} {append name $index}
+            {^(dl|dlb)$}                {append name 0}
         }
         set px [expr {$px + $x}]
         box values [um [expr {$px - 0.07}]] [um [expr {$py - 0.07}]] [um [expr {$px + 0.07}]] [um [expr {$py + 0.07}]]

@@ -67,6 +67,17 @@ def test_shared_and_own_nets_do_not_count(tmp_path):
     assert set(nets) == {"xcol1_bl", "sel_b0"}
 
 
+def test_tie_gate_belongs_to_its_column(tmp_path):
+    text = (CASES / "coupling_pair.spice").read_text().replace("xcol1_bl 1.5e-15", "xcol1_bl 1e-17")
+    text = text.replace(".ends", "Cw9 xcol0_blb tie_b1 4e-16\nCw10 xcol0_blb tie 6e-16\n.ends")
+    gate = tmp_path / "gate.spice"
+    gate.write_text(text)
+    values, nets = coupling.check(gate, 1.98)
+    # the shared tie line (0.6 fF) does not count, column 1's tie gate does
+    assert values["worst_ff"] == pytest.approx(0.4)
+    assert set(nets) == {"xcol0_blb", "tie_b1"}
+
+
 def test_garbled_value():
     with pytest.raises(NetlistError, match="cannot read the value"):
         coupling.check(CASES / "coupling_garbled.spice", 1.98)
