@@ -18,7 +18,7 @@ set pullup_w     0.42
 set pullup_l     0.30
 set diode_w      0.42
 set diode_l      1.00
-set switch_w     2.00  ;# each finger
+set switch_w     2.50  ;# each finger
 set switch_l     0.15
 set switch_nf    2
 set pre_w        0.42

@@ -26,7 +26,9 @@ xa1n  a1b      a1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * NMOS pull it down as fast as the single 2 um inverter before it.
 * tie_b sees four 1 um tie gates, the hdr_b NAND and 16 fF of metal: 3 um
 * PMOS raise it in about 90 ps at ss. sel and sel_b each see four legs
-* (6.7 um of gate) and about 16 fF of metal.
+* (6.7 um of gate) and about 16 fF of metal. Their drivers are small,
+* because the legs close long before the wordline and a read's split is
+* already latched when they open, and each select's NAND loads csen.
 
 * select 0
 xn0a  n0       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -48,12 +50,12 @@ xh0b  hdr_b0   tie_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5
 xh0c  hdr_b0   s0       h0a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh0d  h0a      tie_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sel_b = !(s & csen), sel = !sel_b
-xt0a  sel_b0   s0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt0b  sel_b0   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt0c  sel_b0   s0       t0a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt0d  t0a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu0p  sel0     sel_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu0n  sel0     sel_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0a  sel_b0   s0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0b  sel_b0   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0c  sel_b0   s0       t0a    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0d  t0a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0p  sel0     sel_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0n  sel0     sel_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * select 1
 xn1a  n1       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -75,12 +77,12 @@ xh1b  hdr_b1   tie_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5
 xh1c  hdr_b1   s1       h1a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh1d  h1a      tie_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sel_b = !(s & csen), sel = !sel_b
-xt1a  sel_b1   s1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1b  sel_b1   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1c  sel_b1   s1       t1a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1d  t1a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu1p  sel1     sel_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu1n  sel1     sel_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1a  sel_b1   s1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1b  sel_b1   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1c  sel_b1   s1       t1a    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1d  t1a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1p  sel1     sel_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1n  sel1     sel_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * select 2
 xn2a  n2       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -102,12 +104,12 @@ xh2b  hdr_b2   tie_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5
 xh2c  hdr_b2   s2       h2a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh2d  h2a      tie_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sel_b = !(s & csen), sel = !sel_b
-xt2a  sel_b2   s2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2b  sel_b2   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2c  sel_b2   s2       t2a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2d  t2a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2p  sel2     sel_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2n  sel2     sel_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2a  sel_b2   s2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2b  sel_b2   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2c  sel_b2   s2       t2a    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2d  t2a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2p  sel2     sel_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2n  sel2     sel_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * select 3
 xn3a  n3       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -129,11 +131,11 @@ xh3b  hdr_b3   tie_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5
 xh3c  hdr_b3   s3       h3a    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh3d  h3a      tie_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sel_b = !(s & csen), sel = !sel_b
-xt3a  sel_b3   s3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3b  sel_b3   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3c  sel_b3   s3       t3a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3d  t3a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu3p  sel3     sel_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu3n  sel3     sel_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3a  sel_b3   s3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3b  sel_b3   csen     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3c  sel_b3   s3       t3a    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3d  t3a      csen     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3p  sel3     sel_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3n  sel3     sel_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends col_decoder

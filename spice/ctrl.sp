@@ -128,15 +128,14 @@ xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 * cl_b falls once every wordline is low again after the window, and turns
 * the precharge on. The precharge resets the replica, so the close is held
 * by a latch and not by the window's own end. The selected switches stay
-* closed for two delay cells more, which take an emptied 20 fF bitline
-* through its 0.42 um precharge to within 50 mV of vdd at ss, 1.62 V, 0 C.
-* end_b then clears go, hen falls, each selected switch opens and only
-* then does its tie close.
+* closed for one delay cell, the clear of go and the column decoder, about
+* 1.5 ns at ss, 1.62 V, 0 C, which takes an emptied 20 fF bitline through
+* its 0.42 um precharge to within 50 mV of vdd. end_b then clears go, hen
+* falls, each selected switch opens and only then does its tie close.
 xlw   wlany wend_b vss vss vdd vdd wlow sky130_fd_sc_hd__nor2_1
 xdn   wlow wlseen vss vss vdd vdd done sky130_fd_sc_hd__and2_1
 xcl1  go_b cl_b vss vss vdd vdd cl sky130_fd_sc_hd__nor2_1
 xcl2  done cl vss vss vdd vdd cl_b sky130_fd_sc_hd__nor2_1
-xl1   cl_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
-xl2   t4 vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
+xl1   cl_b vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
 
 .ends ctrl

@@ -12,8 +12,10 @@ xdiode vcell vcell vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.00 ad=0.1218 a
 
 * restore switch
 * High threshold so that its off current stays well under the diode's.
-* 4 um restores about 100 fF of column by 0.55 V inside the access budget.
-xswitch vcell hdr_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 5 um restores the rail, its capacitor and both bitlines (about 260 fF)
+* inside the access budget. At 4 um the wordline rose before the rail was
+* within 50 mV of vdd at ss, 1.98 V, 0 C.
+xswitch vcell hdr_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * tie to the other columns' rails, closed unless the column is selected
 * A half-selected cell empties its floating bitline within about 0.2 ns;

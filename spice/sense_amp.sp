@@ -5,9 +5,9 @@
 .subckt sense_amp dl dlb sae pre_b q qb vdd vss
 
 * data-line precharge and equalise
-* Minimum width is enough, because a write's data line is restored by the
-* lift through the still-closed mux leg, and a read's keeps the split it
-* had at sense enable.
+* Minimum width is enough. A write's data line, which its driver emptied,
+* refills in about 1 ns at ss once the legs open, long before the next
+* access, and a read's keeps the split it had at sense enable.
 xpl  dl  pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr  dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpe  dl  pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
