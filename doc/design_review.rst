@@ -537,3 +537,150 @@ leaves the floating rail with no discharge path, that the offset
 testbench's 10 kohm pull gives the same offset within 2 mV as a floating
 source, a 30 fF load or another common mode, and that the write window at
 fs, 1.62 V, 0 and 70 C leaves at least 0.786 ns over 30 samples.
+
+7. Review of the tie
+====================
+
+The lift was replaced by a tie of the column rails. Each column's rail
+joins a tie line across the array through a PMOS that is open only while
+the column is selected, so the four rails restored by an access repay the
+charge that the twelve half-selected bitlines lost. The lift design was
+reviewed before the change (T1 to T3), the planned tie once by reading
+(U1 to U3, and a rough trial T4), and the tie as built once more by a
+reviewer who had only the specification and the changed plan (V1 to V4).
+The reviewer ran trials on a copy of commit 52e1544, and the fixes were
+then checked with the runs below.
+
+=====  ==============================================================  ========
+Run    Command                                                          Commit
+=====  ==============================================================  ========
+N1     ``signoff sim signoff/nunas.toml function --corner C`` for C     52e1544
+       in tt, ss, ff and fs (sf stopped at the bench's 40 minutes on
+       a machine shared by ten runs)
+N2     ``signoff sim signoff/nunas.toml energy --corner sf --at         copy of
+       vdd=1.62 --at temp=0``, first write only, tie width edited in    52e1544
+       the extracted column (1, 2 and 4 um)
+N3     ``signoff sim signoff/nunas.toml energy --corner ss --at         copy of
+       vdd=1.62 --at temp=0``, selected bitlines when the switch        b0d2ba3
+       turns off
+N4     power-up trial: the write_time slice at tt with go forced high,  copy of
+       the close latch and the wordline-seen latch low and the          b0d2ba3
+       replica bitline empty, CE high at four edges
+K      CI, ``.ci/run`` on a clean clone with an empty HOME              see README
+=====  ==============================================================  ========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A half-selected cell draws 149 uA at tt and empties its 20 fF
+       bitline in about 0.2 ns. An access device of L = 1.0 um is only 2.8
+       times slower, and its bin leaks 1.13 pA at tt, 70 C against
+       0.13 pA at L = 0.18 um.
+     - serious
+     - The access device stays 0.42/0.18 um. The half-selected bitlines
+       are taken as emptied on every access, and the tie refills them
+       from the restored rails.
+     - function testbench, ``halfsel_bitline_min_v`` (emptied at every
+       corner) and row halfsel_sag, run K.
+   * - T2
+     - A diode-connected lift ends 0.25 V under the rail at ss, 1.62 V,
+       0 C and 0.08 V over it at ff.
+     - serious
+     - Not used. The tie needs no reference level.
+     - row halfsel_sag at every corner, run K.
+   * - T3
+     - The lift spends 0.53 pJ in its control and 1.2 pJ in the array
+       against 0.57 pJ for the emptied charge, while the charge that
+       restored the four selected rails is left on them.
+     - serious
+     - The tie. The lift devices, ``lift_b`` and the lift's timer and
+       latch are gone.
+     - energy testbench (energy record, section 8), run K.
+   * - U1
+     - With the selected switches opened at sense enable, each selected
+       cell empties a bitline that then refills from the tie, and a read
+       burst settles 32 to 137 mV under the retention rail.
+     - serious
+     - ``hen`` holds the selected switches closed until ``go`` clears,
+       two delay cells after the precharge turns on (see V2).
+     - function testbench, ``tied_level_min_mv`` and row halfsel_sag at
+       every corner, run K.
+   * - U2
+     - A burst at fs, 1.98 V, 0 C settles within a millivolt of the
+       retention rail by the plan's count, and a rough trial settled 35 mV
+       under it.
+     - serious
+     - A MOS capacitor of nfet_01v8 3.0/1.2 um (about 30 fF) on each
+       rail, drawn in the column.
+     - function testbench at fs, ``halfsel_sag_mv`` 0.14 mV and a lowest
+       tied level of +8.9 mV (run N1), row halfsel_sag, run K.
+   * - U3
+     - The tie line and the write's longer switch window bring the tie to
+       about 3.8 pJ against 3.6 pJ.
+     - minor
+     - Ties switched per column select, so one ``tie_b`` line moves per
+       access, and the tie budgeted as a block.
+     - energy record, section 8.
+   * - T4
+     - A rough trial of the tie on the lift design gave 4.19 pJ and a
+       restore margin of 0.049 ns at ss, 1.98 V, 0 C, and settled 35 mV
+       under the rail at fs without the rail capacitor.
+     - minor
+     - The rail capacitor of U2 and a 5 um header switch (failure notes,
+       entry 17).
+     - row restore_crossing, run K.
+   * - V1
+     - At power-up the access flop can come up set with the close latch
+       and the wordline-seen latch clear and the replica bitline empty.
+       The precharge is then held off, the replica never trips, and every
+       access is dropped while CE stays high (the reviewer's trial at tt:
+       no wordline in four edges).
+     - serious
+     - The access flop takes CE and not ``go`` (and2), so a set flop is
+       cleared by the next rising edge and costs one cycle.
+     - run N4: no wordline after the first edge, and a wordline of
+       1.82 V after each of the next three.
+   * - V2
+     - The selected switch opened before its bitlines were back at VDD:
+       a written bitline was 140 to 150 mV short at ss, 1.62 V, 0 C, and
+       the tie repaid the rest. The precharge was also refilling the data
+       lines through the mux legs.
+     - minor
+     - A write's mux legs open as its wordline falls (``csen`` takes
+       ``wend_b``), and the selected switches stay closed for two delay
+       cells after the close instead of one.
+     - run N3: the lowest written bitline 34 to 38 mV under VDD when the
+       switch turns off (106 to 119 mV with one delay cell).
+   * - V3
+     - With a 1.0 um tie the sixteen rails were 38 mV apart at the next
+       edge after the first access from a sleep at sf, 1.62 V, 0 C, and
+       11 mV at ss. Nothing checked it.
+     - minor
+     - A 4.0 um tie (two 2 um fingers), drawn in the column, and the
+       ``tie_b`` drivers at 4 um. Run N2 gave 8.2 mV with 2 um and
+       1.6 mV with 4 um. The project row tie_settle holds the spread
+       under 5 mV at every corner.
+     - row tie_settle, run K.
+   * - V4
+     - Comments in the column decoder and the control and the changed
+       plan's note disagreed with the netlists (switch gate width, tie
+       line load, close timer).
+     - minor
+     - Comments corrected.
+     - read again after the change.
+
+The reviewer also checked break before make at seven corners on a slice
+with ammeters in the tie and the switch (the switch current fell below
+1 uA 190 to 370 ps before the tie conducted 1 uA), select changes at ff
+and ss with the A[5:4] predecoder ungated (no glitch on another select,
+unselected wordlines at most 34 mV), and the retention current with the
+ties closed and open (315.74 pA against 315.82 pA at tt, 70 C, a change
+of 0.03 %). A write burst of alternating words on one select rose toward
+the burst level at ss, sf and fs with no sag.

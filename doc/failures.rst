@@ -280,3 +280,44 @@ and the column select became an and2_2. The margins were then 0.168 ns
 and 0.086 ns. The half-selected bitlines empty within about 0.3 ns of the
 wordline's rise at tt whatever the wordline's width, so the faster fall
 had saved nothing (energy record, section 4).
+
+16. Wordline opened twice in one access
+=======================================
+
+The first cut of the tie took the lift's timer out of ``ctrl`` and ended
+the wordline window with the replica alone. At close the precharge turned
+on, reset the replica bitline, and ``wend_b`` rose again while ``go`` was
+still high, so the selected wordline rose a second time before the access
+ended. Every bit still read correctly at tt, but the energy testbench gave
+6.12 pJ, because the second pulse emptied the half-selected bitlines
+again after they had been refilled.
+
+The close is now a latch in ``ctrl``. It is set once a wordline has been
+seen high in this access and every wordline is low again after the
+window, and it is cleared only when ``go`` clears. The wordline enable and
+the precharge release both take ``cl_b``, so the replica's reset can no
+longer reopen the window.
+
+17. Restore margin lost with a 4 um header switch
+=================================================
+
+With the tie each selected rail carries the 30 fF rail capacitor as well
+as its cells and bitlines, and the tie must open before the switch closes.
+With the 4 um switch of the lift design the access testbench at ss,
+1.98 V, 0 C gave a restore margin of -0.050 ns: the wordline rose before
+the selected rail was within 50 mV of VDD (at ss, 1.62 V, 0 C it was
++0.031 ns).
+
+The switch is 5 um, drawn in the column. The margins became 0.167 ns and
+0.081 ns at the two conditions, and the column configuration still ends
+SIGNOFF PASS (column area 503.9 um2).
+
+18. Restore margin lost to an ungated predecoder
+================================================
+
+Only the A[3:2] predecoder is gated by ``wlen`` since the wordline needs
+both, which halves the load on ``wlen``. Its buf_2 then raised the
+wordline 40 to 70 ps sooner, and the restore margin fell to 0.096 ns at
+ss, 1.62 V, 0 C and 0.037 ns at ss, 1.98 V, 0 C. ``wlen`` is now driven by
+a buf_1 on its halved load, which restores the earlier timing and saves
+the buffer's own energy.

@@ -6,7 +6,11 @@
 
 * access flop, cleared once the close has ended
 * The clear leaves no state beyond the cycle, so no reset pin is needed.
-xgo   clk ce end_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
+* The flop takes CE only while go is low. At power-up go can come up high
+* with the replica bitline empty, and no close would ever clear it; the
+* next rising edge then clears it instead of starting an access.
+xga   ce go_b vss vss vdd vdd ce_go sky130_fd_sc_hd__and2_1
+xgo   clk ce_go end_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
 xwe   clk we vss vss vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1
 xgi   go vss vss vdd vdd go_b sky130_fd_sc_hd__inv_1
 
@@ -23,17 +27,18 @@ xd1c  t2  vss vss vdd vdd d1  sky130_fd_sc_hd__dlygate4sd1_1
 * the clock edge until go clears, after the close has restored their
 * bitlines from vdd. csen holds the mux legs: a read opens them at sense
 * enable, so the data lines keep the split they had and do not follow the
-* bitlines down, and a write once every wordline is low, before its
-* switches open.
+* bitlines down, and a write as its wordline falls, so the precharge
+* refills only the bitlines before the switches open.
 xhn   go vss vss vdd vdd hen sky130_fd_sc_hd__buf_2
-xcs   go sae_b cl_b vss vss vdd vdd csen sky130_fd_sc_hd__and3_2
+xcs   go sae_b wend_b cl_b vss vss vdd vdd csen sky130_fd_sc_hd__and4_2
 
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
 * a write. cl_b keeps it from opening again once the precharge has reset
-* the replica while go is still high.
+* the replica while go is still high. Only the A[3:2] predecoder takes
+* wlen, so a buf_1 keeps the wordline's rise where the restore needs it.
 xac   go d1 wend_b cl_b vss vss vdd vdd acc sky130_fd_sc_hd__and4_1
-xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
+xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_1
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about
@@ -128,14 +133,16 @@ xls2  wlany wlseen vss vss vdd vdd wlx sky130_fd_sc_hd__nor2_1
 * cl_b falls once every wordline is low again after the window, and turns
 * the precharge on. The precharge resets the replica, so the close is held
 * by a latch and not by the window's own end. The selected switches stay
-* closed for one delay cell, the clear of go and the column decoder, about
-* 1.5 ns at ss, 1.62 V, 0 C, which takes an emptied 20 fF bitline through
-* its 0.42 um precharge to within 50 mV of vdd. end_b then clears go, hen
-* falls, each selected switch opens and only then does its tie close.
+* closed for two delay cells, the clear of go and the column decoder after
+* the precharge turns on. With one cell a written bitline was still 110 mV
+* under vdd at ss, 1.62 V, 0 C when its switch opened, and the tie repaid
+* the rest. end_b then clears go, hen falls, each selected switch opens
+* and only then does its tie close.
 xlw   wlany wend_b vss vss vdd vdd wlow sky130_fd_sc_hd__nor2_1
 xdn   wlow wlseen vss vss vdd vdd done sky130_fd_sc_hd__and2_1
 xcl1  go_b cl_b vss vss vdd vdd cl sky130_fd_sc_hd__nor2_1
 xcl2  done cl vss vss vdd vdd cl_b sky130_fd_sc_hd__nor2_1
-xl1   cl_b vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
+xl1   cl_b vss vss vdd vdd t4 sky130_fd_sc_hd__dlygate4sd3_1
+xl2   t4 vss vss vdd vdd end_b sky130_fd_sc_hd__dlygate4sd3_1
 
 .ends ctrl
