@@ -25,8 +25,9 @@ set pre_w        0.42
 set pre_l        0.15
 set equal_w      0.42
 set equal_l      0.15
-set tie_w        1.00
+set tie_w        2.00  ;# each finger
 set tie_l        0.15
+set tie_nf       2
 set cap_w        3.00
 set cap_l        1.20
 set muxn_w       0.84
@@ -195,7 +196,7 @@ set diode    [device nunas_diode    $hvt  [list w $diode_w l $diode_l topc 0 bot
 set switch   [device nunas_switch   $hvt  [list w $switch_w l $switch_l nf $switch_nf topc 0 botc 1 min_allc 0]]
 set pre      [device nunas_pre      $pfet [list w $pre_w l $pre_l nf 2 topc 1 botc 0 min_allc 0]]
 set equal    [device nunas_equal    $pfet [list w $equal_w l $equal_l topc 0 botc 0]]
-set tie      [device nunas_tie      $pfet [list w $tie_w l $tie_l topc 1 botc 0]]
+set tie      [device nunas_tie      $pfet [list w $tie_w l $tie_l nf $tie_nf topc 1 botc 0 min_allc 0]]
 set cap      [device nunas_cap      $nfet [list w $cap_w l $cap_l topc 1 botc 1]]
 set muxp     [device nunas_muxp     $hvt  [list w $muxp_w l $muxp_l topc 1 botc 0]]
 set muxn     [device nunas_muxn     $nfet [list w $muxn_w l $muxn_l topc 1 botc 0]]
@@ -307,11 +308,12 @@ set well_top -0.5
 set y_equal [grid [expr {$well_top - 0.23 - [diff $equal 3]}]]
 set y_pre_b [grid [expr {$y_equal + [diff $equal 1] - 0.415}]]
 set y_pre   [grid [expr {$y_pre_b - [lindex [pad $pre] 1]}]]
-# The tie's gate contact sits under the corner of the precharge
-# diffusion, so tie_b runs 0.06 um lower than the metal 1 spacing needs.
-set y_tie_b [grid [expr {$y_pre + [diff $pre 1] - 0.32}]]
-set y_tie   [grid [expr {$y_tie_b - [lindex [pad $tie] 1]}]]
-set y_switch [grid [expr {$y_tie + [diff $tie 1] - 0.27 - [diff $switch 3]}]]
+# The tie is turned a quarter, like the capacitor, so its two 2 um
+# fingers add 0.1 um of height. Upright, they made the column 1.4 um
+# taller. Its contact rows run across the column under tie_b.
+set y_tie_b [grid [expr {$y_pre + [diff $pre 1] - 0.255}]]
+set y_tie   [grid [expr {$y_tie_b - 0.385 - [cx $tie end]}]]
+set y_switch [grid [expr {$y_tie - [diff $tie 2] - 0.27 - [diff $switch 3]}]]
 set y_hdr_b [expr {$y_switch + [lindex [pad $switch] 1]}]
 set y_diode [grid [expr {$y_hdr_b - 0.55 - [diff $diode 3]}]]
 set y_diode_gate [expr {$y_diode + [lindex [pad $diode] 1]}]
@@ -339,18 +341,25 @@ foreach sign {-1 1} {
 }
 via1 0 $y_pre
 
-# tie: drain to the vcell rail, source up to the tie line
-# The source stack lands on metal 2 between the vdd and vss rails, the
-# only gap near the centre wide enough for it.
+# tie: drain row on the vcell rail, source rows up to the tie line
+# The sources join on metal 2 between the right vdd and vss rails, the
+# only gap near the centre wide enough for the via landings. The
+# diffusion starts 0.4 um left of the vcell rail, clear of the n-well tap
+# in the left gap.
 set x_tie_source [grid [expr {($x_vdd + 0.13 - $x_vss2) / 2}]]
-set x_tie [expr {$x_tie_source - [cx $tie end]}]
-set x_tie_drain [expr {$x_tie + [cx $tie 0]}]
-place nunas_tie $x_tie $y_tie
-via1 $x_tie_source $y_tie
-via2 $x_tie_source $y_tie
-rect metal1 -0.13 [expr {$y_tie - 0.115}] [expr {$x_tie_drain + 0.115}] [expr {$y_tie + 0.115}]
+set x_tie [grid [expr {-0.4 - [diff $tie 1]}]]
+set tie_row [cx $tie end]
+place nunas_tie $x_tie $y_tie 90
 via1 0 $y_tie
-tap n [expr {-$x_vdd}] $y_tie
+foreach y [list [expr {$y_tie - $tie_row}] [expr {$y_tie + $tie_row}]] {
+    via1 $x_tie_source $y x
+}
+rect metal2 [expr {$x_tie_source - 0.13}] [expr {$y_tie - $tie_row}] [expr {$x_tie_source + 0.13}] [expr {$y_tie + $tie_row}]
+via2 $x_tie_source $y_tie
+set x_tie_gate [expr {$x_tie + [lindex [pad $tie] 1]}]
+rect metal1 [expr {$x_tie_gate - 0.115}] $y_tie [expr {$x_tie_gate + 0.115}] $y_tie_b
+tap n [expr {-$x_tie_source}] $y_tie
+rect metal2 [expr {-$x_tie_source}] [expr {$y_tie - 0.13}] [expr {-$x_vdd}] [expr {$y_tie + 0.13}]
 
 # header: switch to vdd, diode beside it
 place nunas_switch 0 $y_switch

@@ -22,13 +22,14 @@ xa1n  a1b      a1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * Both NANDs have the stage count of the two inverters they replace, so
 * the restore path gains only the tie line's load.
 *
-* hdr_b sees 16 um of switch gate and 16 fF of metal: its stacked 4 um
+* hdr_b sees 20 um of switch gate and 16 fF of metal: its stacked 4 um
 * NMOS pull it down as fast as the single 2 um inverter before it.
-* tie_b sees four 1 um tie gates, the hdr_b NAND and 16 fF of metal: 3 um
-* PMOS raise it in about 90 ps at ss. sel and sel_b each see four legs
-* (6.7 um of gate) and about 16 fF of metal. Their drivers are small,
-* because the legs close long before the wordline and a read's split is
-* already latched when they open, and each select's NAND loads csen.
+* tie_b sees four 4 um tie gates, the hdr_b NAND and 16 fF of metal: 4 um
+* PMOS raise it in about 0.21 ns (10 to 90 %) at ss, 1.62 V, 0 C, as 3 um
+* did with 1 um ties. sel and sel_b each see four legs (6.7 um of gate)
+* and about 16 fF of metal. Their drivers are small, because the legs
+* close long before the wordline and a read's split is already latched
+* when they open, and each select's NAND loads csen.
 
 * select 0
 xn0a  n0       hen      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -40,8 +41,8 @@ xn0f  s0b      a1b      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3
 xs0p  s0       n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs0n  s0       n0       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tie_b = !(n & hdr_b)
-xk0a  tie_b0   n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xk0b  tie_b0   hdr_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk0a  tie_b0   n0       vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk0b  tie_b0   hdr_b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk0c  tie_b0   n0       k0a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk0d  k0a      hdr_b0   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hdr_b = !(s & tie_b)
@@ -67,8 +68,8 @@ xn1f  s1b      a1b      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3
 xs1p  s1       n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs1n  s1       n1       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tie_b = !(n & hdr_b)
-xk1a  tie_b1   n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xk1b  tie_b1   hdr_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk1a  tie_b1   n1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk1b  tie_b1   hdr_b1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk1c  tie_b1   n1       k1a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk1d  k1a      hdr_b1   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hdr_b = !(s & tie_b)
@@ -94,8 +95,8 @@ xn2f  s2b      a1       vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3
 xs2p  s2       n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs2n  s2       n2       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tie_b = !(n & hdr_b)
-xk2a  tie_b2   n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xk2b  tie_b2   hdr_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk2a  tie_b2   n2       vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2b  tie_b2   hdr_b2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk2c  tie_b2   n2       k2a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk2d  k2a      hdr_b2   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hdr_b = !(s & tie_b)
@@ -121,8 +122,8 @@ xn3f  s3b      a1       vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3
 xs3p  s3       n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs3n  s3       n3       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tie_b = !(n & hdr_b)
-xk3a  tie_b3   n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xk3b  tie_b3   hdr_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk3a  tie_b3   n3       vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk3b  tie_b3   hdr_b3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk3c  tie_b3   n3       k3a    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk3d  k3a      hdr_b3   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hdr_b = !(s & tie_b)

@@ -21,10 +21,12 @@ xswitch vcell hdr_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.15 nf=2 ad=0.7
 * A half-selected cell empties its floating bitline within about 0.2 ns;
 * at close the four restored rails repay that charge through the tie line
 * with no charge from vdd. Standard threshold, since its gate sits at 0 V
-* against a rail as low as 1.05 V (sf, 1.62 V, 0 C), where the sixteen
-* rails must meet within 5 mV before the next clock edge. In retention it
-* joins rails at one level and carries no current.
-xtie   vcell tie_b tie vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* against a rail as low as 1.05 V (sf, 1.62 V, 0 C). There the sixteen
+* rails must meet within 5 mV before the next clock edge. In runs on the
+* extracted column with the tie edited in its netlist they were 38 mV
+* apart at 1 um, 8 mV at 2 um and 1.6 mV at 4 um. In retention it joins
+* rails at one level and carries no current.
+xtie   vcell tie_b tie vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * rail capacitor, a MOS gate on the rail
 * A long burst to one select settles the tied rails at 4 Cr VDD / (4 Cr +
