@@ -449,27 +449,27 @@ precharge reconnects them to their rail. Source: extracted column, run D1
 One column is drawn in Magic from the kit's device generators: sixteen
 cells, the header with its tie and rail capacitor, the precharge and
 equaliser, and one leg of the multiplexer. The sizes of the layout of
-commit fddcfcd are given below (``make layout``). The periphery and the
+commit df93d21 are given below (``make layout``). The periphery and the
 macro's floorplan are not drawn.
 
 =============  =================  =====================================
 Item           Size (um)          Note
 =============  =================  =====================================
 cell           9.51 x 2.50        23.8 um2
-column         9.51 x 52.14       cells 40.00, periphery 12.14
-bounding box   499.1 um2          n-well 0.345 um past row 15
+column         9.51 x 52.745      cells 40.00, periphery 12.745
+bounding box   504.9 um2          n-well 0.345 um past row 15
 =============  =================  =====================================
 
-The column's own configuration passed on commit fddcfcd with no DRC marker
-and an LVS match in the column and in two abutted columns, 186.3 fF of
+The column's own configuration passed on commit df93d21 with no DRC marker
+and an LVS match in the column and in two abutted columns, 189.1 fF of
 extracted wiring in the column and no pull-down finger off its
 1.0/0.18 um bin. A wordline of the farthest row gave a 100 mV split on the
 data lines within 57 ps (ff) to 120 ps (ss), against 500 ps allowed. The
-facing bitlines of two abutted columns couple by 1.21 fF, a step of
-96.5 mV on the victim for a 1.98 V fall of its neighbour, against 120 mV
+facing bitlines of two abutted columns couple by 1.22 fF, a step of
+97.5 mV on the victim for a 1.98 V fall of its neighbour, against 120 mV
 allowed. NUNAS Column Layout gives the details. The drawing is shown
 below, row 0 and the periphery on the right. It was drawn by ``make
-figure`` from the layout of commit fddcfcd. The layers and ports are
+figure`` from the layout of commit df93d21. The layers and ports are
 given in NUNAS Column Layout.
 
 .. image:: figures/column_layout.png

@@ -18,7 +18,7 @@ Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a
 
 An access runs from the rising edge of CLK. The selected headers restore their rails while the precharge keeps the bitlines on them, and the wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and the selected headers, and ends the wordline. A write's wordline ends one delay cell later. Once every wordline is low again (`wlany` from `wl_sense`), `lift_b` drives every bitline to VDD for two delay cells, and then the precharge reconnects the bitlines to their rails and the access ends.
 
-One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 52.14 um. Two abutted columns are drawn as well, for DRC and LVS across the shared edge and for the coupling between facing bitlines. doc/column_layout.rst gives the details.
+One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 52.745 um. Two abutted columns are drawn as well, for DRC and LVS across the shared edge and for the coupling between facing bitlines. doc/column_layout.rst gives the details.
 
 ![Drawn column, row 0 and the periphery on the right](doc/figures/column_layout.png)
 
