@@ -561,11 +561,13 @@ N2     ``signoff sim signoff/nunas.toml energy --corner sf --at         copy of
        vdd=1.62 --at temp=0``, first write only, tie width edited in    52e1544
        the extracted column (1, 2 and 4 um)
 N3     ``signoff sim signoff/nunas.toml energy --corner ss --at         copy of
-       vdd=1.62 --at temp=0``, selected bitlines when the switch        b0d2ba3
+       vdd=1.62 --at temp=0``, selected bitlines when the switch        f4b62d5
        turns off
 N4     power-up trial: the write_time slice at tt with go forced high,  copy of
-       the close latch and the wordline-seen latch low and the          b0d2ba3
-       replica bitline empty, CE high at four edges
+       the close latch and the wordline-seen latch low and the          52e1544,
+       replica bitline empty, CE high at four edges                     access
+                                                                        flop of
+                                                                        f4b62d5
 K      CI, ``.ci/run`` on a clean clone with an empty HOME              see README
 =====  ==============================================================  ========
 

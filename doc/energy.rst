@@ -6,19 +6,18 @@ NUNAS Energy per Access
 =========
 
 The average energy of W0, W1, R0 and R1, each the first access after a
-sleep, is 5.06 pJ at tt, 1.8 V and 27 C on the extracted column, against
-the specification's 4 pJ (run E17, attempt 17). Inside a burst the same
-accesses take 5.12 pJ. CI run J3 (commit 49a8aed) gave the same 5.06 pJ
-and 5.12 pJ. The row is printed as unmet and stays on the pending list. The close-phase refill that lifted all sixteen rails is gone: each
-half-selected column's bitlines are now lifted from VDD after the wordline
-has fallen and only then reconnected to their rail, and only the four
-selected rails are restored. No half-selected rail ends the first access
-lower than it started (the largest change is a rise of 70 mV), so the
-testbench's rail check charges nothing.
+sleep, is 4.37 pJ at tt, 1.8 V and 27 C on the extracted column of the
+tie design, against the specification's 4 pJ (run E21, attempt 21).
+Inside a burst the same accesses take 4.51 pJ. The row is printed as
+unmet and stays on the pending list. The lift design before it took
+5.06 pJ (CI run J3), and the tie took out 0.69 pJ. No half-selected rail
+ends the first access lower than it started (the rails end 39 mV above
+their start), so the testbench's rail check charges nothing.
 
 Sections 2 to 4 of this record describe the design with the refill, whose
 best figure was 6.21 pJ on the schematic column (7.19 pJ on the extracted
-column in CI run G). Sections 5 to 7 describe the lift.
+column in CI run G). Sections 5 to 7 describe the lift, and sections 8 to
+10 the tie.
 
 The runs are listed below.
 
@@ -240,3 +239,128 @@ The best figure of this architecture is 5.06 pJ with a lift that reaches
 VDD at every corner (attempt 17), and 4.84 pJ with the weaker lift of
 attempt 14, which fell short at ss.
 
+
+8. The tie by block
+===================
+
+In the tie design each column's rail joins a tie line through a PMOS
+that opens only while the column is selected. The four rails restored by
+an access rejoin the line at close and repay the charge that the twelve
+half-selected bitlines lost, so nothing but the four selected columns is
+paid from VDD. The lift devices, ``lift_b`` and the lift's timer and latch
+are gone.
+
+The testbenches of runs E19 and E21 were split by supply on scratch copies
+of their decks, each block on an ammeter of its own (the split script is
+not part of the project). The table gives pJ for the first access after a
+sleep, averaged over the four cases, beside a budget that sums to 3.6 pJ.
+The tie's own block is the four ``tie_b`` drivers and their lines. The tie
+devices and the tie line move charge between rails and draw nothing from
+VDD.
+
+=================================  =====  =====  ========
+Block                              E19    E21    Budget
+=================================  =====  =====  ========
+clock buffer and input registers   0.31   0.31   0.28
+control, of which                  1.26   1.32   1.00
+  precharge enable (``pre_b``)     0.36   0.36
+  delay cells                      0.19   0.22
+  replica row and bitline          0.16   0.16
+  flops                            0.13   0.14
+  close latch and other gates      0.11   0.14
+  wordline, sense, write and       0.31   0.30
+  column enables
+row decoders and wordlines         0.33   0.33   0.33
+wordline detector (``wl_sense``)   0.04   0.04   0.04
+column decoder, of which           0.50   0.51   0.45
+  ``hdr_b`` (one line)             0.19   0.19
+  ``sel`` and ``sel_b``            0.23   0.23
+tie (one ``tie_b`` line)           0.14   0.18   0.10
+array (four restored rails,        1.11   1.16   1.00
+selected bitlines, wells)
+data lines and their precharge     0.44   0.42   0.30
+sense amplifiers and latches       0.11   0.11   0.10
+total                              4.23   4.37   3.60
+=================================  =====  =====  ========
+
+The array takes 1.29 pJ on a write and 1.03 pJ on a read (run E21). The
+four selected rails must be lifted from the retention rail to VDD, which
+costs 4 x 258 fF x 0.47 V x 1.8 V = 0.87 pJ (228 fF of the extracted
+column with its precharge on and about 30 fF of rail capacitor), and a
+write's selected cells empty one bitline each, 4 x 20 fF x 1.8 V x 1.8 V
+= 0.26 pJ. The data lines' 0.42 pJ is paid on reads as well: their
+precharge refills the selected bitlines through the mux legs at the start
+of the access, the latch nodes of the sense amplifiers through the
+isolation devices at close, and the split at sense enable.
+
+9. Attempts with the tie
+========================
+
+The table lists every design of the tie run through the energy testbench
+at tt.
+
+=====  =======================================================  =====  =====  ===
+No.    Design                                                   First  Burst  Run
+                                                                (pJ)   (pJ)
+=====  =======================================================  =====  =====  ===
+18     tie of 1.0/0.15 um, 4 um header switch, 30 fF rail       4.41   4.54   E18
+       capacitor, close latch, two-cell close timer
+19     as 18, 5 um switch, A[5:4] predecoder ungated, select    4.23   4.39   E19
+       drivers at 1 um, one-cell close timer
+20     as 19, ``wlen`` on buf_1, access flop gated by ``go``,   4.25   4.40   E20
+       write's mux legs open as its wordline falls
+21     as 20, tie of 4.0/0.15 um, ``tie_b`` drivers at 4 um,    4.37   4.51   E21
+       two-cell close timer
+=====  =======================================================  =====  =====  ===
+
+The runs are listed below. Each is ``signoff sim signoff/nunas.toml
+energy --corner tt`` on the commit given.
+
+===  ============================================================
+Run  Commit
+===  ============================================================
+E18  scratch copy of 8104800 with the tie typed into the extracted
+     column
+E19  52e1544
+E20  copy of 52e1544 with the control of f4b62d5 and a one-cell
+     close timer
+E21  bab9f75
+===  ============================================================
+
+Attempt 21 is the design. Attempt 19 was the lowest, but with a 1 um tie
+the sixteen rails were still 38 mV apart at the next edge at sf, 1.62 V,
+0 C, and with one delay cell a written bitline was 110 mV short of VDD
+when its switch opened at ss, 1.62 V, 0 C (design review, V2 and V3).
+Fixing both cost 0.13 pJ, of which 0.04 pJ is the heavier ``tie_b`` line,
+0.04 pJ the second delay cell and 0.05 pJ the longer restore of the
+selected bitlines.
+
+10. Why the row stays out of reach
+==================================
+
+Four designs of the tie (attempts 18 to 21) miss the row by 0.23 to
+0.41 pJ. The array's part is near its floor: 1.16 pJ against 0.87 pJ for
+the four rails and 0.13 pJ on average for the written bitlines. The rest
+of the macro takes 3.21 pJ, and under 4 pJ it may take 2.84 pJ.
+
+- The rail capacitor (about 0.1 pJ) keeps the burst level at fs, 1.98 V,
+  0 C above the retention rail (design review, U2). Without it the burst
+  settled 35 mV under the rail, against the half-selected sag limit of
+  17 mV.
+- The tie width and the second delay cell (0.13 pJ together) keep the
+  sixteen rails within 5 mV at the next edge and return the selected
+  bitlines to VDD before their switches open.
+- The largest blocks of the periphery are already at minimum size:
+  ``pre_b`` swings about 112 fF of precharge gates and wire, the row
+  decoders the wordline and its driver, and ``sel`` and ``sel_b`` four
+  mux legs each. The changes left, clocking the data registers only on
+  writes (about 0.03 pJ), taking out the column equalisers (about
+  0.05 pJ of ``pre_b``) and smaller buffers on ``pre_b`` and the selects,
+  add up to about 0.15 pJ.
+
+Meeting the row would need the rail's own capacitance to shrink. Most of
+it is the high storage node of the sixteen cells, whose pull-down fingers
+are set by the half-selected read margin and the retention share. The
+best figure of a tie design that keeps every other requirement is
+4.37 pJ (attempt 21). Attempt 19 reached 4.23 pJ but left the rails apart
+at sf.

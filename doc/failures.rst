@@ -290,7 +290,8 @@ on, reset the replica bitline, and ``wend_b`` rose again while ``go`` was
 still high, so the selected wordline rose a second time before the access
 ended. Every bit still read correctly at tt, but the energy testbench gave
 6.12 pJ, because the second pulse emptied the half-selected bitlines
-again after they had been refilled.
+again after they had been refilled (energy testbench at tt on the
+working tree before commit 80453db).
 
 The close is now a latch in ``ctrl``. It is set once a wordline has been
 seen high in this access and every wordline is low again after the
@@ -304,13 +305,15 @@ longer reopen the window.
 With the tie each selected rail carries the 30 fF rail capacitor as well
 as its cells and bitlines, and the tie must open before the switch closes.
 With the 4 um switch of the lift design the access testbench at ss,
-1.98 V, 0 C gave a restore margin of -0.050 ns: the wordline rose before
+1.98 V, 0 C gave a restore margin of -0.050 ns on a scratch copy of
+commit 8104800: the wordline rose before
 the selected rail was within 50 mV of VDD (at ss, 1.62 V, 0 C it was
 +0.031 ns).
 
 The switch is 5 um, drawn in the column. The margins became 0.167 ns and
-0.081 ns at the two conditions, and the column configuration still ends
-SIGNOFF PASS (column area 503.9 um2).
+0.081 ns at the two conditions (access testbench at ss on a copy of
+commit 8104800 with the 5 um switch drawn), and the column configuration
+still ended SIGNOFF PASS.
 
 18. Restore margin lost to an ungated predecoder
 ================================================
@@ -318,6 +321,10 @@ SIGNOFF PASS (column area 503.9 um2).
 Only the A[3:2] predecoder is gated by ``wlen`` since the wordline needs
 both, which halves the load on ``wlen``. Its buf_2 then raised the
 wordline 40 to 70 ps sooner, and the restore margin fell to 0.096 ns at
-ss, 1.62 V, 0 C and 0.037 ns at ss, 1.98 V, 0 C. ``wlen`` is now driven by
+ss, 1.62 V, 0 C and 0.037 ns at ss, 1.98 V, 0 C (access testbench on
+commit 52e1544). ``wlen`` is now driven by
 a buf_1 on its halved load, which restores the earlier timing and saves
-the buffer's own energy.
+the buffer's own energy. With the 4 um tie of the finished column the
+access testbench gave margins of 0.166 ns and 0.084 ns and a clock to Q
+of 3.38 ns at ss (``signoff sim signoff/nunas.toml access --corner ss`` on
+commit bab9f75), against 0.085 ns at ss, 1.98 V, 0 C in the lift design.
