@@ -17,27 +17,32 @@ PMOS switch feeds that rail from VDD. While a column is idle its switch is
 open, and the rail settles about one subthreshold diode drop below VDD,
 which cuts the leakage of its sixteen cells. An access closes the switches
 of its four columns, and the wordline rises only after their rails are
-back at VDD. After the wordline has fallen, every column's bitlines are
-driven to VDD by a lift of their own and only then reconnected to their
-rails, so the twelve half-selected columns never repay from their rails
-the charge that their cells took. The four restored rails decay again over
-milliseconds.
+back at VDD. Every column that is not selected keeps its rail on a tie
+line that runs across the array, through a PMOS tie in its header. When
+the access ends, the four restored rails rejoin that line, and the charge
+that they took from VDD refills the bitlines that the twelve half-selected
+cells emptied. Every rail then sits a little above the retention rail and
+decays back over milliseconds.
 
 Every access is timed from the rising edge of CLK by the control block.
 A replica row and a replica bitline of four cells trip about 20 ps after
 the wordline. On a read they fire the sense amplifiers, open the mux legs
 and end the wordline, so the read timing tracks the array at every corner.
-A write's wordline ends one delay cell later. A detector of the sixteen
-wordlines at the array's far end (``wl_sense``) starts the lift once every
-wordline is low again. The blocks are shown below.
+A write's wordline ends one delay cell later, and its mux legs open with
+it. A detector of the sixteen wordlines at the array's far end
+(``wl_sense``) turns the precharge on once every wordline is low again.
+The selected switches stay closed for two more delay cells, so the
+selected bitlines return to VDD, and each tie closes only after its switch
+has opened. The blocks are shown below.
 
 ::
 
    CLK -> clkbuf -> A, D registers --+--> predecoder x2 --> wl_driver x16 --> WL[15:0] --> wl_sense
-                                     +--> col_decoder --> hdr_b, sel, sel_b (4 each)
-   CE, WE, wlany -> ctrl (self-timed, replica row and bitline) --> pre_b lift_b wlen csen sae wen
+                                     +--> col_decoder --> hdr_b, tie_b, sel, sel_b (4 each)
+   CE, WE, wlany -> ctrl (self-timed, replica row and bitline) --> pre_b wlen hen csen sae wen
 
-     column x16: header, precharge and lift, 16 bitcells, mux leg   (array)
+     column x16: header with tie, precharge, 16 bitcells, mux leg   (array)
+          | tie line across the 16 columns
           | dl/dlb per bit (4 pairs)
    D -> write_driver x4 -> dl/dlb -> sense_amp x4 -> out_latch x4 -> Q[3:0]
 

@@ -84,12 +84,13 @@ def first_read(run_dir, run_name):
     wave = {name: data[:, i] for i, name in enumerate(names)}
     time = wave["time"] * 1e9
     vdd = wave["v(vdd)"][0] if "v(vdd)" in wave else max(wave["v(clk)"])
-    keep = (time > 9.5) & (time < 19)
+    keep = (time > 9.5) & (time < 22)
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for name, label in (("v(clk)", "CLK"), ("v(x1.xarr.xcol0.vcell)", "vcell, selected column"),
                         ("v(x1.xarr.xcol1.vcell)", "vcell, half-selected column"),
                         ("v(x1.xarr.xcol1.bl)", "bl, half-selected column"),
                         ("v(x1.xarr.xcol1.blb)", "blb, half-selected column"),
+                        ("v(x1.tie_b0)", "tie_b, selected column"),
                         ("v(x1.wl0)", "wordline 0"), ("v(q0)", "Q0 (reads 1)"),
                         ("v(q1)", "Q1 (reads 0)")):
         ax.plot(time[keep], wave[name][keep], label=label)

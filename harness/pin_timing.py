@@ -48,9 +48,9 @@ LOADS = [("xpda", "predecoder", dict(a0="ar2", a1="ar3", en="0", vdd="vdd", vss=
                                      **{f"p{k}": f"pa{k}" for k in range(4)})),
          ("xpdb", "predecoder", dict(a0="ar4", a1="ar5", en="0", vdd="vdd", vss="0",
                                      **{f"p{k}": f"pb{k}" for k in range(4)})),
-         ("xcd", "col_decoder", dict(a0="ar0", a1="ar1", en="0", vdd="vdd", vss="0",
+         ("xcd", "col_decoder", dict(a0="ar0", a1="ar1", hen="0", csen="0", vdd="vdd", vss="0",
                                      **{f"{net}{k}": f"{net}{k}" for k in range(4)
-                                        for net in ("hdr_b", "sel", "sel_b")}))]
+                                        for net in ("hdr_b", "tie_b", "sel", "sel_b")}))]
 LOADS += [(f"xwd{bit}", "write_driver", dict(dl="vdd", dlb="vdd", d=f"dr{bit}", db=f"drb{bit}",
                                             wen="0", vss="0"))
           for bit in range(4)]
@@ -175,20 +175,27 @@ def deck(run, ports, kind, edge, offsets, waves):
     for bit in range(4):
         pin = f"d{bit}" if f"d{bit}" in tested else "0"
         lines.append(f"xrd{bit} clk_i {pin} 0 0 vdd vdd dr{bit} drb{bit} sky130_fd_sc_hd__dfxbp_1")
+    # In the macro go is cleared long before the next edge, so CE reaches
+    # the register through its and2 with the other input high.
     lines += ["* The access sequence clears the CE register in the macro, long after",
               "* the edge. Its clear is held off here.",
-              "xgo clk_i ce vdd 0 0 vdd vdd go sky130_fd_sc_hd__dfrtp_1",
+              "xga ce vdd 0 0 vdd vdd ce_go sky130_fd_sc_hd__and2_1",
+              "xgo clk_i ce_go vdd 0 0 vdd vdd go sky130_fd_sc_hd__dfrtp_1",
               "xwe clk_i we 0 0 vdd vdd wer werb sky130_fd_sc_hd__dfxbp_1"]
 
     # what each register drives in the macro, every enable held low
     lines += ["", "* register loads, enables low"]
     lines += [instance(ports, label, block, nets) for label, block, nets in LOADS]
-    lines += ["* the gates on go, wer and werb, copied from ctrl",
+    lines += ["* the gates on go, go_b, wer and werb, copied from ctrl",
               "xgi go 0 0 vdd vdd go_b sky130_fd_sc_hd__inv_1",
+              "xgl 0 go_b 0 0 vdd vdd ce_load sky130_fd_sc_hd__and2_1",
+              "xls1 go_b 0 0 0 vdd vdd wlseen sky130_fd_sc_hd__nor2_1",
+              "xcl1 go_b 0 0 0 vdd vdd cl sky130_fd_sc_hd__nor2_1",
               "xd1a go 0 0 vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1",
-              "xcs vdd go 0 0 vdd vdd csen sky130_fd_sc_hd__and2_2",
-              "xac go 0 vdd 0 0 vdd vdd acc sky130_fd_sc_hd__and3_1",
-              "xpo go 0 vdd 0 0 vdd vdd pre_i sky130_fd_sc_hd__a21bo_1",
+              "xhn go 0 0 vdd vdd hen_load sky130_fd_sc_hd__buf_2",
+              "xcs go vdd vdd 0 0 0 vdd vdd csen sky130_fd_sc_hd__and4_2",
+              "xac go 0 vdd vdd 0 0 vdd vdd acc sky130_fd_sc_hd__and4_1",
+              "xpo go 0 vdd 0 0 vdd vdd pre_i sky130_fd_sc_hd__and3_1",
               "xsa werb go 0 0 0 vdd vdd sae_b sky130_fd_sc_hd__nand3_1",
               "xwa 0 wer 0 0 vdd vdd wen_i sky130_fd_sc_hd__and2_1",
               "xwo werb 0 0 0 0 vdd vdd wend_b sky130_fd_sc_hd__o21ai_1"]

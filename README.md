@@ -1,22 +1,23 @@
 # NUNAS 256-bit always-on SRAM macro
 
-NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's sequencer and trim registers through sleep. It is organised as 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1 column multiplexer. Each column's cells and precharge draw from their own virtual rail (`vcell`), fed by a header of a diode-connected PMOS and a PMOS switch. An idle column settles about one subthreshold diode drop below VDD, which cuts the cells' leakage. The four columns of an access are restored to VDD before the wordline rises. After the wordline has fallen, every column's bitlines are lifted from VDD and only then reconnected to their rail, so the twelve half-selected columns never repay from their own rails the charge that their cells took.
+NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's sequencer and trim registers through sleep. It is organised as 64 words of 4 bits in a 16 by 16 array of 6T cells behind a 4:1 column multiplexer. Each column's cells and precharge draw from their own virtual rail (`vcell`), fed by a header of a diode-connected PMOS and a PMOS switch. An idle column settles about one subthreshold diode drop below VDD, which cuts the cells' leakage. The four columns of an access are restored to VDD before the wordline rises. Every other column's rail sits on a tie line that runs across the array, and the four restored rails join it again when the access ends, so the charge that they took from VDD refills the bitlines that the twelve half-selected cells emptied.
 
 ## 1. Block diagram
 
 ```
  CLK ─► clkbuf ─► A, D registers ─┬─► predecoder x2 ─► wl_driver x16 ─► WL[15:0] ─► wl_sense ─► wlany
-                                  └─► col_decoder ─► hdr_b, sel, sel_b (4 each)
- CE WE wlany ─► ctrl (self-timed, replica row and bitline) ─► pre_b lift_b wlen csen sae wen
+                                  └─► col_decoder ─► hdr_b, tie_b, sel, sel_b (4 each)
+ CE WE wlany ─► ctrl (self-timed, replica row and bitline) ─► pre_b wlen hen csen sae wen
 
-   column x16: header, precharge and lift, 16 bitcells, mux leg   (array)
+   column x16: header with tie, precharge, 16 bitcells, mux leg   (array)
+        │ tie line across the 16 columns
         │ dl/dlb per bit (4 pairs)
  D ─► write_driver x4 ─► dl/dlb ─► sense_amp x4 ─► out_latch x4 ─► Q[3:0]
 ```
 
 Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py. The testbenches are ngspice decks under benches/; the Python that types out the whole-macro decks and measures the testbenches' waves is under harness/, the drawn column under layout/, the model under model/ and the logic under rtl/.
 
-An access runs from the rising edge of CLK. The selected headers restore their rails while the precharge keeps the bitlines on them, and the wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and the selected headers, and ends the wordline. A write's wordline ends one delay cell later. Once every wordline is low again (`wlany` from `wl_sense`), `lift_b` drives every bitline to VDD for two delay cells, and then the precharge reconnects the bitlines to their rails and the access ends.
+An access runs from the rising edge of CLK. The column decoder opens the ties of the four selected columns and then closes their header switches, which restore their rails while the precharge keeps the bitlines on them. The wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and ends the wordline. A write's wordline ends one delay cell later, and its mux legs open with it. Once every wordline is low again (`wlany` from `wl_sense`), the precharge turns on. The selected switches stay closed for two more delay cells, so the selected bitlines return to VDD, and then each switch opens and only after that does its tie close (break before make, in the column decoder).
 
 One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 52.745 um. Two abutted columns are drawn as well, for DRC and LVS across the shared edge and for the coupling between facing bitlines. doc/column_layout.rst gives the details.
 
