@@ -42,7 +42,7 @@ xctrl clk_i ce high wlany pre_b wlen hen csen sae wen vdd 0 ctrl
 
 * row path
 xpda high low wlen pa0 pa1 pa2 pa3 vdd 0 predecoder
-xpdb low high vdd pb0 pb1 pb2 pb3 vdd 0 predecoder
+xpdb low high wlen pb0 pb1 pb2 pb3 vdd 0 predecoder
 xwl9 pa1 pb2 wl9 vdd 0 wl_driver
 xws 0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 wlany vdd 0 wl_sense
 

@@ -133,3 +133,29 @@ list. The two CI runs before J3 on this design, J1 and J2, took 164 and
 166 CPU-minutes, with the crossings and other runs sharing the machine,
 so their times are not compared here.
 
+
+4. The tie design
+=================
+
+The function testbench of the tie design takes longer than that of the
+lift design on the machine of this work. With every core busy, its runs
+at tt, ss, ff and fs took 37.5 CPU-minutes each, and the run at sf went
+past the bench's time-out of 40 minutes and failed its rows (CI run K1,
+commit 3d6eba8, stopped after the function testbench). Run alone with a
+few other jobs, the lift design's function testbench at tt (commit
+25d30df) took 26 minutes and 13940 time points, against 13568 for the tie
+design at tt (commit 52e1544), so the tie does not add time points. The lift design took
+about 19 CPU-minutes a corner in run J3. The difference lies in the
+machine's speed and load on the day, which the records cannot separate.
+
+The configuration now doubles every time-out (``patience = 2`` in
+signoff/nunas.toml), which changes no figure and no check. A time-out
+still fails its rows.
+
+CI run K2 (``.ci/run`` on a clean clone of commit 7185359 with an empty
+HOME, 8 cores) took 4386 s of wall time and 345 CPU-minutes. It
+shared the machine with four runs of the cases testbench (``make cases``
+and the case at fs, 1.62 V, 0 C) for the whole of its length, so its
+times are not a measure of CI alone. Both the wall time (against 30
+minutes and the 27.8 minutes of the lift design) and the CPU time
+(against 75 CPU-minutes) are listed as unmet in signoff/pending.

@@ -59,6 +59,12 @@ Whole macro                                                   function     write
 2. Run
 ======
 
+Every figure of this record is of the lift design (commit bd444bc). The
+crossings were not run again on the tie design, because the cases
+testbench and CI took the machine for the rest of that work. The tie's
+own least-margin crossing, fs at 1.62 V and 0 C, was run with the cases
+testbench (README, section 6).
+
 Every figure in this record comes from the drawn column's extraction
 where a testbench holds the column (retention, sense, access, write_time,
 function, and the column's rail in hold and read), and from the

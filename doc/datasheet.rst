@@ -138,6 +138,12 @@ fs      0.70          0.51          0.33
 The smallest restore margin is 0.08 ns at ss, 1.98 V and 0 C, where the
 delay cells run fast while the slow header still lifts the rail by about
 0.5 V. That condition is a row of the specification (restore_crossing).
+The two tables above come from the lift design (run D1) and were not run
+again on the tie design. On the tie design the access testbench gives
+3.38 ns at ss, 1.62 V, 0 C, with restore margins of 0.17 ns there
+and 0.08 ns at ss, 1.98 V, 0 C (CI run K2). The column decoder opens
+the selected tie before it closes the switch, and the restore delay grew
+with that wait (NUNAS Design Failures, entries 17 and 18).
 Note that the starting rail at 0 C is partly set by the simulator's gmin
 (section 4.2), so margins at 0 C carry an uncertainty of tens of
 millivolts in the rail.
@@ -148,8 +154,8 @@ below. The specification allows at most 15 % of error.
 ================================  ===============================  ======
 Figure                            Value                            Source
 ================================  ===============================  ======
-access time, tt, 1.80 V, 27 C     2.473 ns (run M6)                model
-error against the extracted       1.7 % against 2.516 ns (M6)      model
+access time, tt, 1.80 V, 27 C     2.508 ns (run K2)               model
+error against the extracted       2.9 % against 2.583 ns (K2)   model
 column, tt
 ================================  ===============================  ======
 
@@ -204,7 +210,12 @@ WE       0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, risi
 =======  =========  ==========================  =========  ==========================
 
 An input must therefore be stable from 12 ps before to 134 ps after the
-rising edge of CLK at the pins. Every setup was longest at 0 C with a
+rising edge of CLK at the pins. These figures come from the design with
+the refill. The access flop now takes CE through an and2, so that a flop
+that powers up set is cleared by the next edge (NUNAS Design Review
+Table, V1). That gate's delay adds to CE's setup and takes from its hold.
+The pin testbenches follow the present control block, but were not run
+again. Every setup was longest at 0 C with a
 falling input.
 
 The figures of each corner are given below, each the worst of the four
@@ -312,27 +323,29 @@ averaged over a write of 0, a write of 1, a read of 0 and a read of 1.
 The first access after a sleep includes the restore of its rails. Inside
 a burst of accesses the rails have not decayed yet. The specification
 limits the average to 4 pJ at tt, 1.8 V and 27 C. The table gives both
-figures at three corners. Source: extracted column, run D3.
+figures at three corners. Source: extracted column, CI run K2 at tt
+(tie design) and run D3 at ss and ff (lift design).
 
-======  =======  ========  ==================  ==============
-Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)
-======  =======  ========  ==================  ==============
-tt      1.80     27        5.06                5.12
-ss      1.62     0         4.13                3.80
-ff      1.98     70        6.36                6.05
-======  =======  ========  ==================  ==============
+======  =======  ========  ==================  ==============  ===========
+Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)  Design
+======  =======  ========  ==================  ==============  ===========
+tt      1.80     27        4.37                4.51          tie
+ss      1.62     0         4.13                3.80            lift
+ff      1.98     70        6.36                6.05            lift
+======  =======  ========  ==================  ==============  ===========
 
 The row is not met and is on the pending list. The four selected rails
-are restored from the retention rail, and after every access the lift
-drives the bitlines of all sixteen columns to VDD, both those that a
-half-selected cell emptied and those that stayed at their rail. These
-take about 2.0 pJ of the 5.06 pJ, and the half-selected bitlines are
-empty within 0.3 ns of the wordline's rise, before any replica can close
-the wordline (NUNAS Energy per Access, sections 5 and 7). No half-selected
-rail ends the first access lower than it started, so the testbench's rail
-check charges nothing. Energy was not run at sf and fs. Note that the
-burst window ends between two time points of the simulator, so the burst
-figure is good to about 0.3 pJ.
+are restored from the retention rail (about 0.87 pJ), a write's selected
+cells empty one bitline each, and the periphery of clock, registers,
+control, decoders, data lines and sense amplifiers takes 3.2 pJ. The tie
+refills the twelve emptied half-selected bitlines from the charge of the
+four restored rails, with nothing from VDD (NUNAS Energy per Access,
+sections 8 to 10). No half-selected rail ends the first access lower
+than it started, so the testbench's rail check charges nothing. The
+figures at ss and ff are those of the lift design (run D3) and were not
+run again on the tie design. Energy was not run at sf and fs. Note that
+the burst window ends between two time points of the simulator, so the
+burst figure is good to about 0.3 pJ.
 
 4.4 Cell margins
 ----------------
@@ -375,10 +388,11 @@ write         495.4       32.32 (ss, 1.62 V, 0 C)    366.1      100
 Every margin meets its limit. The read margin is smallest at sf, 1.62 V
 and 0 C, the corner with the lowest retention rail (section 4.5). Its
 largest sigma, at fs, 1.62 V and 70 C, grew from 12.4 mV (CI run G, before
-the lift) to 16.9 mV, and its figure fell from 52.2 mV to 37.7 mV. The lift
-devices leak from VDD into each idle column's bitlines and rail, with
-their own mismatch. The half-selected rail's allowed sag (row halfsel_sag,
-17 mV) is derived from this figure. The figure below draws the 30 samples of each margin at the
+the lift) to 16.9 mV in the lift design, and its figure fell from 52.2 mV
+to 37.7 mV, because the lift devices leaked from VDD into each idle
+column's bitlines and rail with their own mismatch. In the tie design the worst mean is 107.0 mV (sf, 1.62 V, 0 C) and the largest sigma 11.6 mV (ff, 1.62 V, 0 C), so the figure is back at 60.7 mV (CI run K2). The
+half-selected rail's allowed sag (row halfsel_sag, 17 mV) is derived from
+the lift design's figure and was kept. The figure below draws the 30 samples of each margin at the
 condition with the lowest mean less four sigma, on a normal probability
 scale, with the fitted normal line carried to four sigma and the limit
 as a dashed line. Source: as in the table, CI run J3 (commit 49a8aed).
@@ -439,12 +453,14 @@ corner and 134.4 mV at fs, 1.62 V, against 10 mV kept for the mean
 offset. Source: extracted column, CI run J3.
 
 The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
-the restore level and the access limit as lines. The selected rail
-reaches VDD before the wordline rises, Q0 rises and Q1 falls from the
-previous word 3.38 ns after CLK, and once the wordline has fallen the lift
-drives both bitlines of a half-selected column to VDD before the
-precharge reconnects them to their rail. Source: extracted column, run D1
-(commit bd444bc), the access testbench at ss.
+the restore level and the access limit as lines. The selected column's
+tie opens first (``tie_b`` rises), and its rail reaches VDD before the
+wordline rises. Q0 rises and Q1 falls from the previous word 3.38 ns after
+CLK. The half-selected column's cell empties one of its bitlines, which
+then refills from the column's rail through the precharge, and once the
+selected switch has opened its tie closes (``tie_b`` falls) and the
+restored rail lifts the tied rails a little. Source: extracted column,
+run D5 (commit bab9f75), the access testbench at ss.
 
 .. image:: figures/first_read_ss.png
 
@@ -544,6 +560,13 @@ area                                  2989 um2 in 334 cells, core 82.80 by 81.60
 7. Conditions and runs
 ======================
 
+CI run K2 is ``.ci/run`` on a clean clone of commit 7185359 with an empty
+HOME, on the tie design. It ended SIGNOFF FAIL for the macro, because the sense goal sense_margin_4sigma_mv gave -8.3 mV against 10 mV with the split sigma at sf at 58.5 mV, beside the listed energy row, and SIGNOFF PASS for the column. The commit after it gated the A[5:4] predecoder by the wordline enable again, as section 4.5 describes. Runs D5, C2 and E21 were
+made on the tie design as well, on commits whose netlists, decks and
+layout script are those of run K2. Every other run of this section was
+made on the lift design or earlier, and the sections say so where their
+figures are kept.
+
 CI run J3 is ``.ci/run`` on a clean clone of commit 49a8aed with an empty
 HOME, which runs ``signoff run`` on signoff/nunas.toml and on
 signoff/column.toml. It ended SIGNOFF OPEN for the macro, with only
@@ -561,6 +584,14 @@ The runs are listed below. X stands for a corner.
 ===  ==================================================================
 Run  Command and run folder
 ===  ==================================================================
+K2   ``.ci/run`` on a clean clone of commit 7185359, as above
+D5   ``signoff sim signoff/nunas.toml access --corner ss`` on commit
+     bab9f75
+C2   ``make cases`` and ``signoff sim signoff/nunas.toml cases --corner fs
+     --at vdd=1.62 --at temp=0 --out build/cases_fs_1v62`` on commit
+     7185359
+E21  ``signoff sim signoff/nunas.toml energy --corner tt`` on commit
+     bab9f75 (NUNAS Energy per Access, section 9)
 J3   ``.ci/run`` on a clean clone of commit 49a8aed, as above
 D1   ``signoff sim signoff/nunas.toml access --corner X --at
      vdd=1.62,1.80,1.98 --at temp=0,27 -j 3 --out
@@ -594,28 +625,34 @@ The table gives the run behind each figure.
 ==========================================  =====  ==========================
 Figure                                      Run    Source
 ==========================================  =====  ==========================
-clock to Q, restore margin                  D1     extracted column
+clock to Q, restore margin                  D1     extracted column, lift
+                                                   design
+clock to Q and restore margins at ss        K2     extracted column
 setup and hold                              P4     schematic
 setup at 1.98 V, tt                         P5     schematic
 hold at ss, 1.62 V, 0 C on the lift         P6     schematic
 design's ctrl
-retention current, tt                       J3     extracted column
-retention current, every corner             D2     extracted column
+retention current, tt                       K2     extracted column
+retention current, every corner             D2     extracted column, lift
+                                                   design
 leakage split and its figure                S      schematic cell
 leakage split at sf                         S2     schematic cell
-energy                                      D3     extracted column
-cell margins and their figure               J3     schematic cell, extracted
+energy at tt                                K2     extracted column
+energy at ss and ff                         D3     extracted column, lift
+                                                   design
+cell margins (specification's figures)      K2     schematic cell, extracted
                                                    column (section 4.4)
-function and sense testbenches              J3     extracted column
-access spacings                             C      extracted column
-first read figure                           D1     extracted column
-column checks                               J3     extracted column
-model access time and error                 M6     model, extracted column
-model retention current and share           M6     model
+cell margins by corner and their figure     J3     as above, lift design
+function and sense testbenches              K2     extracted column
+access spacings                             C2     extracted column
+first read figure                           D5     extracted column
+column checks                               K2     extracted column
+model access time and error                 K2     model, extracted column
+model retention current and share           M6     model, lift design
 model hold and read margins                 M4,    model
                                             M9
 self-test slack, violations and area        T      flow
-column sizes and picture                    none   layout of commit 3c39efe
+column sizes and picture                    none   layout of commit df93d21
 ==========================================  =====  ==========================
 
 Runs P4 and P5 simulated the input path of the design with the refill,

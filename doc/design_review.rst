@@ -568,7 +568,7 @@ N4     power-up trial: the write_time slice at tt with go forced high,  copy of
        replica bitline empty, CE high at four edges                     access
                                                                         flop of
                                                                         f4b62d5
-K      CI, ``.ci/run`` on a clean clone with an empty HOME              see README
+K2     CI, ``.ci/run`` on a clean clone with an empty HOME              7185359
 =====  ==============================================================  ========
 
 .. list-table::
@@ -590,13 +590,13 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
        are taken as emptied on every access, and the tie refills them
        from the restored rails.
      - function testbench, ``halfsel_bitline_min_v`` (emptied at every
-       corner) and row halfsel_sag, run K.
+       corner) and row halfsel_sag, run K2.
    * - T2
      - A diode-connected lift ends 0.25 V under the rail at ss, 1.62 V,
        0 C and 0.08 V over it at ff.
      - serious
      - Not used. The tie needs no reference level.
-     - row halfsel_sag at every corner, run K.
+     - row halfsel_sag at every corner, run K2.
    * - T3
      - The lift spends 0.53 pJ in its control and 1.2 pJ in the array
        against 0.57 pJ for the emptied charge, while the charge that
@@ -604,7 +604,7 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
      - serious
      - The tie. The lift devices, ``lift_b`` and the lift's timer and
        latch are gone.
-     - energy testbench (energy record, section 8), run K.
+     - energy testbench (energy record, section 8), run K2.
    * - U1
      - With the selected switches opened at sense enable, each selected
        cell empties a bitline that then refills from the tie, and a read
@@ -613,7 +613,7 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
      - ``hen`` holds the selected switches closed until ``go`` clears,
        two delay cells after the precharge turns on (see V2).
      - function testbench, ``tied_level_min_mv`` and row halfsel_sag at
-       every corner, run K.
+       every corner, run K2.
    * - U2
      - A burst at fs, 1.98 V, 0 C settles within a millivolt of the
        retention rail by the plan's count, and a rough trial settled 35 mV
@@ -622,7 +622,7 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
      - A MOS capacitor of nfet_01v8 3.0/1.2 um (about 30 fF) on each
        rail, drawn in the column.
      - function testbench at fs, ``halfsel_sag_mv`` 0.14 mV and a lowest
-       tied level of +8.9 mV (run N1), row halfsel_sag, run K.
+       tied level of +8.9 mV (run N1), row halfsel_sag, run K2.
    * - U3
      - The tie line and the write's longer switch window bring the tie to
        about 3.8 pJ against 3.6 pJ.
@@ -637,7 +637,7 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
      - minor
      - The rail capacitor of U2 and a 5 um header switch (failure notes,
        entry 17).
-     - row restore_crossing, run K.
+     - row restore_crossing, run K2.
    * - V1
      - At power-up the access flop can come up set with the close latch
        and the wordline-seen latch clear and the replica bitline empty.
@@ -669,7 +669,7 @@ K      CI, ``.ci/run`` on a clean clone with an empty HOME              see READ
        ``tie_b`` drivers at 4 um. Run N2 gave 8.2 mV with 2 um and
        1.6 mV with 4 um. The project row tie_settle holds the spread
        under 5 mV at every corner.
-     - row tie_settle, run K.
+     - row tie_settle, run K2.
    * - V4
      - Comments in the column decoder and the control and the changed
        plan's note disagreed with the netlists (switch gate width, tie

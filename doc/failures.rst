@@ -328,3 +328,24 @@ the buffer's own energy. With the 4 um tie of the finished column the
 access testbench gave margins of 0.166 ns and 0.084 ns and a clock to Q
 of 3.38 ns at ss (``signoff sim signoff/nunas.toml access --corner ss`` on
 commit bab9f75), against 0.085 ns at ss, 1.98 V, 0 C in the lift design.
+The ungated predecoder was later gated again (entry 19), with the buf_2.
+
+19. Split at sense enable spread by the ungated predecoder
+==========================================================
+
+With the A[5:4] predecoder ungated, CI run K2 (commit 7185359) failed the
+sense goal sense_margin_4sigma_mv with -8.3 mV against 10 mV. The split at
+sense enable had a sigma of 58.5 mV at sf over 30 samples, against
+29.1 mV in run J3, while its worst mean rose to 300.6 mV (ss). The
+wordline then rose through the A[3:2] predecoder alone, and no longer
+tracked the replica row, whose stage carries both enables. Opening the
+read's mux legs at sense enable instead of at the replica's trip changed
+neither figure (sigma 77 mV in 16 samples at sf).
+
+Both predecoders are gated by ``wlen`` again, on its buf_2. The sense
+testbench at every corner gave a sigma of 43.5 mV at sf and a worst mean
+of 280.8 mV at ss, so the goal comes to about 30 mV, and the access
+testbench at ss gave 3.38 ns with restore margins of 0.172 ns and
+0.076 ns (``signoff sim signoff/nunas.toml sense --corner
+tt,ss,ff,sf,fs`` and ``access --corner ss`` on a copy of commit 7185359
+with the change). The function testbench was not run again on it.

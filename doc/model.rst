@@ -294,6 +294,19 @@ At tt, 1.8 V and 27 C (run M1), where no row judges the margins, the model
 gives a hold margin of 467.8 mV with a sigma of 5.7 mV (444.9 mV at four
 sigma) and a read margin of 285.7 mV with a sigma of 7.9 mV (254.2 mV).
 
+3.4 The tie design
+------------------
+
+The model's column carries the tie device in its header. In retention
+the ties join rails at one level, so the model's leakage sweep holds the
+header's tie closed onto its own rail and counts no current through it.
+The access stages are taken from the block decks of the present netlists,
+so the tie's wait before the restore enters the restore delay stage.
+In CI run K2 (commit 7185359) the model gave 2.508 ns against
+2.583 ns of the whole-macro access testbench at tt
+(model_access_agreement 2.9 %), and a retention share of 28.8 % at
+tt, 70 C against 28.9 % (314.6 pA against 1087.0 pA) of the retention testbench.
+
 4. Cost
 =======
 

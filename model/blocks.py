@@ -467,7 +467,7 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
               f"xws {' '.join(f'wl{row}' for row in range(ROWS))} wlany vdd 0 wl_sense", "",
               "* row decode",
               "xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd 0 predecoder",
-              "xpdb ar4 ar5 vdd pb0 pb1 pb2 pb3 vdd 0 predecoder"]
+              "xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd 0 predecoder"]
     for row in range(ROWS):
         lines.append(f"xwl{row} pa{row % 4} pb{row // 4} wl{row} vdd 0 wl_driver")
         lines.append(f"cwl{row} wl{row} 0 {wordline:.4e}")

@@ -35,10 +35,9 @@ xcs   go sae_b wend_b cl_b vss vss vdd vdd csen sky130_fd_sc_hd__and4_2
 * wordline enable
 * The wordline falls at sense enable on a read and one delay cell later on
 * a write. cl_b keeps it from opening again once the precharge has reset
-* the replica while go is still high. Only the A[3:2] predecoder takes
-* wlen, so a buf_1 keeps the wordline's rise where the restore needs it.
+* the replica while go is still high.
 xac   go d1 wend_b cl_b vss vss vdd vdd acc sky130_fd_sc_hd__and4_1
-xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_1
+xwl   acc vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
 
 * precharge release
 * pre_b gates 16 column precharges and 4 data-line precharges (about

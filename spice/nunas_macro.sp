@@ -25,11 +25,10 @@ xrd3 clk_i d3 vss vss vdd vdd dr3 drb3 sky130_fd_sc_hd__dfxbp_1
 xctrl clk_i ce we wlany pre_b wlen hen csen sae wen vdd vss ctrl
 
 * row decode
-* Only the A[3:2] predecoder is gated by wlen, since the wordline needs
-* both. The A[5:4] lines then move only with the address, which saves
-* about 0.1 pJ of access energy and settles them well before wlen.
+* Both predecoders are gated by wlen. With the A[5:4] lines ungated the
+* split at sense enable spread twice as wide at sf, 1.62 V, 0 C.
 xpda ar2 ar3 wlen pa0 pa1 pa2 pa3 vdd vss predecoder
-xpdb ar4 ar5 vdd pb0 pb1 pb2 pb3 vdd vss predecoder
+xpdb ar4 ar5 wlen pb0 pb1 pb2 pb3 vdd vss predecoder
 xwl0  pa0 pb0 wl0  vdd vss wl_driver
 xwl1  pa1 pb0 wl1  vdd vss wl_driver
 xwl2  pa2 pb0 wl2  vdd vss wl_driver
