@@ -264,7 +264,12 @@ headers and precharge, and of the data lines, with every column in
 retention. It is compared with the same array held at full VDD. The
 specification limits the share to 40 % at tt, 1.8 V and 70 C, with a
 stretch goal of 25 %. The table gives the retention testbench at each
-process at 70 C and the corner's supply. Source: extracted column, run D2.
+process at 70 C and the corner's supply. Source: extracted column, run D2
+on the lift design. On the tie design CI run K2 gave 314.6 pA against
+1087.0 pA at tt, a share of 28.9 % with the rail at 1.308 V. The ties
+join rails at one level in retention, and closing or opening them changed
+the current at tt, 70 C by 0.03 % in a trial of the design review (NUNAS
+Design Review Table, section 7). The other corners were not run again.
 
 ======  =======  =========  =========  =========  ========
 Corner  VDD (V)  Retention  Full rail  Share (%)  Rail (V)
@@ -277,8 +282,8 @@ sf      1.62     665        1123       59.2       1.026
 fs      1.98     594        4156       14.3       1.606
 ======  =======  =========  =========  =========  ========
 
-The specification's row (29.1 % at tt) is met, and the stretch goal is
-not. The share is above 40 % at ss and sf, both at 1.62 V, as it was at
+The specification's row (28.9 % at tt on the tie design) is met, and the
+stretch goal is not. The share is above 40 % at ss and sf, both at 1.62 V, as it was at
 the crossings of those processes at 1.62 V and 70 C (NUNAS Corner
 Crossings, section 3). In this kit's corner files sf makes the nfet fast
 and the pfet slow, so the cell's leakage at sf is carried by the off
@@ -334,8 +339,10 @@ ss      1.62     0         4.13                3.80            lift
 ff      1.98     70        6.36                6.05            lift
 ======  =======  ========  ==================  ==============  ===========
 
-The row is not met and is on the pending list. The four selected rails
-are restored from the retention rail (about 0.87 pJ), a write's selected
+With both predecoders gated, as in the final netlists, the first access
+at tt takes 4.47 pJ and a burst 4.60 pJ (run E22 of NUNAS Energy per
+Access). The row is not met and is on the pending list. The four selected
+rails are restored from the retention rail (about 0.87 pJ), a write's selected
 cells empty one bitline each, and the periphery of clock, registers,
 control, decoders, data lines and sense amplifiers takes 3.2 pJ. The tie
 refills the twelve emptied half-selected bitlines from the charge of the
@@ -374,15 +381,17 @@ fs      462.8 (0 C)         210.9 (1.62 V 0 C)  not run
 ======  ==================  ==================  ==================
 
 The specification's figures, the worst mean less four times the largest
-sigma over every condition, are given below.
+sigma over every condition, are given below from CI run K2 on the tie
+design. The table above and the figure below are of the lift design (CI
+run J3).
 
 ============  ==========  =========================  =========  ========
 Margin        Worst mean  Largest sigma              4 sigma    Limit
               (mV)        (mV)                       (mV)       (mV)
 ============  ==========  =========================  =========  ========
-hold          295.7       9.45 (sf, 1.62 V, 0 C)     257.9      50
-read          105.3       16.89 (fs, 1.62 V, 70 C)   37.7       30
-write         495.4       32.32 (ss, 1.62 V, 0 C)    366.1      100
+hold          293.4       8.22 (sf, 1.62 V, 0 C)     260.5      50
+read          107.0       11.57 (ff, 1.62 V, 0 C)    60.7       30
+write         489.7       31.47 (ss, 1.62 V, 0 C)    363.9      100
 ============  ==========  =========================  =========  ========
 
 Every margin meets its limit. The read margin is smallest at sf, 1.62 V
@@ -418,39 +427,39 @@ column first, reads the rest of its row, writes and reads a word in every
 row, makes 50 back-to-back accesses to word 37, and reads a written word
 after a second 1 us sleep. The table gives its figures at each corner,
 with the smallest restore margin of the reads after a sleep and the
-longest delay from CLK to a wordline. Source: extracted column, CI run J3.
+longest delay from CLK to a wordline. Source: extracted column, CI run K2.
 
-======  ======  =======  ==========  ================  ========  =========
-Corner  Errors  Checked  Retention   Lowest half-      Restore   Wordline
-                bits     rail (V)    selected rail     margin    delay
-                                     (V)               (ns)      (ns)
-======  ======  =======  ==========  ================  ========  =========
-tt      0       216      1.332       1.330             0.42      2.05
-ss      0       216      1.130       1.128             0.19      2.54
-ff      0       216      1.495       1.494             0.28      1.55
-sf      0       216      1.049       1.052             0.57      2.81
-fs      0       216      1.567       1.565             0.34      1.64
-======  ======  =======  ==========  ================  ========  =========
+======  ======  =======  ==========  ================  ========  ========  =========
+Corner  Errors  Checked  Retention   Lowest half-      Rail      Restore   Wordline
+                bits     rail (V)    selected rail     spread    margin    delay
+                                     (V)               (mV)      (ns)      (ns)
+======  ======  =======  ==========  ================  ========  ========  =========
+tt      0       216      1.332       1.334             0.00      0.48      2.07
+ss      0       216      1.130       1.131             0.01      0.18      2.57
+ff      0       216      1.490       1.493             0.00      0.25      1.55
+sf      0       216      1.049       1.058             1.04      0.54      2.86
+fs      0       216      1.565       1.568             0.00      0.35      1.66
+======  ======  =======  ==========  ================  ========  ========  =========
 
-The half-selected rails never fall more than 2.5 mV below their settled
-level (ss), against the 17 mV that the read margin allows. The access
-spacings of the lift (a burst, accesses every other cycle and 64 cycles
-apart, a write after a run of reads) were run outside CI by ``make cases``
-at ss, sf and fs with no error in 256 checked bits at each (run C).
+No half-selected rail fell below its settled level while a wordline was
+up, and the sixteen rails were within 1.04 mV of each other before every
+edge (sf), against 17 mV and 5 mV allowed. The access spacings of the tie
+were run outside CI by ``make cases`` (run C2, README section 3).
 
 The sense testbench reads one bit slice of the extracted column through
 the real timing path under mismatch, 30 samples at each corner and 30 more
-at fs, 1.62 V. It returned no read error in 180 samples. The smallest
-data-line split at sense enable was 227 mV (sf), against 281 mV at tt,
-239 mV at ss, 298 mV at ff, 316 mV at fs and 273 mV at fs, 1.62 V. The
+at fs, 1.62 V. It returned no read error in 180 samples in CI run K2. The
 amplifier's input offset, from a testbench of its own, has a sigma of 9.5
 to 10.8 mV and a mean within 1.2 mV of zero. The facing bitline of a
-half-selected neighbour falls by up to 1.24 V before sense enable
-(function testbench, sf), and couples at most 0.0606 of that into the
-split (the drawn pair, section 5). The mean split less four sigmas of the
-split and the offset combined, less that step, is 65.9 mV at the worst
-corner and 134.4 mV at fs, 1.62 V, against 10 mV kept for the mean
-offset. Source: extracted column, CI run J3.
+half-selected neighbour falls by up to 1.17 V before sense enable
+(function testbench, ff), and couples at most 0.0606 of that into the
+split (the drawn pair, section 5). In run K2, with the A[5:4] predecoder
+ungated, the split's sigma at sf was 58.5 mV and the mean split less four
+sigmas of the split and the offset combined, less that step, was -8.3 mV
+against 10 mV. With both predecoders gated, as in the final netlists, the
+sense testbench gave a worst mean of 280.8 mV (ss) and a largest sigma of
+43.5 mV (sf), about 30 mV by the same count, and 125 mV at fs, 1.62 V
+(NUNAS Design Failures, entry 19).
 
 The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
 the restore level and the access limit as lines. The selected column's

@@ -6,11 +6,12 @@ NUNAS Energy per Access
 =========
 
 The average energy of W0, W1, R0 and R1, each the first access after a
-sleep, is 4.37 pJ at tt, 1.8 V and 27 C on the extracted column of the
-tie design, against the specification's 4 pJ (run E21, attempt 21).
-Inside a burst the same accesses take 4.51 pJ. The row is printed as
+sleep, is 4.47 pJ at tt, 1.8 V and 27 C on the extracted column of the
+tie design, against the specification's 4 pJ (run E22, attempt 22).
+Inside a burst the same accesses take 4.60 pJ. CI run K2, one commit
+earlier with the A[5:4] predecoder ungated, gave 4.37 pJ. The row is printed as
 unmet and stays on the pending list. The lift design before it took
-5.06 pJ (CI run J3), and the tie took out 0.69 pJ. No half-selected rail
+5.06 pJ (CI run J3), and the tie took out 0.59 pJ. No half-selected rail
 ends the first access lower than it started (the rails end 39 mV above
 their start), so the testbench's rail check charges nothing.
 
@@ -311,6 +312,7 @@ No.    Design                                                   First  Burst  Ru
        write's mux legs open as its wordline falls
 21     as 20, tie of 4.0/0.15 um, ``tie_b`` drivers at 4 um,    4.37   4.51   E21
        two-cell close timer
+22     as 21, both predecoders gated by ``wlen`` on buf_2       4.47   4.60   E22
 =====  =======================================================  =====  =====  ===
 
 The runs are listed below. Each is ``signoff sim signoff/nunas.toml
@@ -325,9 +327,12 @@ E19  52e1544
 E20  copy of 52e1544 with the control of f4b62d5 and a one-cell
      close timer
 E21  bab9f75
+E22  copy of 7185359 with the predecoders of 0cc6320
 ===  ============================================================
 
-Attempt 21 is the design. Attempt 19 was the lowest, but with a 1 um tie
+Attempt 22 is the design. Its A[5:4] predecoder is gated again because
+the ungated one doubled the spread of the split at sense enable at sf
+(failure notes, entry 19). Attempt 19 was the lowest, but with a 1 um tie
 the sixteen rails were still 38 mV apart at the next edge at sf, 1.62 V,
 0 C, and with one delay cell a written bitline was 110 mV short of VDD
 when its switch opened at ss, 1.62 V, 0 C (design review, V2 and V3).
@@ -362,5 +367,6 @@ Meeting the row would need the rail's own capacitance to shrink. Most of
 it is the high storage node of the sixteen cells, whose pull-down fingers
 are set by the half-selected read margin and the retention share. The
 best figure of a tie design that keeps every other requirement is
-4.37 pJ (attempt 21). Attempt 19 reached 4.23 pJ but left the rails apart
+4.47 pJ (attempt 22). Attempt 21 gave 4.37 pJ but missed the sense goal
+at sf. Attempt 19 reached 4.23 pJ but left the rails apart
 at sf.

@@ -52,7 +52,7 @@ The table gives every row of the specification and of the project with its limit
 | half-selected read margin, mean minus 4 sigma | at least 30 mV | 60.7 mV (worst mean 107.0 mV at sf 0 1.62, largest sigma 11.6 mV at ff 0 1.62), back above the 52.2 mV of run G | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | K2 |
 | write margin, mean minus 4 sigma | at least 100 mV | 363.9 mV (mean 489.7 mV, sigma 31.5 mV) | ss, 1.62 V, 0 C | extracted column | K2 |
 | sense_mismatch, read errors | 0 bits | 0 in 150 samples | all, 30 samples each | extracted columns | K2 |
-| energy_per_access | at most 4 pJ | 4.37 pJ, unmet (4.51 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | K2 |
+| energy_per_access | at most 4 pJ | 4.37 pJ, unmet (4.51 pJ inside a burst); 4.47 pJ with both predecoders gated (run E22 of the energy record) | tt, 1.8 V, 27 C | extracted column | K2 |
 | sense_mismatch_fs_low (project row) | 0 bits | 0 in 30 samples | fs, 1.62 V, 0 C | extracted columns | K2 |
 | sense goals (project), split mean less 4 combined sigmas less the coupled step | at least 10 mV | -8.3 mV in run K2 (worst mean 300.6 mV at ss, split sigma 58.5 mV at sf, offset sigma 10.8 mV at fs, neighbour fall 1173 mV at ff), about 30 mV with both predecoders gated; 135 mV at fs, 1.62 V | all, 30 samples each | extracted columns | K2 |
 | sense_offset_mean, sense_offset_sigma (project rows) | within 10 mV, at most 25 mV | -1.1 to -0.2 mV, at most 10.8 mV | all, 30 samples each | schematic | K2 |
@@ -79,7 +79,7 @@ The present cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is d
 
 ## 4. Status
 
-Every part of the specification is built. The items that are not met are listed with their reasons in signoff/pending: the energy per access (4.37 pJ against 4 pJ, four recorded attempts of the tie), CI's wall and CPU time, the retention current at the 0 C crossings, which the retention testbench cannot give, and the corner crossings, which were run on the lift design and not again on the tie design. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the model record, the self-test and its flow record, the design review table and a note on each design failure met.
+Every part of the specification is built. The items that are not met are listed with their reasons in signoff/pending: the energy per access (4.47 pJ against 4 pJ, five recorded attempts of the tie), CI's wall and CPU time, the retention current at the 0 C crossings, which the retention testbench cannot give, and the corner crossings, which were run on the lift design and not again on the tie design. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the model record, the self-test and its flow record, the design review table and a note on each design failure met.
 
 The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run K2 with no DRC error in the column or the abutted pair, an LVS match of both, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run with `make crossings` on commit bd444bc, the lift design (doc/crossings.rst).
 
