@@ -67,7 +67,14 @@ The table gives every row of the specification and of the project with its limit
 | bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, 0 violations | setup 7.170 ns, hold 0.106 ns, 0 violations | slow, fast | routed self-test | K2 |
 | neighbour_coupling (column's own row) | at most 120 mV | 97.5 mV for a 1.98 V fall of the facing bitline | tt | extracted pair of columns | K2 |
 
-The access spacings that the lift must hold were run outside CI by `make cases` on commit bd444bc, which has the netlists of the design as it stands: a 50-access burst, accesses every other cycle for 40 cycles, accesses 64 cycles apart, a write after a run of 16 reads to one row, and the first read after a 1 us sleep. At ss, sf and fs all 256 checked bits were read right, and the lowest half-selected rail was at most 2.4 mV below its settled level.
+The access spacings that the tie must hold were run outside CI (run C2 of the datasheet: `make cases`, and the cases testbench at fs, 1.62 V, 0 C) on commit 7185359, whose netlists differ from the final ones only in the A[5:4] predecoder's enable: a 50-access burst, accesses every other cycle for 40 cycles, accesses 64 cycles apart, a write after a run of 16 reads to one row, the first read after a 1 us sleep, and a burst of 50 writes of alternating words (25 and 29) on one column select. The table gives each run's read errors, the lowest half-selected rail below its settled level while a wordline is up (halfsel_sag, at most 17 mV, negative when every rail stayed above), the tied level and the rail spread before each edge, and the break-before-make violations and smallest margins of the tie.
+
+| Condition | Errors | Checked bits | Half-selected sag (mV) | Tied level (mV) | Rail spread (mV) | Break-before-make violations | Tie margins, open / close (ps) | Restore violations |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 0 C | 0 | 268 | -0.91 | +53.3 to +179.3 | 0.02 | 0 | 117 / 227 | 0 |
+| sf, 1.62 V, 0 C | 0 | 268 | -8.11 | +83.9 to +281.2 | 1.10 | 0 | 100 / 184 | 0 |
+| fs, 1.98 V, 0 C | 0 | 268 | -2.98 | +12.7 to +43.4 | 0.00 | 0 | 70 / 140 | 0 |
+| fs, 1.62 V, 0 C | 0 | 268 | -1.84 | +29.9 to +101.1 | 0.00 | 0 | 102 / 210 | 0 |
 
 The first read after a sleep at the slow corner is drawn below, from the access testbench at ss, 1.62 V and 0 C (run D5 of the datasheet, commit bab9f75). The selected column's tie opens before its rail is restored, the rail reaches VDD before the wordline rises, and once the selected switch has opened again its tie closes and the restored rail lifts the tied rails a little.
 
