@@ -5,6 +5,8 @@
 
 .include spice/column.sp
 .include spice/array.sp
+.include spice/ctrl.sp
+.include spice/wl_sense.sp
 .include spice/nunas_macro.sp
 
 * supplies

@@ -3,6 +3,8 @@
 * ==========================================================================
 
 .include spice/column.sp
+.include spice/ctrl.sp
+.include spice/wl_sense.sp
 
 * --------------------------------------------------------------------------
 * Supply and stimulus

@@ -146,7 +146,8 @@ def access_model(env, folder, figures):
     # from the replica bitline's trip through the detector and enable gates.
     stages = dict(
         wordline=events["xctrl.rwl"] - events["clock"],
-        bitline=model.bitline_time(loads["replica_f"], blocks.replica_cells(env["netlist"]),
+        bitline=model.bitline_time(loads["replica_f"],
+                                   blocks.replica_cells(env["root"] / "spice" / "ctrl.sp"),
                                    read["trip_v"], vdd, read["bitline_v"], read["read_a"]),
         enable=events["sae"] - events["xctrl.rbl"],
         sense=sense,

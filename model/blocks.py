@@ -3,7 +3,9 @@
 # ==========================================================================
 # Every deck here is typed by this script into the run folder. Each one
 # includes the kit header and the cells that signoff hands the bench, and
-# instantiates the blocks of spice/ by name.
+# instantiates the blocks of spice/ by name. Decks that place ctrl include
+# it and wl_sense as the testbenches do, so their kit cells are the
+# extracted ones of the bench's netlist.
 
 import json
 import math
@@ -43,9 +45,13 @@ def replica_cells(netlist):
 # Running ngspice
 # --------------------------------------------------------------------------
 
-def preamble(title, header, netlist):
-    return [f"* {title}", "* Typed by model/blocks.py.", f".include {header}",
-            f".include {netlist}", ""]
+def preamble(title, header, netlist, root=None):
+    lines = [f"* {title}", "* Typed by model/blocks.py.", f".include {header}",
+             f".include {netlist}"]
+    if root is not None:
+        lines += [f".include {pathlib.Path(root) / 'spice' / name}"
+                  for name in ("ctrl.sp", "wl_sense.sp")]
+    return lines + [""]
 
 
 def control(lines):
@@ -385,7 +391,8 @@ def capacitances(folder, header, netlist, root):
     frequency = 10e6
     dataline = wire_load(root, "dl0")
     wlo = " ".join(["wloff"] * (ROWS - 1))
-    lines = preamble("bitline, wordline and replica bitline capacitance", header, netlist)
+    lines = preamble("bitline, wordline and replica bitline capacitance", header, netlist,
+                     root)
     lines += [
         "vdd   vdd   0 {vdd}",
         "vhdr  hdr_b 0 0",
@@ -446,7 +453,8 @@ def read_path(folder, header, netlist, root, loads, read, vdd):
     curve = ", ".join(f"{read['bitline_v'][k]:.4f}, {max(read['read_a'][k], 0.0):.4e}"
                       for k in picks)
 
-    lines = preamble("read path from the clock pin to Q without the array", header, netlist)
+    lines = preamble("read path from the clock pin to Q without the array", header, netlist,
+                     root)
     lines += [
         "vdd       vdd       0 {vdd}",
         "vdd_bench vdd_bench 0 {vdd}",
