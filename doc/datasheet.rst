@@ -88,6 +88,10 @@ CE    WE    Operation
 1     1     write of D to word A, Q holds
 ====  ====  ==========================================================
 
+After power-up, give one rising edge of CLK with CE low before the first
+access. The access flop has no reset, and if it comes up set, the first
+edge clears it and an access on that edge is lost.
+
 3. Timing
 =========
 

@@ -37,6 +37,8 @@ The macro's pins are listed below. Inputs are registered on the rising edge of C
 | Q[3:0] | output | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 
+After power-up, give one rising edge of CLK with CE low before the first access. The access flop has no reset, and if it comes up set, the first edge clears it and an access on that edge is lost.
+
 ## 3. Results
 
 The table gives every row of the specification and of the project with its limit and the figure measured. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, "schematic" the netlists alone, and "model" the Python model (doc/model.rst). Run K2 is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit 7185359 (2026-12-25) on a clean clone with an empty HOME. It ended SIGNOFF FAIL for nunas, with the energy row listed and the sense goal missed (-8.3 mV against 10 mV), and SIGNOFF PASS for the column. The commit after it gates the A[5:4] predecoder by the wordline enable again, which brought the sense goal to about 30 mV in the sense testbench at every corner (failure notes, entry 19); the whole of CI was not run again on it, and the rows below are those of run K2. Mismatch rows use 30 fixed-seed samples at each corner and condition. The datasheet (doc/datasheet.rst) gives the figures at the other corners.
