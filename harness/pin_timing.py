@@ -196,7 +196,7 @@ def deck(run, ports, kind, edge, offsets, waves):
               "xcs go vdd vdd 0 0 0 vdd vdd csen sky130_fd_sc_hd__and4_2",
               "xac go 0 vdd vdd 0 0 vdd vdd acc sky130_fd_sc_hd__and4_1",
               "xpo go 0 vdd 0 0 vdd vdd pre_i sky130_fd_sc_hd__and3_1",
-              "xsa werb go 0 0 0 vdd vdd sae_b sky130_fd_sc_hd__nand3_1",
+              "xsa 0 go werb 0 0 vdd vdd sae_b sky130_fd_sc_hd__nand3_2",
               "xwa 0 wer 0 0 vdd vdd wen_i sky130_fd_sc_hd__and2_1",
               "xwo werb 0 0 0 0 vdd vdd wend_b sky130_fd_sc_hd__o21ai_1"]
 

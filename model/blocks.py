@@ -350,7 +350,7 @@ def leakage_sweep(folder, header, netlist, vdd):
 # Read current and detector trip
 # --------------------------------------------------------------------------
 # One restored cell holding q = 0 with its wordline up, against a swept
-# bitline. The replica's detector (inv_1) sees the same sweep.
+# bitline. The replica's detector (inv_2) sees the same sweep.
 
 def read_sweep(folder, header, netlist, vdd):
     step = vdd / 100
@@ -363,7 +363,7 @@ def read_sweep(folder, header, netlist, vdd):
         "vblb blb 0 {vdd}",
         "xcell bl blb wl vdd vdd 0 bitcell",
         ".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
-        "xdet bl 0 0 vdd vdd det sky130_fd_sc_hd__inv_1",
+        "xdet bl 0 0 vdd vdd det sky130_fd_sc_hd__inv_2",
         "",
     ]
     body = [f"dc vbl 0 {vdd + step / 4:.6f} {step:.6f}",

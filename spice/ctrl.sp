@@ -94,18 +94,21 @@ xc4b  rc4 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58
 * replica bitline
 * Four cells on 10 fF trip the detector within about 20 ps of the real
 * wordline's rise, so sense enable follows the wordline by the delay of
-* the detector, nand3 and inv_4, and the split at sae is set by that delay
-* (about 270 to 350 mV over the corners).
+* the detector, nand3 and inv_4, and the split at sae is set by that delay.
+* The detector sees a slow edge, so its threshold spread becomes sae's
+* timing spread. An inv_1 here doubled the split's sigma at sf.
 xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl  rbl vss 10f
-xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_1
+xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_2
 
 * --------------------------------------------------------------------------
 * enables and end of the wordline
 * --------------------------------------------------------------------------
 
 * sense enable, reads only
-xsa   werb go rdet vss vss vdd vdd sae_b sky130_fd_sc_hd__nand3_1
+* rdet takes input A, next to the output, since the stack below it is
+* already on when it rises.
+xsa   rdet go werb vss vss vdd vdd sae_b sky130_fd_sc_hd__nand3_2
 xsb   sae_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_4
 
 * end of the wordline: rdet on a read, rdet one delay cell later on a write
