@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module nunas_macro_faulty #(
-  parameter real CLOCK_TO_Q     = 3.3,
+  parameter real CLOCK_TO_Q     = 4.8,
   parameter      FAULT          = "none",
   parameter int  FAULT_WORD     = 0,
   parameter int  FAULT_BIT      = 0,

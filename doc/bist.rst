@@ -73,8 +73,8 @@ corners is given in the self-test flow record.
 
 rtl/nunas_macro.sv is the macro's Verilog view. It has the macro's pins and
 cycle timing: inputs are sampled on the rising edge of CLK, a write stores
-D in that cycle, and a read drives Q after ``CLOCK_TO_Q`` (3.3 ns by
-default). Q holds the last read until the next one. Q and the contents are
+D in that cycle, and a read drives Q after ``CLOCK_TO_Q`` (4.8 ns by
+default, above the longest clock to Q of the datasheet, section 3.1). Q holds the last read until the next one. Q and the contents are
 unknown at power-up, an access with an unknown CE, WE or address drives Q
 unknown, and a possible write with an unknown address spoils the whole
 array. The view has no fault parameter.

@@ -159,3 +159,13 @@ and the case at fs, 1.62 V, 0 C) for the whole of its length, so its
 times are not a measure of CI alone. Both the wall time (against 30
 minutes and the 27.8 minutes of the lift design) and the CPU time
 (against 75 CPU-minutes) are listed as unmet in signoff/pending.
+
+CI run K3 (``.ci/run`` on a clean clone of commit 8217e0e with an empty
+HOME, 8 cores, with the machine to itself) took 2649 s of wall time and
+326 CPU-minutes. Every kit cell is there simulated from its extracted
+layout. The function testbench took 35 to 40 minutes at each corner, run
+together, and the sense testbench about 20 s a sample. Without mismatch
+and three runs at a time, the sense testbench took 16 s at tt and 19 s
+at sf with the bare cell netlists (commit 3684b0a) and 19 s at both with
+the extracted cells (commit 0eb0e00), so the extracted cells add little
+to the cost.

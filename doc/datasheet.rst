@@ -25,8 +25,8 @@ cells emptied. Every rail then sits a little above the retention rail and
 decays back over milliseconds.
 
 Every access is timed from the rising edge of CLK by the control block.
-A replica row and a replica bitline of four cells trip about 20 ps after
-the wordline. On a read they fire the sense amplifiers, open the mux legs
+A replica row and a replica bitline of four cells trip within about 20 ps
+of the wordline. On a read they fire the sense amplifiers, open the mux legs
 and end the wordline, so the read timing tracks the array at every corner.
 A write's wordline ends one delay cell later, and its mux legs open with
 it. A detector of the sixteen wordlines at the array's far end
@@ -49,7 +49,13 @@ has opened. The blocks are shown below.
 Bit b of word A is held in row A[5:2] and column 4b + A[1:0]. Every block
 is a hand-written SPICE subcircuit. One column is drawn and extracted
 (section 5), and the other blocks are simulated from their schematic
-netlists.
+netlists, with junction areas and estimated wire loads. The kit's
+standard cells that the blocks use (clock buffer, registers, control
+gates, delay cells and the wordline detector) are simulated from the
+kit's own layouts, extracted with capacitance as the column is, so each
+of their devices has its junction areas and each of their nets its
+wiring. The pin drivers and output loads of every testbench are kit cells
+taken the same way.
 
 Each figure below names its source. "Extracted column" means the
 hand-written netlists with the drawn column's capacitance-only extraction
@@ -103,51 +109,45 @@ a sleep, which is the slowest read because the selected rails must be
 restored first. Each pin is driven through a kit buf_2, and each Q drives
 10 fF and a kit inv_4. The specification limits clock to Q to 6 ns at ss,
 1.62 V and 0 C. The table gives the access testbench's figure at each
-corner at the slow end (1.62 V, 0 C), at nominal (1.80 V, 27 C) and at the
-fast end (1.98 V, 0 C) of the range. The fast end is taken cold, because
-at 1.98 V the macro is faster cold than hot at every corner. At 1.98 V and
-27 C clock to Q was 1.82 ns at ff and 2.14 ns at tt, against 1.81 ns and
-2.08 ns at 0 C. Source: extracted column, run D1.
+corner, supply and temperature that was run. Source: extracted column,
+runs X6 (0 and 27 C) and X6b (70 C).
 
-======  ============  ============  ============
-Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
-        (ns)          (ns)          (ns)
-======  ============  ============  ============
-tt      3.26          2.52          2.08
-ss      3.38          2.69          2.21
-ff      2.66          2.15          1.81
-sf      3.44          2.61          2.13
-fs      3.22          2.52          2.07
-======  ============  ============  ============
+======  ======  ======  ======  ======  ======  ======  ======
+Corner  1.62 V  1.62 V  1.62 V  1.80 V  1.80 V  1.98 V  1.98 V
+        0 C     27 C    70 C    0 C     27 C    0 C     27 C
+        (ns)    (ns)    (ns)    (ns)    (ns)    (ns)    (ns)
+======  ======  ======  ======  ======  ======  ======  ======
+tt      4.30    4.40    4.23    3.43    3.43    2.80    2.77
+ss      4.61    4.60    4.58    3.55    3.59    2.95    3.02
+ff      3.54    3.40    3.46    2.76    2.78    2.37    2.41
+sf      4.75    4.54    4.38    3.43    3.57    2.87    2.90
+fs      4.31    4.19    4.23    3.34    3.30    2.77    2.84
+======  ======  ======  ======  ======  ======  ======  ======
 
-The longest clock to Q is 3.44 ns at sf, 1.62 V and 0 C, and the figure
-of the specification's condition is 3.38 ns at ss. Every read in these
-runs returned the right word.
+The longest clock to Q is 4.75 ns at sf, 1.62 V and 0 C, and the figure
+of the specification's condition is 4.61 ns at ss. Every read in these
+runs returned the right word. The behavioural view's ``CLOCK_TO_Q`` is
+4.8 ns.
 
 The selected rail must be within 50 mV of VDD before the wordline rises.
 The time between the two, the restore margin, is given below for the same
-runs. Source: extracted column, run D1.
+runs. Source: extracted column, runs X6 and X6b.
 
-======  ============  ============  ============
-Corner  1.62 V, 0 C   1.80 V, 27 C  1.98 V, 0 C
-        (ns)          (ns)          (ns)
-======  ============  ============  ============
-tt      0.66          0.40          0.28
-ss      0.17          0.16          0.08
-ff      0.44          0.31          0.23
-sf      0.55          0.34          0.18
-fs      0.70          0.51          0.33
-======  ============  ============  ============
+======  ======  ======  ======  ======  ======  ======  ======
+Corner  1.62 V  1.62 V  1.62 V  1.80 V  1.80 V  1.98 V  1.98 V
+        0 C     27 C    70 C    0 C     27 C    0 C     27 C
+        (ns)    (ns)    (ns)    (ns)    (ns)    (ns)    (ns)
+======  ======  ======  ======  ======  ======  ======  ======
+tt      1.35    1.49    1.32    1.05    1.06    0.79    0.74
+ss      0.91    0.96    0.96    0.68    0.73    0.53    0.58
+ff      1.06    0.93    0.99    0.72    0.74    0.58    0.62
+sf      1.45    1.30    1.22    0.84    0.99    0.69    0.72
+fs      1.52    1.44    1.42    1.07    1.05    0.84    0.89
+======  ======  ======  ======  ======  ======  ======  ======
 
-The smallest restore margin is 0.08 ns at ss, 1.98 V and 0 C, where the
+The smallest restore margin is 0.53 ns at ss, 1.98 V and 0 C, where the
 delay cells run fast while the slow header still lifts the rail by about
 0.5 V. That condition is a row of the specification (restore_crossing).
-The two tables above come from the lift design (run D1) and were not run
-again on the tie design. On the tie design the access testbench gives
-3.38 ns at ss, 1.62 V, 0 C, with restore margins of 0.17 ns there
-and 0.08 ns at ss, 1.98 V, 0 C (CI run K2). The column decoder opens
-the selected tie before it closes the switch, and the restore delay grew
-with that wait (NUNAS Design Failures, entries 17 and 18).
 Note that the starting rail at 0 C is partly set by the simulator's gmin
 (section 4.2), so margins at 0 C carry an uncertainty of tens of
 millivolts in the rail.
@@ -158,8 +158,8 @@ below. The specification allows at most 15 % of error.
 ================================  ===============================  ======
 Figure                            Value                            Source
 ================================  ===============================  ======
-access time, tt, 1.80 V, 27 C     2.508 ns (run K2)               model
-error against the extracted       2.9 % against 2.583 ns (K2)   model
+access time, tt, 1.80 V, 27 C     3.317 ns (run K3)                model
+error against the extracted       3.2 % against 3.427 ns (K3)      model
 column, tt
 ================================  ===============================  ======
 
@@ -269,7 +269,7 @@ retention. It is compared with the same array held at full VDD. The
 specification limits the share to 40 % at tt, 1.8 V and 70 C, with a
 stretch goal of 25 %. The table gives the retention testbench at each
 process at 70 C and the corner's supply. Source: extracted column, run D2
-on the lift design. On the tie design CI run K2 gave 314.6 pA against
+on the lift design. On the tie design CI run K3 gave 314.6 pA against
 1087.0 pA at tt, a share of 28.9 % with the rail at 1.308 V. The ties
 join rails at one level in retention, and closing or opening them changed
 the current at tt, 70 C by 0.03 % in a trial of the design review (NUNAS
@@ -332,31 +332,28 @@ averaged over a write of 0, a write of 1, a read of 0 and a read of 1.
 The first access after a sleep includes the restore of its rails. Inside
 a burst of accesses the rails have not decayed yet. The specification
 limits the average to 4 pJ at tt, 1.8 V and 27 C. The table gives both
-figures at three corners. Source: extracted column, CI run K2 at tt
-(tie design) and run D3 at ss and ff (lift design).
+figures at three corners. Source: extracted column, CI run K3 at tt and
+run X7 at ss and ff.
 
-======  =======  ========  ==================  ==============  ===========
-Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)  Design
-======  =======  ========  ==================  ==============  ===========
-tt      1.80     27        4.37                4.51          tie
-ss      1.62     0         4.13                3.80            lift
-ff      1.98     70        6.36                6.05            lift
-======  =======  ========  ==================  ==============  ===========
+======  =======  ========  ==================  ===============
+Corner  VDD (V)  Temp (C)  First access (pJ)   In a burst (pJ)
+======  =======  ========  ==================  ===============
+tt      1.80     27        5.30                5.16
+ss      1.62     0         4.30                4.14
+ff      1.98     70        6.70                6.26
+======  =======  ========  ==================  ===============
 
-With both predecoders gated, as in the final netlists, the first access
-at tt takes 4.47 pJ and a burst 4.60 pJ (run E22 of NUNAS Energy per
-Access). The row is not met and is on the pending list. The four selected
-rails are restored from the retention rail (about 0.87 pJ), a write's selected
-cells empty one bitline each, and the periphery of clock, registers,
-control, decoders, data lines and sense amplifiers takes 3.2 pJ. The tie
+The row is not met and is on the pending list. The four selected rails
+are restored from the retention rail (about 0.87 pJ), a write's selected
+cells empty one bitline each, and the rest is the periphery of clock,
+registers, control, decoders, data lines and sense amplifiers. The tie
 refills the twelve emptied half-selected bitlines from the charge of the
 four restored rails, with nothing from VDD (NUNAS Energy per Access,
-sections 8 to 10). No half-selected rail ends the first access lower
-than it started, so the testbench's rail check charges nothing. The
-figures at ss and ff are those of the lift design (run D3) and were not
-run again on the tie design. Energy was not run at sf and fs. Note that
-the burst window ends between two time points of the simulator, so the
-burst figure is good to about 0.3 pJ.
+sections 8 to 11). No half-selected rail ends the first access lower
+than it started, so the testbench's rail check charges nothing. Energy
+was not run at sf and fs. Note that the burst window ends between two
+time points of the simulator, so the burst figure is good to about
+0.3 pJ.
 
 4.4 Cell margins
 ----------------
@@ -385,7 +382,7 @@ fs      462.8 (0 C)         210.9 (1.62 V 0 C)  not run
 ======  ==================  ==================  ==================
 
 The specification's figures, the worst mean less four times the largest
-sigma over every condition, are given below from CI run K2 on the tie
+sigma over every condition, are given below from CI run K3 on the tie
 design. The table above and the figure below are of the lift design (CI
 run J3).
 
@@ -403,7 +400,9 @@ and 0 C, the corner with the lowest retention rail (section 4.5). Its
 largest sigma, at fs, 1.62 V and 70 C, grew from 12.4 mV (CI run G, before
 the lift) to 16.9 mV in the lift design, and its figure fell from 52.2 mV
 to 37.7 mV, because the lift devices leaked from VDD into each idle
-column's bitlines and rail with their own mismatch. In the tie design the worst mean is 107.0 mV (sf, 1.62 V, 0 C) and the largest sigma 11.6 mV (ff, 1.62 V, 0 C), so the figure is back at 60.7 mV (CI run K2). The
+column's bitlines and rail with their own mismatch. In the tie design the
+worst mean is 107.0 mV (sf, 1.62 V, 0 C) and the largest sigma 11.6 mV
+(ff, 1.62 V, 0 C), so the figure is back at 60.7 mV (CI run K3). The
 half-selected rail's allowed sag (row halfsel_sag, 17 mV) is derived from
 the lift design's figure and was kept. The figure below draws the 30 samples of each margin at the
 condition with the lowest mean less four sigma, on a normal probability
@@ -431,49 +430,48 @@ column first, reads the rest of its row, writes and reads a word in every
 row, makes 50 back-to-back accesses to word 37, and reads a written word
 after a second 1 us sleep. The table gives its figures at each corner,
 with the smallest restore margin of the reads after a sleep and the
-longest delay from CLK to a wordline. Source: extracted column, CI run K2.
+longest delay from CLK to a wordline. Source: extracted column, CI run K3.
 
 ======  ======  =======  ==========  ================  ========  ========  =========
 Corner  Errors  Checked  Retention   Lowest half-      Rail      Restore   Wordline
                 bits     rail (V)    selected rail     spread    margin    delay
                                      (V)               (mV)      (ns)      (ns)
 ======  ======  =======  ==========  ================  ========  ========  =========
-tt      0       216      1.332       1.334             0.00      0.48      2.07
-ss      0       216      1.130       1.131             0.01      0.18      2.57
-ff      0       216      1.490       1.493             0.00      0.25      1.55
-sf      0       216      1.049       1.058             1.04      0.54      2.86
-fs      0       216      1.565       1.568             0.00      0.35      1.66
+tt      0       216      1.332       1.334             0.00      1.06      2.97
+ss      0       216      1.130       1.131             0.06      0.95      3.88
+ff      0       216      1.490       1.494             0.00      0.67      2.18
+sf      0       216      1.050       1.056             2.25      1.46      4.25
+fs      0       216      1.565       1.568             0.00      0.84      2.38
 ======  ======  =======  ==========  ================  ========  ========  =========
 
 No half-selected rail fell below its settled level while a wordline was
-up, and the sixteen rails were within 1.04 mV of each other before every
+up, and the sixteen rails were within 2.25 mV of each other before every
 edge (sf), against 17 mV and 5 mV allowed. The access spacings of the tie
-were run outside CI by ``make cases`` (run C2, README section 3).
+were run outside CI by ``make cases`` (run X10, README section 3).
 
 The sense testbench reads one bit slice of the extracted column through
 the real timing path under mismatch, 30 samples at each corner and 30 more
-at fs, 1.62 V. It returned no read error in 180 samples in CI run K2. The
-amplifier's input offset, from a testbench of its own, has a sigma of 9.5
-to 10.8 mV and a mean within 1.2 mV of zero. The facing bitline of a
-half-selected neighbour falls by up to 1.17 V before sense enable
-(function testbench, ff), and couples at most 0.0606 of that into the
-split (the drawn pair, section 5). In run K2, with the A[5:4] predecoder
-ungated, the split's sigma at sf was 58.5 mV and the mean split less four
-sigmas of the split and the offset combined, less that step, was -8.3 mV
-against 10 mV. With both predecoders gated, as in the final netlists, the
-sense testbench gave a worst mean of 280.8 mV (ss) and a largest sigma of
-43.5 mV (sf), about 30 mV by the same count, and 125 mV at fs, 1.62 V
-(NUNAS Design Failures, entry 19).
+at fs, 1.62 V. It returned no read error in 180 samples in CI run K3. The
+split at sense enable has a mean of 258.1 mV (sf) to 295.0 mV (fs) over
+the corners and a sigma of 20.6 mV (ss) to 27.2 mV (sf), and a mean of
+257.5 mV with a sigma of 30.0 mV at fs, 1.62 V. The amplifier's input
+offset, from a testbench of its own, has a sigma of 9.6 to 10.8 mV and a
+mean within 1.2 mV of zero. The facing bitline of a half-selected
+neighbour falls by up to 1.02 V before sense enable (function testbench,
+sf), and couples at most 0.0606 of that into the split (the drawn pair,
+section 5). The worst mean less four sigmas of the split and the offset
+combined, less that step, is 79.3 mV, and 69.3 mV at fs, 1.62 V, against
+10 mV.
 
 The first read after a sleep at ss, 1.62 V and 0 C is drawn below, with
 the restore level and the access limit as lines. The selected column's
 tie opens first (``tie_b`` rises), and its rail reaches VDD before the
-wordline rises. Q0 rises and Q1 falls from the previous word 3.38 ns after
+wordline rises. Q0 rises and Q1 falls from the previous word 4.61 ns after
 CLK. The half-selected column's cell empties one of its bitlines, which
 then refills from the column's rail through the precharge, and once the
 selected switch has opened its tie closes (``tie_b`` falls) and the
 restored rail lifts the tied rails a little. Source: extracted column,
-run D5 (commit bab9f75), the access testbench at ss.
+run X6 (commit 8217e0e), the access testbench at ss.
 
 .. image:: figures/first_read_ss.png
 
@@ -573,60 +571,44 @@ area                                  2989 um2 in 334 cells, core 82.80 by 81.60
 7. Conditions and runs
 ======================
 
-CI run K2 is ``.ci/run`` on a clean clone of commit 7185359 with an empty
-HOME, on the tie design. It ended SIGNOFF FAIL for the macro, because the sense goal sense_margin_4sigma_mv gave -8.3 mV against 10 mV with the split sigma at sf at 58.5 mV, beside the listed energy row, and SIGNOFF PASS for the column. The commit after it gated the A[5:4] predecoder by the wordline enable again, as section 4.5 describes. Runs D5, C2 and E21 were
-made on the tie design as well, on commits whose netlists, decks and
-layout script are those of run K2. Every other run of this section was
-made on the lift design or earlier, and the sections say so where their
+CI run K3 is ``.ci/run`` on a clean clone of commit 8217e0e with an empty
+HOME, on the tie design with every kit cell simulated from its extracted
+layout. It ended SIGNOFF OPEN for the macro, with only
+energy_per_access missed, and SIGNOFF PASS for the column. Runs X6 to X10
+were made on the same commit, and their run folders were not kept. Runs
+D2, J3, M4, M6, M9, S, S2 and T were made on earlier designs, with the
+kit's bare cell netlists, and are kept only for figures that pass through
+no kit cell (retention, leakage and cell margins, the model's retention
+and margins) or come from the logic flow. The sections say so where their
 figures are kept.
 
-CI run J3 is ``.ci/run`` on a clean clone of commit 49a8aed with an empty
-HOME, which runs ``signoff run`` on signoff/nunas.toml and on
-signoff/column.toml. It ended SIGNOFF OPEN for the macro, with only
-energy_per_access missed, and SIGNOFF PASS for the column, in 1324 s of
-wall time. Its rows are run at their own corners, so not every figure
-exists at every corner. Runs D1 to D3, M6, M8, M9 and C were made on
-commit bd444bc or its successors up to d801238, whose netlists, decks and
-layout script are those of run J3 but for the offset testbench's window
-and two of the sense goals' rows, which no figure of those runs reads.
-Runs P4, P5, S and T were made on the design with the refill
-(CI run G, commit cb9f069) and are kept only where the section says so.
-
-The runs are listed below. X stands for a corner.
+The runs are listed below. C stands for a corner.
 
 ===  ==================================================================
 Run  Command and run folder
 ===  ==================================================================
-K2   ``.ci/run`` on a clean clone of commit 7185359, as above
-D5   ``signoff sim signoff/nunas.toml access --corner ss`` on commit
-     bab9f75
-C2   ``make cases`` and ``signoff sim signoff/nunas.toml cases --corner fs
-     --at vdd=1.62 --at temp=0 --out build/cases_fs_1v62`` on commit
-     7185359
-E21  ``signoff sim signoff/nunas.toml energy --corner tt`` on commit
-     bab9f75 (NUNAS Energy per Access, section 9)
-J3   ``.ci/run`` on a clean clone of commit 49a8aed, as above
-D1   ``signoff sim signoff/nunas.toml access --corner X --at
-     vdd=1.62,1.80,1.98 --at temp=0,27 -j 3 --out
-     build/datasheet_d/access_X``
+K3   ``.ci/run`` on a clean clone of commit 8217e0e, as above
+X6   ``signoff sim signoff/nunas.toml access --corner C --at
+     vdd=1.62,1.80,1.98 --at temp=0,27 -j 2`` for each corner
+X6b  ``signoff sim signoff/nunas.toml access --corner tt,ss,ff,sf,fs
+     --at vdd=1.62 --at temp=70 -j 2``
+X7   ``signoff sim signoff/nunas.toml energy --corner ss,ff -j 2``
+X9   ``signoff sim signoff/nunas.toml pin_setup --corner tt,ss,ff,sf,fs
+     --at vdd=1.62 --at temp=0,70 -j 1`` and ``pin_hold`` at the same
+     corners ``--at vdd=1.62,1.98 --at temp=0,70 -j 1``, in two parts,
+     then ``python3 harness/pin_timing.py table`` on their folder
+X10  ``make cases`` and ``signoff sim signoff/nunas.toml cases --corner
+     fs --at vdd=1.62 --at temp=0``
+J3   ``.ci/run`` on a clean clone of commit 49a8aed (lift design)
 D2   ``signoff sim signoff/nunas.toml retention --corner tt,ss,ff,sf,fs
-     --at temp=70 -j 3 --out build/datasheet_d/retention``
-D3   ``signoff sim signoff/nunas.toml energy --corner tt,ss,ff -j 3
-     --out build/datasheet_d/energy``
-C    ``make cases``, run folder build/cases
+     --at temp=70 -j 3 --out build/datasheet_d/retention`` on commit
+     bd444bc (lift design)
 M6   ``signoff sim signoff/nunas.toml model --corner tt
      --out build/datasheet_d/model_tt`` (model record, section 3)
-M9   ``signoff sim signoff/nunas.toml model --corner X --at vdd=1.62
-     --at temp=0,70 -j 2 --out build/datasheet_d/model_hold_X``
+M9   ``signoff sim signoff/nunas.toml model --corner C --at vdd=1.62
+     --at temp=0,70 -j 2 --out build/datasheet_d/model_hold_C``
 S2   ``signoff sim signoff/nunas.toml split --corner sf --at vdd=1.62
      --at temp=70 --schematic --out build/split_sf70`` on commit 622bbaf
-P4   ``make pin-timing``, run folders build/pin_timing/setup and
-     build/pin_timing/hold, table build/pin_timing/table.md, on commit
-     d1df221 (the design with the refill)
-P5   ``signoff sim signoff/nunas.toml pin_setup --corner tt --at vdd=1.98
-     --at temp=0 -j 1 --out build/pin_setup_tt``, on commit d1df221
-P6   ``signoff sim signoff/nunas.toml pin_hold --corner ss --at vdd=1.62
-     --at temp=0 -j 1 --out build/pin_check`` on commit 1ff1e08
 S    ``signoff sim signoff/nunas.toml split --corner tt --at temp=70
      --out build/datasheet_c/split_tt_70C`` on commit cb9f069
 T    ``bash flow/run_flow.sh build/flow_a/run2`` (self-test flow
@@ -638,29 +620,25 @@ The table gives the run behind each figure.
 ==========================================  =====  ==========================
 Figure                                      Run    Source
 ==========================================  =====  ==========================
-clock to Q, restore margin                  D1     extracted column, lift
-                                                   design
-clock to Q and restore margins at ss        K2     extracted column
-setup and hold                              P4     schematic
-setup at 1.98 V, tt                         P5     schematic
-hold at ss, 1.62 V, 0 C on the lift         P6     schematic
-design's ctrl
-retention current, tt                       K2     extracted column
+clock to Q, restore margin                  X6,    extracted column
+                                            X6b
+setup and hold                              X9     schematic, extracted kit
+                                                   cells
+retention current, tt                       K3     extracted column
 retention current, every corner             D2     extracted column, lift
                                                    design
 leakage split and its figure                S      schematic cell
 leakage split at sf                         S2     schematic cell
-energy at tt                                K2     extracted column
-energy at ss and ff                         D3     extracted column, lift
-                                                   design
-cell margins (specification's figures)      K2     schematic cell, extracted
+energy at tt                                K3     extracted column
+energy at ss and ff                         X7     extracted column
+cell margins (specification's figures)      K3     schematic cell, extracted
                                                    column (section 4.4)
 cell margins by corner and their figure     J3     as above, lift design
-function and sense testbenches              K2     extracted column
-access spacings                             C2     extracted column
-first read figure                           D5     extracted column
-column checks                               K2     extracted column
-model access time and error                 K2     model, extracted column
+function and sense testbenches              K3     extracted column
+access spacings                             X10    extracted column
+first read figure                           X6     extracted column
+column checks                               K3     extracted column
+model access time and error                 K3     model, extracted column
 model retention current and share           M6     model, lift design
 model hold and read margins                 M4,    model
                                             M9
@@ -668,17 +646,8 @@ self-test slack, violations and area        T      flow
 column sizes and picture                    none   layout of commit df93d21
 ==========================================  =====  ==========================
 
-Runs P4 and P5 simulated the input path of the design with the refill,
-whose control block loaded ``go`` and ``wer`` with other gates. Run P6 ran
-the hold testbench of that path with the gates of the present control
-block at ss, 1.62 V and 0 C, and gave the same hold times to the last digit
-(0.134 ns for A, D and WE and 0.133 ns for CE on the rising edge). The
-other conditions of section 3.2 were not run again. The testbenches'
-measures have their tests in tests/test_pin_timing.py.
-
-Run D1 ran the access testbench at the restore_crossing row's 1.98 V and
-0 C of ss as one of its conditions, and gave the same figures there as
-CI run J3.
+The testbenches' measures of setup and hold have their tests in
+tests/test_pin_timing.py.
 
 The plots are drawn by doc/plots.py, run by hand from the project's root
 as follows. The leakage split figure is that of run S, drawn earlier from
@@ -686,11 +655,11 @@ the same cell.
 
 ::
 
-   python3 doc/plots.py first-read build/datasheet_d/access_ss/spec/access/ss_temp_0.0_vdd_1.62 \
-       "run D1, commit bd444bc"
+   python3 doc/plots.py first-read RUN/spec/access/ss_temp_0.0_vdd_1.62 \
+       "run X6, commit 8217e0e"
    python3 doc/plots.py margins build/signoff/nunas/spec "CI run J3, commit 49a8aed"
 
-The following were not run: retention current at 0 C, energy at sf and
-fs, the write margin away from ss, 1.62 V and 0 C, and setup and hold on
-the present control block but for run P6. The setup and hold figures come
-from the input registers and their loads alone, not from the whole macro.
+RUN stands for the run folder of run X6 at ss. The following were not
+run: retention current at 0 C, energy at sf and fs, and the write margin
+away from ss, 1.62 V and 0 C. The setup and hold figures come from the
+input registers and their loads alone, not from the whole macro.

@@ -686,3 +686,31 @@ unselected wordlines at most 34 mV), and the retention current with the
 ties closed and open (315.74 pA against 315.82 pA at tt, 70 C, a change
 of 0.03 %). A write burst of alternating words on one select rose toward
 the burst level at ss, sf and fs with no sag.
+
+8. Later findings
+=================
+
+Two faults were found after the tie was built, each outside a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Kit cells simulated without junctions or wiring: clock to Q at tt
+       3.43 ns against 2.58 ns, model 27 % low.
+     - serious
+     - Every kit cell from its extracted layout, sense enable resized.
+     - rows access_time_tt, model_access_agreement, run K3.
+   * - Y2
+     - A write on the first edge after power-up was lost with the access
+       flop set (whole macro, tt).
+     - minor
+     - One edge with CE low before the first access, in the datasheet
+       and README.
+     - documents only.

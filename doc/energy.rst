@@ -370,3 +370,20 @@ best figure of a tie design that keeps every other requirement is
 4.47 pJ (attempt 22). Attempt 21 gave 4.37 pJ but missed the sense goal
 at sf. Attempt 19 reached 4.23 pJ but left the rails apart
 at sf.
+
+11. Kit cells from their layouts
+================================
+
+The figures of sections 8 to 10 were simulated with the kit's bare
+standard-cell netlists, which have no junction areas and no wiring. With
+every kit cell taken from its extracted layout, and the sense-enable
+detector and gate on an inv_2 and a nand3_2, the energy testbench gave
+5.30 pJ for the first access after a sleep and 5.16 pJ inside a burst
+(writes 5.33 and 5.55 pJ, reads 5.18 and 5.14 pJ, CI run K3 on commit
+8217e0e), against 4.47 pJ in attempt 22. No half-selected rail ended the
+first access lower than it started. Only the kit cells and the two
+resized gates changed, so the 0.83 pJ is theirs: the junctions and wiring
+of the cells in the control block, the registers, the clock buffer and
+the wordline detector. The testbench does not split it by block. The row
+stays out of reach for the reasons of section 10, now from 5.30 pJ, and
+no circuit change was made for it.

@@ -14,7 +14,10 @@ and prints its figures. Where the agreement row is judged (tt, 1.8 V,
 with harness/macro_check.py, on the netlist with the extracted column, and
 prints the model's error against it. No parameter is typed in. The block
 decks instantiate the cells of spice/ by name, and the wire loads and the
-output load are read from spice/array.sp and benches/access.sp.
+output load are read from spice/array.sp and benches/access.sp. Like the
+testbenches, the decks take every kit standard cell from its extracted
+layout, and include the control block and the wordline detector as
+levels so that the kit cells inside them are the extracted ones.
 
 1.1 Access time
 ---------------
@@ -115,7 +118,8 @@ butterfly        one bitcell on a held rail, 13 pairs of         lobes at nomina
                  forced-node sweeps for hold and read            -sigma and +sigma of each
                                                                  device
 read             one restored cell at q = 0 with its wordline    I_read(V), V_trip
-                 up, and an inv_1, against a swept bitline
+                 up, and an inv_2 as the replica's detector,
+                 against a swept bitline
 loads            extracted column, three idle mux legs and the   C_bitline, C_wordline per
                  data-line wire, control block idle, AC at       column, C_replica
                  10 MHz, C = Im(Y) / 2 pi f
@@ -151,7 +155,10 @@ wordline passes VDD/2.
 Runs M1 to M5 were made on the working tree of commit cb9f069 with the
 model's files added, before the refill was replaced by the lift. Runs M6
 to M9 were made on commit d801238, whose netlists are those of the lift
-design (commit bd444bc). The runs are listed below.
+design (commit bd444bc). These runs simulated the kit's bare cell
+netlists. Runs X1 to X8 and CI run K3 were made on the tie design, X1 on
+the bare netlists and the others with every kit cell from its extracted
+layout. The runs are listed below.
 
 ====  ================================================================  ===========================
 Run   Command                                                           Run folder
@@ -174,55 +181,71 @@ D2    ``signoff sim signoff/nunas.toml retention --corner               build/da
       tt,ss,ff,sf,fs --at temp=70 -j 3`` on commit bd444bc
 G     CI run G (commit cb9f069)                                         build/signoff/nunas of
                                                                         that run
+X1    ``signoff sim signoff/nunas.toml model --corner tt`` on commit    not kept
+      3684b0a, the bare cell netlists
+X2    ``signoff sim signoff/nunas.toml access --corner tt`` on commit   not kept
+      0eb0e00
+X3    as X1, on commit 0eb0e00                                          not kept
+X8    ``signoff sim signoff/nunas.toml model --corner ss`` on commit    not kept
+      8217e0e
+K3    CI, ``.ci/run`` on a clean clone of commit 8217e0e                build/signoff/nunas of
+                                                                        that run
 ====  ================================================================  ===========================
 
 3.1 Access time
 ---------------
 
-The model's stages at tt, 1.8 V and 27 C (run M6) are given below with
+The model's stages at tt, 1.8 V and 27 C (CI run K3) are given below with
 the whole-macro access testbench on the extracted column, run by the same
 command.
 
 =====================================================  =========
 Stage                                                  Time (ns)
 =====================================================  =========
-wordline, clock pin to replica wordline                1.824
-  clock buffer and access flop (clock to ``go``)       0.392
-  restore delay and wordline enable (``go`` to         1.177
+wordline, clock pin to replica wordline                2.695
+  clock buffer and access flop (clock to ``go``)       0.617
+  restore delay and wordline enable (``go`` to         1.821
   ``wlen``)
-  replica row (``wlen`` to replica wordline)           0.255
-bitline, replica bitline to the detector's trip        0.024
-enable, trip to ``sae``                                0.284
-sense, ``sae`` to the sense amplifier's output         0.125
-output, output latch to Q                              0.216
-model access time                                      2.473
-whole-macro access testbench, extracted column         2.516
-error                                                  1.7 %
+  replica row (``wlen`` to replica wordline)           0.257
+bitline, replica bitline to the detector's trip        0.027
+enable, trip to ``sae``                                0.255
+sense, ``sae`` to the sense amplifier's output         0.121
+output, output latch to Q                              0.220
+model access time                                      3.317
+whole-macro access testbench, extracted column         3.427
+error                                                  3.2 %
 =====================================================  =========
 
-The row is met (at most 15 %). The model is low by 43 ps. The bitline
-stage is short, because four replica cells discharge 13.8 fF to the
+The row is met (at most 15 %). The model is low by 110 ps. The bitline
+stage is short, because four replica cells discharge 15.6 fF to the
 detector's trip of 0.792 V, and the equation takes their full read
 current from the moment the replica wordline passes VDD/2. The path deck,
-which simulates the replica inside the control block, gives 0.064 ns for
-the same fall and 2.513 ns from clock to Q. The half-size replica row
-drives its wordline 61 ps ahead of the array's wordline.
+which simulates the replica inside the control block, gives 0.070 ns for
+the same fall and 3.360 ns from clock to Q. The half-size replica row
+drives its wordline 59 ps ahead of the array's wordline.
 
 The parameters at tt were a read current of 152.4 uA at a bitline at VDD,
-a detector trip of 0.792 V, C_replica 13.8 fF, C_bitline 33.3 fF for the
-bitline and data line of one side, and 61.0 fF per wordline. The split at
-sense enable comes out as 1.23 V, against a mean of 0.32 V over the 30
-samples of the sense testbench at tt (CI run J3) and 0.33 V in the
-whole-macro access testbench (run D1). The lumped
-data line has no mux leg between bitline and data line and takes the read
-current as a step, so it overstates the split. The split is printed for
-comparison and does not enter the access time.
+a detector trip of 0.792 V, C_replica 15.6 fF, C_bitline 32.7 fF for the
+bitline and data line of one side, and 60.8 fF per wordline. The split at
+sense enable comes out as 1.17 V, against a mean of 0.28 V over the 30
+samples of the sense testbench at tt and 0.29 V in the whole-macro access
+testbench (both CI run K3). The lumped data line has no mux leg between
+bitline and data line and takes the read current as a step, so it
+overstates the split. The split is printed for comparison and does not
+enter the access time.
 
-At ss, 1.62 V and 0 C the model gives 3.316 ns (run M8: wordline 2.325,
-bitline 0.033, enable 0.437, sense 0.206, output 0.314 ns) against
-3.375 ns of the access testbench in run D1, 1.8 % low. No row judges the
-model at ss. Runs M1 to M3 gave 2.482 ns against 2.559 ns at tt and
-3.271 ns against 3.333 ns at ss on the design with the refill.
+With the kit's bare cell netlists the model gave 2.506 ns against
+2.579 ns of the same testbench (run X1). Against the testbench with the
+extracted kit cells (3.431 ns, run X2) that was 27.0 % low, because the
+model's block decks and the testbench took the same bare cells and both
+missed their junctions and wiring. With the extracted cells in both the
+model gave 3.394 ns, 1.1 % low (run X3), before the sense-enable gates
+were resized.
+
+At ss, 1.62 V and 0 C the model gives 4.419 ns (run X8: wordline 3.462,
+bitline 0.038, enable 0.392, sense 0.198, output 0.329 ns) against
+4.614 ns of the access testbench in CI run K3, 4.2 % low. No row judges
+the model at ss.
 
 3.2 Retention current
 ---------------------
@@ -302,10 +325,8 @@ the ties join rails at one level, so the model's leakage sweep holds the
 header's tie closed onto its own rail and counts no current through it.
 The access stages are taken from the block decks of the present netlists,
 so the tie's wait before the restore enters the restore delay stage.
-In CI run K2 (commit 7185359) the model gave 2.508 ns against
-2.583 ns of the whole-macro access testbench at tt
-(model_access_agreement 2.9 %), and a retention share of 28.8 % at
-tt, 70 C against 28.9 % (314.6 pA against 1087.0 pA) of the retention testbench.
+In CI run K3 the model gave a retention share of 28.8 % at tt, 70 C
+against 28.9 % (314.6 pA against 1087.0 pA) of the retention testbench.
 
 4. Cost
 =======

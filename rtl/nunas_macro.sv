@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module nunas_macro #(
-  parameter real CLOCK_TO_Q = 3.3
+  parameter real CLOCK_TO_Q = 4.8
 ) (
 `ifdef USE_POWER_PINS
   inout  wire        VDD,

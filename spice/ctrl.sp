@@ -94,9 +94,12 @@ xc4b  rc4 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.18 nf=3 ad=0.58 as=0.58
 * replica bitline
 * Four cells on 10 fF trip the detector within about 20 ps of the real
 * wordline's rise, so sense enable follows the wordline by the delay of
-* the detector, nand3 and inv_4, and the split at sae is set by that delay.
-* The detector sees a slow edge, so its threshold spread becomes sae's
-* timing spread. An inv_1 here doubled the split's sigma at sf.
+* the detector, nand3 and inv_4, and the split at sae is set by that delay
+* (a mean of 258 to 295 mV over the corners in the sense testbench).
+* The detector's output rises through its PMOS, which is slow at sf while
+* the cells are fast, so sae came late there and the split spread. With a
+* trial 5 fF replica capacitor the split's sigma at sf was 62 mV on an
+* inv_1 and 23 mV on an inv_2.
 xrbp  rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl  rbl vss 10f
 xdet  rbl vss vss vdd vdd rdet sky130_fd_sc_hd__inv_2

@@ -15,9 +15,9 @@ NUNAS is a 256-bit SRAM macro on SKY130 that keeps a power-management chip's seq
  D ─► write_driver x4 ─► dl/dlb ─► sense_amp x4 ─► out_latch x4 ─► Q[3:0]
 ```
 
-Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py. The testbenches are ngspice decks under benches/; the Python that types out the whole-macro decks and measures the testbenches' waves is under harness/, the drawn column under layout/, the model under model/ and the logic under rtl/.
+Bit b of word A is stored in row A[5:2] and column 4b + A[1:0]. Every block is a hand-written SPICE subcircuit under spice/. The kit's standard cells in the macro (clock buffer, registers, control gates, delay cells and the wordline detector) and the testbenches' pin drivers and loads are simulated from the kit's own layouts, extracted with capacitance as the column is, so each of their devices has its junction areas and each of their nets its wiring. The levels `column`, `column_pair`, `array` and `nunas_macro` are typed out by spice/make_levels.py. The testbenches are ngspice decks under benches/; the Python that types out the whole-macro decks and measures the testbenches' waves is under harness/, the drawn column under layout/, the model under model/ and the logic under rtl/.
 
-An access runs from the rising edge of CLK. The column decoder opens the ties of the four selected columns and then closes their header switches, which restore their rails while the precharge keeps the bitlines on them. The wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip about 20 ps after the wordline. On a read this fires sense enable, opens the mux legs and ends the wordline. A write's wordline ends one delay cell later, and its mux legs open with it. Once every wordline is low again (`wlany` from `wl_sense`), the precharge turns on. The selected switches stay closed for two more delay cells, so the selected bitlines return to VDD, and then each switch opens and only after that does its tie close (break before make, in the column decoder).
+An access runs from the rising edge of CLK. The column decoder opens the ties of the four selected columns and then closes their header switches, which restore their rails while the precharge keeps the bitlines on them. The wordline rises after a restore delay of three kit delay cells. A replica row and a replica bitline of four cells trip within about 20 ps of the wordline. On a read this fires sense enable, opens the mux legs and ends the wordline. A write's wordline ends one delay cell later, and its mux legs open with it. Once every wordline is low again (`wlany` from `wl_sense`), the precharge turns on. The selected switches stay closed for two more delay cells, so the selected bitlines return to VDD, and then each switch opens and only after that does its tie close (break before make, in the column decoder).
 
 One column is drawn in Magic from the kit's device generators (layout/column.tcl, `make layout`), checked by DRC and LVS in its own configuration (signoff/column.toml), and extracted with capacitance only. Every bench that instantiates the column simulates that extraction. The cell is 9.51 by 2.50 um and the column 9.51 by 52.745 um. Two abutted columns are drawn as well, for DRC and LVS across the shared edge and for the coupling between facing bitlines. doc/column_layout.rst gives the details.
 
@@ -41,33 +41,34 @@ After power-up, give one rising edge of CLK with CE low before the first access.
 
 ## 3. Results
 
-The table gives every row of the specification and of the project with its limit and the figure measured. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, "schematic" the netlists alone, and "model" the Python model (doc/model.rst). Run K2 is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on commit 7185359 (2026-12-25) on a clean clone with an empty HOME. It ended SIGNOFF FAIL for nunas, with the energy row listed and the sense goal missed (-8.3 mV against 10 mV), and SIGNOFF PASS for the column. The commit after it gates the A[5:4] predecoder by the wordline enable again, which brought the sense goal to about 30 mV in the sense testbench at every corner (failure notes, entry 19); the whole of CI was not run again on it, and the rows below are those of run K2. Mismatch rows use 30 fixed-seed samples at each corner and condition. The datasheet (doc/datasheet.rst) gives the figures at the other corners.
+The table gives every row of the specification and of the project with its limit and the figure measured. "Extracted column" means the hand-written netlists with the drawn column's capacitance-only extraction in place of spice/column.sp, "schematic" the netlists alone, and "model" the Python model (doc/model.rst). In every source the kit's standard cells are their extracted layouts. Run K3 is CI (`.ci/run`, which runs `signoff run` on signoff/nunas.toml and signoff/column.toml) on a clean clone of commit 8217e0e with an empty HOME. It ended SIGNOFF OPEN for nunas, with only the listed energy row missed, and SIGNOFF PASS for the column. Mismatch rows use 30 fixed-seed samples at each corner and condition. The datasheet (doc/datasheet.rst) gives the figures at the other corners.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | extracted column | K2 |
-| write_read, errors at every corner | 0 bits | 0 of 216 checked bits at each of tt, ss, ff, sf and fs | tt, ss, ff, sf, fs | extracted column | K2 |
-| access_time, clock to Q | at most 6 ns | 3.38 ns (restore margin 0.17 ns) | ss, 1.62 V, 0 C | extracted column | K2 |
-| retention_ratio | at most 40 % | 28.9 % (314.6 pA against 1087.0 pA, rail 1.308 V) | tt, 1.8 V, 70 C | extracted column | K2 |
-| retention_ratio_stretch | at most 25 % | 28.9 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | K2 |
-| hold margin, mean minus 4 sigma | at least 50 mV | 260.5 mV (worst mean 293.4 mV at sf 70 1.62, largest sigma 8.2 mV) | all, 1.62 V, 0 and 70 C | schematic cell, extracted column for the rail | K2 |
-| half-selected read margin, mean minus 4 sigma | at least 30 mV | 60.7 mV (worst mean 107.0 mV at sf 0 1.62, largest sigma 11.6 mV at ff 0 1.62), back above the 52.2 mV of run G | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | K2 |
-| write margin, mean minus 4 sigma | at least 100 mV | 363.9 mV (mean 489.7 mV, sigma 31.5 mV) | ss, 1.62 V, 0 C | extracted column | K2 |
-| sense_mismatch, read errors | 0 bits | 0 in 150 samples | all, 30 samples each | extracted columns | K2 |
-| energy_per_access | at most 4 pJ | 4.37 pJ, unmet (4.51 pJ inside a burst); 4.47 pJ with both predecoders gated (run E22 of the energy record) | tt, 1.8 V, 27 C | extracted column | K2 |
-| sense_mismatch_fs_low (project row) | 0 bits | 0 in 30 samples | fs, 1.62 V, 0 C | extracted columns | K2 |
-| sense goals (project), split mean less 4 combined sigmas less the coupled step | at least 10 mV | -8.3 mV in run K2 (worst mean 300.6 mV at ss, split sigma 58.5 mV at sf, offset sigma 10.8 mV at fs, neighbour fall 1173 mV at ff), about 30 mV with both predecoders gated; 135 mV at fs, 1.62 V | all, 30 samples each | extracted columns | K2 |
-| sense_offset_mean, sense_offset_sigma (project rows) | within 10 mV, at most 25 mV | -1.1 to -0.2 mV, at most 10.8 mV | all, 30 samples each | schematic | K2 |
-| halfsel_sag (project row), lowest half-selected rail below the settled rail | at most 17 mV | -0.9 mV (ss), every rail above its settled level | tt, ss, ff, sf, fs | extracted column | K2 |
-| tie_settle (project row), spread of the sixteen rails before each edge | at most 5 mV | 1.04 mV (sf) | tt, ss, ff, sf, fs | extracted column | K2 |
-| restore (project row), wordline before the rail is restored | 0 accesses | 0 at every corner, smallest margin 0.18 ns at ss | tt, ss, ff, sf, fs | extracted column | K2 |
-| restore_crossing (project row) | 0 accesses | 0, margin 0.08 ns | ss, 1.98 V, 0 C | extracted column | K2 |
-| model_access_agreement | at most 15 % | 2.9 % (model 2.508 ns against 2.583 ns) | tt, 1.8 V, 27 C | model against the extracted column | K2 |
-| model_retention_ratio (project row) | at most 40 % | 28.8 % | tt, 1.8 V, 70 C | model | K2 |
-| bist_bench, failed checks | 0 | 0 (19 cases, one named as not detectable) | none | logic | K2 |
-| bist_reset, unknown outputs | 0 | 0 | none | logic | K2 |
-| bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, 0 violations | setup 7.170 ns, hold 0.106 ns, 0 violations | slow, fast | routed self-test | K2 |
-| neighbour_coupling (column's own row) | at most 120 mV | 97.5 mV for a 1.98 V fall of the facing bitline | tt | extracted pair of columns | K2 |
+| function_tt, write-then-read errors | 0 bits | 0 of 216 checked bits | tt, 1.8 V, 27 C | extracted column | K3 |
+| write_read, errors at every corner | 0 bits | 0 of 216 checked bits at each of tt, ss, ff, sf and fs | tt, ss, ff, sf, fs | extracted column | K3 |
+| access_time, clock to Q | at most 6 ns | 4.61 ns (restore margin 0.91 ns) | ss, 1.62 V, 0 C | extracted column | K3 |
+| access_time_tt (project row), clock to Q | at most 6 ns | 3.43 ns | tt, 1.8 V, 27 C | extracted column | K3 |
+| retention_ratio | at most 40 % | 28.9 % (314.6 pA against 1087.0 pA, rail 1.308 V) | tt, 1.8 V, 70 C | extracted column | K3 |
+| retention_ratio_stretch | at most 25 % | 28.9 %, unmet, gates nothing | tt, 1.8 V, 70 C | extracted column | K3 |
+| hold margin, mean minus 4 sigma | at least 50 mV | 260.5 mV (worst mean 293.4 mV at sf 70 1.62, largest sigma 8.2 mV) | all, 1.62 V, 0 and 70 C | schematic cell, extracted column for the rail | K3 |
+| half-selected read margin, mean minus 4 sigma | at least 30 mV | 60.7 mV (worst mean 107.0 mV at sf 0 1.62, largest sigma 11.6 mV at ff 0 1.62) | all, 1.62 and 1.98 V, 0 and 70 C | schematic cell, extracted column for the rail | K3 |
+| write margin, mean minus 4 sigma | at least 100 mV | 363.9 mV (mean 489.7 mV, sigma 31.5 mV) | ss, 1.62 V, 0 C | extracted column | K3 |
+| sense_mismatch, read errors | 0 bits | 0 in 150 samples | all, 30 samples each | extracted columns | K3 |
+| energy_per_access | at most 4 pJ | 5.30 pJ, unmet (5.16 pJ inside a burst) | tt, 1.8 V, 27 C | extracted column | K3 |
+| sense_mismatch_fs_low (project row) | 0 bits | 0 in 30 samples | fs, 1.62 V, 0 C | extracted columns | K3 |
+| sense goals (project), split mean less 4 combined sigmas less the coupled step | at least 10 mV | 79.3 mV (worst mean 258.1 mV and split sigma 27.2 mV at sf, offset sigma 10.8 mV at fs, neighbour fall 1016 mV at sf); 69.3 mV at fs, 1.62 V | all, 30 samples each | extracted columns | K3 |
+| sense_offset_mean, sense_offset_sigma (project rows) | within 10 mV, at most 25 mV | -1.1 to -0.1 mV, at most 10.8 mV | all, 30 samples each | schematic | K3 |
+| halfsel_sag (project row), lowest half-selected rail below the settled rail | at most 17 mV | -0.9 mV (ss), every rail above its settled level | tt, ss, ff, sf, fs | extracted column | K3 |
+| tie_settle (project row), spread of the sixteen rails before each edge | at most 5 mV | 2.25 mV (sf) | tt, ss, ff, sf, fs | extracted column | K3 |
+| restore (project row), wordline before the rail is restored | 0 accesses | 0 at every corner, smallest margin 0.67 ns at ff | tt, ss, ff, sf, fs | extracted column | K3 |
+| restore_crossing (project row) | 0 accesses | 0, margin 0.53 ns | ss, 1.98 V, 0 C | extracted column | K3 |
+| model_access_agreement | at most 15 % | 3.2 % (model 3.317 ns against 3.427 ns) | tt, 1.8 V, 27 C | model against the extracted column | K3 |
+| model_retention_ratio (project row) | at most 40 % | 28.8 % | tt, 1.8 V, 70 C | model | K3 |
+| bist_bench, failed checks | 0 | 0 (19 cases, one named as not detectable) | none | logic | K3 |
+| bist_reset, unknown outputs | 0 | 0 | none | logic | K3 |
+| bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, 0 violations | setup 7.170 ns, hold 0.106 ns, 0 violations | slow, fast | routed self-test | K3 |
+| neighbour_coupling (column's own row) | at most 120 mV | 97.5 mV for a 1.98 V fall of the facing bitline | tt | extracted pair of columns | K3 |
 
 The access spacings that the tie must hold were run outside CI (run C2 of the datasheet: `make cases`, and the cases testbench at fs, 1.62 V, 0 C) on commit 7185359, whose netlists differ from the final ones only in the A[5:4] predecoder's enable: a 50-access burst, accesses every other cycle for 40 cycles, accesses 64 cycles apart, a write after a run of 16 reads to one row, the first read after a 1 us sleep, and a burst of 50 writes of alternating words (25 and 29) on one column select. The table gives each run's read errors, the lowest half-selected rail below its settled level while a wordline is up (halfsel_sag, at most 17 mV, negative when every rail stayed above), the tied level and the rail spread before each edge, and the break-before-make violations and smallest margins of the tie.
 
@@ -78,7 +79,7 @@ The access spacings that the tie must hold were run outside CI (run C2 of the da
 | fs, 1.98 V, 0 C | 0 | 268 | -2.98 | +12.7 to +43.4 | 0.00 | 0 | 70 / 140 | 0 |
 | fs, 1.62 V, 0 C | 0 | 268 | -1.84 | +29.9 to +101.1 | 0.00 | 0 | 102 / 210 | 0 |
 
-The first read after a sleep at the slow corner is drawn below, from the access testbench at ss, 1.62 V and 0 C (run D5 of the datasheet, commit bab9f75). The selected column's tie opens before its rail is restored, the rail reaches VDD before the wordline rises, and once the selected switch has opened again its tie closes and the restored rail lifts the tied rails a little.
+The first read after a sleep at the slow corner is drawn below, from the access testbench at ss, 1.62 V and 0 C (run X6 of the datasheet, commit 8217e0e). The selected column's tie opens before its rail is restored, the rail reaches VDD before the wordline rises, and once the selected switch has opened again its tie closes and the restored rail lifts the tied rails a little.
 
 ![First read after a sleep at ss](doc/figures/first_read_ss.png)
 
@@ -88,9 +89,9 @@ The present cell's leakage by path against its rail, at tt, 1.8 V and 70 C, is d
 
 ## 4. Status
 
-Every part of the specification is built. The items that are not met are listed with their reasons in signoff/pending: the energy per access (4.47 pJ against 4 pJ, five recorded attempts of the tie), CI's wall and CPU time, the retention current at the 0 C crossings, which the retention testbench cannot give, and the corner crossings, which were run on the lift design and not again on the tie design. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the model record, the self-test and its flow record, the design review table and a note on each design failure met.
+Every part of the specification is built. The items that are not met are listed with their reasons in signoff/pending: the energy per access (5.30 pJ against 4 pJ), CI's wall and CPU time, the retention current at the 0 C crossings, which the retention testbench cannot give, and the corner crossings, which were run on the lift design and not again on the tie design. doc/ holds the leakage split and cell sizing, the retention and energy attempts, the model record, the self-test and its flow record, the design review table and a note on each design failure met.
 
-The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run K2 with no DRC error in the column or the abutted pair, an LVS match of both, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run with `make crossings` on commit bd444bc, the lift design (doc/crossings.rst).
+The drawn column's own configuration, `signoff run signoff/column.toml`, ends SIGNOFF PASS in run K3 with no DRC error in the column or the abutted pair, an LVS match of both, a 100 mV data-line split 120 ps after the wordline at ss and no pull-down finger off its 1.0/0.18 um bin. The corner crossings were run with `make crossings` on commit bd444bc, the lift design (doc/crossings.rst).
 
 The datasheet (doc/datasheet.rst) gives the pins, clock to Q, setup and hold, retention current, energy and cell margins at each corner, the layout and the self-test, with the run behind every figure.
 
@@ -113,21 +114,21 @@ make pin-timing                   # setup and hold of the input pins through sig
 
 ## 6. Function testbench at each corner
 
-The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run K2, extracted column).
+The function testbench runs the write-then-read pattern on the whole macro from the settled retention state: a 1 us sleep, the first read of the retention column, the other words of its row, a write and a read of a word in every row, 50 back-to-back accesses to word 37, the rest of its row, and a written word read after another 1 us sleep. The table gives its figures at each corner (run K3, extracted column).
 
 | Corner | Errors | Checked bits | Retention rail (V) | Lowest half-selected rail (V) | Tied level against the retention rail (mV) | Rail spread (mV) | Tie margins, open / close (ps) | Neighbour's fall before sense enable (mV) | Restore margin (ns) | Wordline delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 216 | 1.332 | 1.334 | +39.2 to +137.5 | 0.00 | 81 / 160 | 1138 | 0.48 | 2.07 |
-| ss, 1.62 V, 0 C | 0 | 216 | 1.130 | 1.131 | +52.3 to +178.9 | 0.01 | 117 / 227 | 1093 | 0.18 | 2.57 |
-| ff, 1.98 V, 70 C | 0 | 216 | 1.490 | 1.493 | +36.7 to +130.9 | 0.00 | 66 / 128 | 1173 | 0.25 | 1.55 |
-| sf, 1.62 V, 0 C | 0 | 216 | 1.049 | 1.058 | +83.1 to +281.7 | 1.04 | 99 / 184 | 1138 | 0.54 | 2.86 |
-| fs, 1.98 V, 0 C | 0 | 216 | 1.565 | 1.568 | +11.4 to +43.5 | 0.00 | 70 / 140 | 1148 | 0.35 | 1.66 |
+| tt, 1.8 V, 27 C | 0 | 216 | 1.332 | 1.334 | +40.8 to +144.2 | 0.00 | 80 / 161 | 925 | 1.06 | 2.97 |
+| ss, 1.62 V, 0 C | 0 | 216 | 1.130 | 1.131 | +54.9 to +189.8 | 0.06 | 111 / 230 | 972 | 0.95 | 3.88 |
+| ff, 1.98 V, 70 C | 0 | 216 | 1.490 | 1.494 | +38.9 to +138.5 | 0.00 | 66 / 129 | 952 | 0.67 | 2.18 |
+| sf, 1.62 V, 0 C | 0 | 216 | 1.050 | 1.056 | +84.8 to +287.9 | 2.25 | 92 / 184 | 1016 | 1.46 | 4.25 |
+| fs, 1.98 V, 0 C | 0 | 216 | 1.565 | 1.568 | +13.2 to +50.3 | 0.00 | 70 / 142 | 967 | 0.84 | 2.38 |
 
-The lowest half-selected rail is taken over every time a wordline is up. At every corner it stayed above the settled retention rail, by 0.9 mV (ss) to 8.1 mV (sf), where row halfsel_sag allows it to fall 17 mV below. At fs, 1.98 V and 0 C, where the tie has least margin, it stayed 3.1 mV above, 20.1 mV inside the limit. The tied level is the mean of the sixteen rails 0.1 ns before the next clock edge, less the settled rail, lowest and highest over the pattern. The rail spread is the largest difference between the sixteen rails at that time (row tie_settle, at most 5 mV). The tie margins are the time from the tie's opening to the switch's closing and from the switch's opening to the tie's closing, at 50 % of VDD, the smallest over the pattern. A margin of zero or less would count as an error. Every half-selected bitline is emptied by its cell at every corner (lowest -0.08 V), and the tie refills it from the restored rails. The neighbour's fall is that of the bitline of a half-selected column that faces a selected column, from the clock edge to sense enable, which the sense goals charge as coupling. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The column held at the settled retention rail for 1 us is the first one read.
+The lowest half-selected rail is taken over every time a wordline is up. At every corner it stayed above the settled retention rail, by 0.9 mV (ss) to 6.5 mV (sf), where row halfsel_sag allows it to fall 17 mV below. At fs, 1.98 V and 0 C, where the tie has least margin, it stayed 3.1 mV above, 20.1 mV inside the limit. The tied level is the mean of the sixteen rails 0.1 ns before the next clock edge, less the settled rail, lowest and highest over the pattern. The rail spread is the largest difference between the sixteen rails at that time (row tie_settle, at most 5 mV). The tie margins are the time from the tie's opening to the switch's closing and from the switch's opening to the tie's closing, at 50 % of VDD, the smallest over the pattern. A margin of zero or less would count as an error. Every half-selected bitline is emptied by its cell at every corner (lowest -0.09 V), and the tie refills it from the restored rails. The neighbour's fall is that of the bitline of a half-selected column that faces a selected column, from the clock edge to sense enable, which the sense goals charge as coupling. The restore margin is the time from the selected rail reaching VDD - 50 mV to the wordline's rise, for the accesses after a sleep. The column held at the settled retention rail for 1 us is the first one read.
 
 ## 7. Cost
 
-CI took 4386 s of wall time and 345 CPU-minutes on 8 cores in run K2, against 30 minutes and 75 CPU-minutes. Run K2 shared the machine with four runs of the cases testbench, so its times are high. The function testbench took about 38 CPU-minutes at each of its five corners on this machine, the sense testbench about 6 s for each of its 180 samples, the offset testbench about 2 s for each of its 180, and the hold and read testbenches 1.2 to 1.5 s for each of their 900 runs. The model, the self-test's testbench and its flow add about 4 CPU-minutes. The three planted faults rerun only the access row, the self-test's testbench and the model's retention row. Run J3 of the lift design took 1324 s and 151 CPU-minutes. The configuration doubles every time-out, because the function testbench at sf ran past its 40 minutes when CI had the machine to itself (run K1). The simulation cost record (doc/cost.rst) lists the attempts to cut the cost. Both times are listed as unmet in signoff/pending.
+CI took 2649 s of wall time and 326 CPU-minutes on 8 cores in run K3, with the machine to itself, against 30 minutes and 75 CPU-minutes. The function testbench took 35 to 40 CPU-minutes at each of its five corners, the sense testbench about 20 s for each of its 180 samples, the offset testbench about 4 s for each of its 180, and the hold and read testbenches about 2.3 s for each of their 900 runs. The access, energy and retention testbenches, the model, the self-test's testbench and its flow add about 20 CPU-minutes. The three planted faults rerun only the access row, the self-test's testbench and the model's retention row. The configuration doubles every time-out, because the function testbench at sf ran past its 40 minutes in an earlier CI run. The simulation cost record (doc/cost.rst) lists the attempts to cut the cost. Both times are listed as unmet in signoff/pending.
 
 ## 8. Self-test
 
