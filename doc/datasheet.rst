@@ -185,42 +185,38 @@ dfxbp_1 for D, the dfrtp_1 of CE and the dfxbp_1 of WE), and the
 predecoders, column decoder, write drivers and control gates that those
 registers drive, with every enable held low. The clock buffer, the
 registers and the control gates are kit cells placed in the deck as the
-macro and the control block place them. A change of the control block's
-ports therefore does not reach the deck, but a change of its gates on the
-CE and WE registers must be copied into it. The decoders and write drivers
-are connected by port name, and a port that the deck does not expect stops
-the run. A0 and D0 stand for their buses, since every bit has the same
-register and almost the same load. Both input edges are searched by
-bisection to 2 ps. Source: schematic (kit standard cells and the project's
-decoders).
+macro and the control block place them, each from its extracted layout.
+A change of the control block's ports therefore does not reach the deck,
+but a change of its gates on the CE and WE registers must be copied into
+it. The decoders and write drivers are connected by port name, and a port
+that the deck does not expect stops the run. A0 and D0 stand for their
+buses, since every bit has the same register and almost the same load.
+Both input edges are searched by bisection to 2 ps. Source: schematic
+decoders and extracted kit cells, run X9.
 
 Setup is given at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and
 70 C, at all five corners, as ``make pin-timing`` runs them. No row of
 the specification reads the two testbenches, so ``signoff run`` and CI
 leave them out. At the pins, hold follows the delay of the macro's clock
-buffer, so it is longest at the low supply and the slow corner. At tt,
-setup was also run at 1.98 V and 0 C, where the worst of each pin was 5
-to 7 ps shorter. The table gives the worst of each pin over the corners,
-supplies, temperatures and input edges.
+buffer, so it is longest at the low supply and the slow corner. The table
+gives the worst of each pin over the corners, supplies, temperatures and
+input edges.
 
 =======  =========  ==========================  =========  ==========================
 Pin      Setup      Where                       Hold       Where
          (ns)                                   (ns)
 =======  =========  ==========================  =========  ==========================
-A[5:0]   0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
-D[3:0]   0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
-CE       0.012      sf, 1.62 V, 0 C, falling    0.133      ss, 1.62 V, 0 C, rising
-WE       0.005      sf, 1.62 V, 0 C, falling    0.134      ss, 1.62 V, 0 C, rising
+A[5:0]   0.025      sf, 1.62 V, 0 C, falling    0.200      ss, 1.62 V, 0 C, falling
+D[3:0]   0.025      sf, 1.62 V, 0 C, falling    0.200      ss, 1.62 V, 0 C, falling
+CE       0.225      sf, 1.62 V, 0 C, falling    0.060      fs, 1.62 V, 0 C, falling
+WE       0.025      sf, 1.62 V, 0 C, falling    0.200      ss, 1.62 V, 0 C, falling
 =======  =========  ==========================  =========  ==========================
 
-An input must therefore be stable from 12 ps before to 134 ps after the
-rising edge of CLK at the pins. These figures come from the design with
-the refill. The access flop now takes CE through an and2, so that a flop
-that powers up set is cleared by the next edge (NUNAS Design Review
-Table, V1). That gate's delay adds to CE's setup and takes from its hold.
-The pin testbenches follow the present control block, but were not run
-again. Every setup was longest at 0 C with a
-falling input.
+An input must therefore be stable from 225 ps before to 200 ps after the
+rising edge of CLK at the pins. CE reaches the access flop through an
+and2, so that a flop that powers up set is cleared by the next edge
+(section 2), and that gate's delay adds to CE's setup and takes from its
+hold.
 
 The figures of each corner are given below, each the worst of the four
 pins, both temperatures and both input edges.
@@ -229,15 +225,17 @@ pins, both temperatures and both input edges.
 Corner  Setup,       Hold,           Hold,
         1.62 V (ns)  1.62 V (ns)     1.98 V (ns)
 ======  ===========  ==============  ==============
-tt      -0.032       0.112           0.079
-ss      -0.029       0.134           0.093
-ff      -0.036       0.095           0.071
-sf      0.012        0.121           0.083
-fs      -0.061       0.125           0.088
+tt      0.112        0.155           0.108
+ss      0.166        0.200           0.130
+ff      0.074        0.134           0.102
+sf      0.225        0.173           0.117
+fs      0.051        0.197           0.135
 ======  ===========  ==============  ==============
 
-The four pins differ by at most 7 ps at any corner. The registers' own
-clock to Q with a settled input was 0.22 to 0.55 ns in these runs.
+A, D and WE differ by at most 7 ps at any condition, and every setup
+figure above is CE's. The registers' own clock to Q with a settled input
+was 0.33 to 0.85 ns for A, D and WE and 0.41 to 1.00 ns for CE in these
+runs.
 
 4. Electrical characteristics
 =============================

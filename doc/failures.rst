@@ -357,20 +357,22 @@ The kit's standard-cell netlists give device sizes only, with no junction
 areas and no wiring capacitance, and every testbench and block deck of the
 model took them in that form. The model took its stage times from those
 decks, so it agreed with the access testbench (2.506 ns against 2.579 ns
-at tt, 2.8 %, run X1 on commit 3684b0a) while both ran short of a macro
-whose kit cells carry their own load. With every kit cell taken from the
-kit's layout, extracted with capacitance as the column is, the access
-testbench gave 3.431 ns at tt (run X2), and the model of run X1 was 27.0 %
-low against it. The control block's stages grew most: clock to ``go``
-from 0.394 to 0.600 ns and ``go`` to ``wlen`` from 1.209 to 1.817 ns in
-the model's path deck.
+at tt, 2.8 %, ``signoff sim signoff/nunas.toml model --corner tt`` on
+commit 3684b0a) while both ran short of a macro whose kit cells carry
+their own load. With every kit cell taken from the kit's layout, extracted
+with capacitance as the column is, the access testbench gave 3.431 ns at
+tt (``access --corner tt`` on commit 0eb0e00), and the model of commit
+3684b0a was 27.0 % low against it. The control block's stages grew most:
+clock to ``go`` from 0.394 to 0.600 ns and ``go`` to ``wlen`` from 1.209
+to 1.817 ns in the model's path deck.
 
 Fix: each kit cell has an entry in signoff/nunas.toml that takes its
 extracted layout, in the testbenches and in the model's decks alike. The
 control block and the wordline detector, which are built of kit cells,
 are included by the decks as levels, because a listed block hides the
 layout of the cells inside it. The model then gave 3.394 ns against
-3.431 ns, 1.1 % (run X3), with no change to its equations.
+3.431 ns, 1.1 % (``model --corner tt`` on commit 0eb0e00), with no change
+to its equations.
 
 21. Split at sense enable spread by the slower enable chain
 ===========================================================
@@ -378,7 +380,8 @@ layout of the cells inside it. The model then gave 3.394 ns against
 With the extracted kit cells, sense enable came 51 to 134 ps later after
 the wordline than with the bare netlists (sense testbench without
 mismatch), and the split at sense enable rose to a worst mean of 490 mV
-(tt) with a sigma of 110 mV at sf over 30 samples (run X4). The sense
+(tt) with a sigma of 110 mV at sf over 30 samples (``sense --corner
+tt,ss,ff,sf,fs`` with the netlists and decks of commit 0eb0e00). The sense
 goal came to about -24 mV against 10 mV. Sense enable was latest at sf
 (432 ps after the wordline), where the cells are fast and the enable
 chain's rising edges, through slow PMOS, are slow. There the split rose
@@ -389,14 +392,17 @@ Fix: the detector is an inv_2, and the sense-enable gate a nand3_2 that
 takes ``rdet`` on its input next to the output. At ss and sf, 1.62 V,
 sense enable came 430 ps and 311 ps after the wordline, and the split
 became 268.2 mV (sigma 20.8 mV) and 258.3 mV (sigma 26.3 mV) over 30
-samples (run X5). In trials with a 5 fF replica capacitor the split's
+samples (``sense --corner ss,sf --at vdd=1.62`` on a copy of commit
+0eb0e00 with the change). CI run K3 on commit 8217e0e gave a worst mean
+of 258.1 mV and a largest sigma of 27.2 mV, both at sf, and a sense goal
+of 79.3 mV. In trials with a 5 fF replica capacitor the split's
 sigma at sf was 62.1 mV with the inv_1 and 23.3 mV with the inv_2, so the
 detector's PMOS set most of the spread. The 10 fF capacitor was kept.
 
 22. Access flop left near its metastable point
 ==============================================
 
-In trials of entry 21 on copies of commit 0eb0e00 (run X5), the operating
+In the trials of entry 21 on copies of commit 0eb0e00, the operating
 point of the sense testbench left the access flop near its metastable
 point in 4 of 300 mismatch samples with the 5 fF replica capacitor and in
 1 of 60 with 2 fF. ``go`` started at 0.35 V and 0.04 V in the two that

@@ -152,13 +152,12 @@ wordline passes VDD/2.
 3. Figures against the transistor testbenches
 =============================================
 
-Runs M1 to M5 were made on the working tree of commit cb9f069 with the
-model's files added, before the refill was replaced by the lift. Runs M6
-to M9 were made on commit d801238, whose netlists are those of the lift
-design (commit bd444bc). These runs simulated the kit's bare cell
-netlists. Runs X1 to X8 and CI run K3 were made on the tie design, X1 on
-the bare netlists and the others with every kit cell from its extracted
-layout. The runs are listed below.
+Runs M1, M2, M4 and M5 were made on the working tree of commit cb9f069
+with the model's files added, before the refill was replaced by the lift.
+Runs M6 and M9 were made on commit d801238, whose netlists are those of
+the lift design (commit bd444bc). These runs simulated the kit's bare cell
+netlists. Run X8 and CI run K3 were made on the tie design with every kit
+cell from its extracted layout. The runs are listed below.
 
 ====  ================================================================  ===========================
 Run   Command                                                           Run folder
@@ -166,26 +165,17 @@ Run   Command                                                           Run fold
 M1    ``signoff sim signoff/nunas.toml model --corner tt``              build/model_b/tt
 M2    ``signoff sim signoff/nunas.toml model --corner tt --at           build/model_b/tt70
       temp=70``
-M3    ``signoff sim signoff/nunas.toml model --corner ss``              build/model_b/ss
 M4    ``signoff sim signoff/nunas.toml model --corner C --at            build/model_b/hold_C
       vdd=1.62 --at temp=0,70 -j 2``, for C in tt ss ff sf fs
 M5    as M2, on a copy of the tree with the planted fault               build/model_b/faultcopy/
                                                                         build/fault
 M6    ``signoff sim signoff/nunas.toml model --corner tt``, both of     build/datasheet_d/model_tt
       its conditions (27 C and 70 C)
-M8    ``signoff sim signoff/nunas.toml model --corner ss``              build/datasheet_d/model_ss
 M9    as M4                                                             build/datasheet_d/model_hold_C
-D1    ``signoff sim signoff/nunas.toml access --corner C --at           build/datasheet_d/access_C
-      vdd=1.62,1.80,1.98 --at temp=0,27 -j 3`` on commit bd444bc
 D2    ``signoff sim signoff/nunas.toml retention --corner               build/datasheet_d/retention
       tt,ss,ff,sf,fs --at temp=70 -j 3`` on commit bd444bc
 G     CI run G (commit cb9f069)                                         build/signoff/nunas of
                                                                         that run
-X1    ``signoff sim signoff/nunas.toml model --corner tt`` on commit    not kept
-      3684b0a, the bare cell netlists
-X2    ``signoff sim signoff/nunas.toml access --corner tt`` on commit   not kept
-      0eb0e00
-X3    as X1, on commit 0eb0e00                                          not kept
 X8    ``signoff sim signoff/nunas.toml model --corner ss`` on commit    not kept
       8217e0e
 K3    CI, ``.ci/run`` on a clean clone of commit 8217e0e                build/signoff/nunas of
@@ -233,14 +223,6 @@ testbench (both CI run K3). The lumped data line has no mux leg between
 bitline and data line and takes the read current as a step, so it
 overstates the split. The split is printed for comparison and does not
 enter the access time.
-
-With the kit's bare cell netlists the model gave 2.506 ns against
-2.579 ns of the same testbench (run X1). Against the testbench with the
-extracted kit cells (3.431 ns, run X2) that was 27.0 % low, because the
-model's block decks and the testbench took the same bare cells and both
-missed their junctions and wiring. With the extracted cells in both the
-model gave 3.394 ns, 1.1 % low (run X3), before the sense-enable gates
-were resized.
 
 At ss, 1.62 V and 0 C the model gives 4.419 ns (run X8: wordline 3.462,
 bitline 0.038, enable 0.392, sense 0.198, output 0.329 ns) against

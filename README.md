@@ -70,14 +70,14 @@ The table gives every row of the specification and of the project with its limit
 | bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, 0 violations | setup 7.170 ns, hold 0.106 ns, 0 violations | slow, fast | routed self-test | K3 |
 | neighbour_coupling (column's own row) | at most 120 mV | 97.5 mV for a 1.98 V fall of the facing bitline | tt | extracted pair of columns | K3 |
 
-The access spacings that the tie must hold were run outside CI (run C2 of the datasheet: `make cases`, and the cases testbench at fs, 1.62 V, 0 C) on commit 7185359, whose netlists differ from the final ones only in the A[5:4] predecoder's enable: a 50-access burst, accesses every other cycle for 40 cycles, accesses 64 cycles apart, a write after a run of 16 reads to one row, the first read after a 1 us sleep, and a burst of 50 writes of alternating words (25 and 29) on one column select. The table gives each run's read errors, the lowest half-selected rail below its settled level while a wordline is up (halfsel_sag, at most 17 mV, negative when every rail stayed above), the tied level and the rail spread before each edge, and the break-before-make violations and smallest margins of the tie.
+The access spacings that the tie must hold were run outside CI (run X10 of the datasheet: `make cases`, and the cases testbench at fs, 1.62 V, 0 C) on commit 8217e0e: a 50-access burst, accesses every other cycle for 40 cycles, accesses 64 cycles apart, a write after a run of 16 reads to one row, the first read after a 1 us sleep, and a burst of 50 writes of alternating words (25 and 29) on one column select. The table gives each run's read errors, the lowest half-selected rail below its settled level while a wordline is up (halfsel_sag, at most 17 mV, negative when every rail stayed above), the tied level and the rail spread before each edge, and the break-before-make violations and smallest margins of the tie.
 
 | Condition | Errors | Checked bits | Half-selected sag (mV) | Tied level (mV) | Rail spread (mV) | Break-before-make violations | Tie margins, open / close (ps) | Restore violations |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 0 C | 0 | 268 | -0.91 | +53.3 to +179.3 | 0.02 | 0 | 117 / 227 | 0 |
-| sf, 1.62 V, 0 C | 0 | 268 | -8.11 | +83.9 to +281.2 | 1.10 | 0 | 100 / 184 | 0 |
-| fs, 1.98 V, 0 C | 0 | 268 | -2.98 | +12.7 to +43.4 | 0.00 | 0 | 70 / 140 | 0 |
-| fs, 1.62 V, 0 C | 0 | 268 | -1.84 | +29.9 to +101.1 | 0.00 | 0 | 102 / 210 | 0 |
+| ss, 1.62 V, 0 C | 0 | 268 | -0.85 | +55.9 to +189.1 | 0.07 | 0 | 111 / 230 | 0 |
+| sf, 1.62 V, 0 C | 0 | 268 | -6.53 | +85.5 to +288.0 | 2.71 | 0 | 92 / 184 | 0 |
+| fs, 1.98 V, 0 C | 0 | 268 | -3.02 | +14.5 to +50.3 | 0.00 | 0 | 71 / 141 | 0 |
+| fs, 1.62 V, 0 C | 0 | 268 | -1.58 | +30.8 to +106.6 | 0.01 | 0 | 102 / 211 | 0 |
 
 The first read after a sleep at the slow corner is drawn below, from the access testbench at ss, 1.62 V and 0 C (run X6 of the datasheet, commit 8217e0e). The selected column's tie opens before its rail is restored, the rail reaches VDD before the wordline rises, and once the selected switch has opened again its tie closes and the restored rail lifts the tied rails a little.
 
@@ -110,7 +110,7 @@ make cases                        # access spacings of the tie at ss, sf and fs,
 make pin-timing                   # setup and hold of the input pins through signoff sim, not in CI
 ```
 
-`make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. `make pin-timing` runs the testbenches pin_setup and pin_hold of signoff/nunas.toml with `signoff sim` at every corner, setup at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and 70 C, and writes the worst of each pin to build/pin_timing/table.md. It took 40.5 minutes on two cores in run P4 of the datasheet. No row of the specification reads those two testbenches, so `signoff run` leaves them out and CI does not run them. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
+`make signoff` runs `signoff run` on signoff/nunas.toml and on signoff/column.toml. `make pin-timing` runs the testbenches pin_setup and pin_hold of signoff/nunas.toml with `signoff sim` at every corner, setup at 1.62 V and hold at 1.62 and 1.98 V, each at 0 and 70 C, and writes the worst of each pin to build/pin_timing/table.md. In run X9 of the datasheet the setup runs took 39 minutes on two cores, and the hold runs 51 and 34 minutes in two parts that ran side by side on two cores each. No row of the specification reads those two testbenches, so `signoff run` leaves them out and CI does not run them. The layout's picture needs `$PYTHON_EXE`, a Python with the klayout module. CI runs `.ci/run`, which installs what it uses, runs `make test`, prints signoff/pending and its wall time, and fails unless every configuration's verdict is SIGNOFF OPEN or SIGNOFF PASS.
 
 ## 6. Function testbench at each corner
 
