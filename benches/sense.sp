@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 * The edge at 0.2 ns, with CE still low, is the one that the datasheet asks
 * for after power-up. The access flop has no reset, and under some mismatch
 * samples the operating point left it near its metastable point, from
-* which it set itself before the first read.
+* which it set itself before the first access.
 vclk clk_s 0 pwl(0 0 0.2n 0 0.3n {vdd} 0.6n {vdd} 0.7n 0 5n 0 5.1n {vdd}
 + 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
